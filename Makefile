@@ -1,0 +1,60 @@
+# ixolap library build
+
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CELLS := $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
+OVERLAP := $(notdir $(patsubst %/cell.toml,%,$(shell grep -l 'family = "overlap"' cells/*/cell.toml)))
+CONFIG := signoff/ixolap.toml
+STEP = @echo "== $@ ($$(date +%T))"
+
+.PHONY: library test setup proof layout lef extract characterise signoff pytest views clean
+
+library: setup proof layout lef extract characterise signoff
+test: library pytest
+
+setup: $(VENV)/ready
+$(VENV)/ready: pyproject.toml
+	$(STEP)
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	touch $@
+
+proof: setup
+	$(STEP)
+	for cell in $(OVERLAP); do $(PYTHON) -m ixolap.proof $$cell --jobs $(JOBS) --out build/proof || exit 1; done
+
+layout: setup
+	$(STEP)
+	@start=$$(date +%s); for cell in $(CELLS); do $(PYTHON) cells/$$cell/layout.py || exit 1; done; \
+	echo "layout: $(words $(CELLS)) cells in $$(( $$(date +%s) - start )) s"
+
+lef: layout
+	$(STEP)
+	$(PYTHON) -m ixolap.layout.lef build/lef/ixolap.lef $(CELLS:%=build/gds/%.gds)
+
+extract: layout
+	$(STEP)
+	@start=$$(date +%s); signoff extract $(CONFIG) $(CELLS) && echo "extract: $(words $(CELLS)) cells in $$(( $$(date +%s) - start )) s"
+
+characterise: extract lef
+	$(STEP)
+	$(PYTHON) -m ixolap.characterize $(CELLS) --jobs $(JOBS)
+
+signoff: characterise
+	$(STEP)
+	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; echo "signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+pytest: setup
+	$(STEP)
+	$(PYTHON) -m pytest -q tests
+
+# Copy freshly built views over the committed ones, after a change that moves them
+views:
+	cp build/lef/ixolap.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/ixolap.v verilog/
+
+clean:
+	rm -rf build

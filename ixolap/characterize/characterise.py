@@ -1,0 +1,166 @@
+# One cell at one corner
+
+import json
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import search, tables
+from .benches import QUICK, ramp
+from .liberty import GENERATOR
+from .measure import EDGE_NAMES, Characteriser, Pace, Race
+from .ngspice import Simulator
+
+FIRST_SLEW = 0.0186e-9
+LOADS = (0.001e-12, 0.005e-12, 0.015e-12, 0.035e-12, 0.075e-12)
+DATA_SLEWS = (0.0186e-9, 0.1e-9, 0.3e-9)
+CALIBRATION_PHASE = 4e-9
+
+
+@dataclass
+class Grid:
+    clock_slews: tuple
+    loads: tuple
+    constraint_clock_slews: tuple
+    data_slews: tuple
+
+
+def grid_for(cell):
+    last = cell.clock_max_transition
+    if not FIRST_SLEW < last:
+        raise ValueError(f"{cell.name}: clock max_transition {last * 1e9:g} ns is below the first index {FIRST_SLEW * 1e9:g} ns")
+    slews = tuple(float(round(value, 13)) for value in np.linspace(FIRST_SLEW, last, 5))
+    return Grid(slews, LOADS, (slews[0], slews[2], slews[4]), DATA_SLEWS)
+
+
+def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
+    """Every figure of one cell at one corner, as plain data for the Liberty writer."""
+    started = time.monotonic()
+    sim = Simulator(folder, corner, netlist, jobs, report)
+    grid = grid_for(cell)
+    work = Characteriser(sim, cell, ports, grid, report)
+
+    # find how long the output takes to settle
+    pace = work.calibrate(CALIBRATION_PHASE)
+    report(f"  {corner.name} {cell.name}: output settles in {pace.light * 1e12:.0f} ps at "
+           f"{grid.loads[0] * 1e15:g} fF and {pace.heavy * 1e12:.0f} ps at {grid.loads[-1] * 1e15:g} fF")
+
+    # reach each state, then run delay, capacitance and leakage benches side by side
+    states = work.states_run(pace)
+    tasks = [lambda slew=slew: work.delay_run(slew, pace, states) for slew in grid.clock_slews]
+    tasks += [lambda: work.capacitance_run(pace), lambda: work.leakage_run(states)]
+    done = sim.map(lambda task: task(), tasks)
+    delays, capacitance, leakage = done[:len(grid.clock_slews)], done[-2], done[-1]
+    report(f"  {corner.name} {cell.name}: delay tables, pin capacitance and leakage done ({sim.count} runs)")
+
+    # assemble delay tables
+    figures = {}
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        points = {(slew, load): found["loads"][load][kind] for slew, found in zip(grid.clock_slews, delays) for load in grid.loads}
+        figures[kind] = tables.assemble(points, grid.clock_slews, grid.loads, f"{cell.name} {kind}")
+
+    # take leakage, and the load's own energy on a rise, off what the supply gave
+    def internal(sample):
+        joules, seconds, state = sample
+        return joules - leakage[state] * seconds
+
+    for kind, edge in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
+        points = {(slew, load): internal(found["loads"][load][edge]) - (load * corner.vdd ** 2 if kind == "rise_power" else 0.0)
+                  for slew, found in zip(grid.clock_slews, delays) for load in grid.loads}
+        figures[kind] = tables.assemble(points, grid.clock_slews, grid.loads, f"{cell.name} {kind}")
+    clock_power = {}
+    for state, edges in delays[0]["clock"].items():
+        for edge in edges:
+            points = {slew: float(np.mean([internal(sample) for sample in found["clock"][state][edge]])) for slew, found in zip(grid.clock_slews, delays)}
+            clock_power.setdefault(state, {})[edge] = tables.assemble(points, grid.clock_slews, name=f"{cell.name} clock {edge} power {state}")
+
+    # search setup, hold and pulse widths
+    light = {slew: max(np.interp(slew, grid.clock_slews, figures[kind].values[:, 0]) for kind in ("cell_rise", "cell_fall"))
+             for slew in grid.constraint_clock_slews}
+    races, brackets = [], {}
+    for pin in cell.inputs:
+        for kind in ("setup", "hold"):
+            for edge in (1, 0):
+                for clock_slew in grid.constraint_clock_slews:
+                    for data_slew in grid.data_slews:
+                        for prior in (0, 1):
+                            race = Race(kind, pin, edge, clock_slew, data_slew, prior)
+                            reach = light[clock_slew] + ramp(data_slew) / 2
+                            races.append(race)
+                            brackets[race] = (-reach, reach)
+    for kind in ("high", "low"):
+        for clock_slew in grid.constraint_clock_slews:
+            for prior in (0, 1):
+                race = Race(kind, cell.clock, 1 if kind == "high" else 0, clock_slew, QUICK, prior)
+                races.append(race)
+                brackets[race] = (2e-12, light[clock_slew] + ramp(clock_slew))
+    found = work.constraints(races, brackets, pace, states, "races")
+
+    # keep the worst stored level for each entry
+    constraints = {}
+    for pin in cell.inputs:
+        for kind in ("setup", "hold"):
+            for edge in (1, 0):
+                points = {(data_slew, clock_slew): search.worst(found[Race(kind, pin, edge, clock_slew, data_slew, prior)] for prior in (0, 1))
+                          for clock_slew in grid.constraint_clock_slews for data_slew in grid.data_slews}
+                constraints.setdefault(pin, {}).setdefault(kind, {})[EDGE_NAMES[edge]] = tables.assemble(
+                    points, grid.data_slews, grid.constraint_clock_slews, f"{cell.name} {kind} {pin} {EDGE_NAMES[edge]}")
+    pulses = {}
+    for kind in ("high", "low"):
+        points = {slew: search.worst(found[Race(kind, cell.clock, 1 if kind == "high" else 0, slew, QUICK, prior)] for prior in (0, 1))
+                  for slew in grid.constraint_clock_slews}
+        pulses[kind] = tables.assemble(points, grid.constraint_clock_slews, name=f"{cell.name} {kind} pulse")
+
+    seconds = time.monotonic() - started
+    report(f"  {corner.name} {cell.name}: {sim.count} ngspice runs, {seconds:.0f} s, {sim.processor:.0f} s of processor time")
+    return {
+        "grid": grid,
+        "tables": figures,
+        "clock_power": clock_power,
+        "constraints": constraints,
+        "pulses": pulses,
+        "capacitance": capacitance,
+        "leakage": leakage,
+        "pace": pace,
+        "runs": sim.count,
+        "seconds": seconds,
+        "processor_seconds": sim.processor,
+    }
+
+
+# Results on disk
+
+def encode(value):
+    if isinstance(value, tables.Table):
+        return {"index_1": list(value.index_1), "index_2": list(value.index_2), "values": value.values.tolist()}
+    if isinstance(value, (Grid, Pace)):
+        return {key: encode(item) for key, item in vars(value).items()}
+    if isinstance(value, dict):
+        return {key: encode(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [encode(item) for item in value]
+    return value
+
+
+def decode(value):
+    if isinstance(value, dict) and set(value) == {"index_1", "index_2", "values"}:
+        return tables.Table(tuple(value["index_1"]), tuple(value["index_2"]), np.array(value["values"], float))
+    if isinstance(value, dict):
+        return {key: decode(item) for key, item in value.items()}
+    return value
+
+
+def save(found, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"generated_by": GENERATOR} | encode(found), indent=1) + "\n")
+
+
+def load(path):
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: characterise before writing views from results")
+    found = decode(json.loads(path.read_text()))
+    found.pop("generated_by", None)
+    found["grid"] = Grid(**{key: tuple(value) for key, value in found["grid"].items()})
+    found["pace"] = Pace(**found["pace"])
+    return found
