@@ -220,15 +220,18 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/proof")
     parser.add_argument("--table", help="reStructuredText table to write")
+    parser.add_argument("--netlist", help="netlist to prove (default: the cell's schematic)")
     args = parser.parse_args(argv)
 
     data = tomllib.loads(Path(f"cells/{args.cell}/cell.toml").read_text())
     if data.get("family") != "overlap":
         raise SystemExit(f"{args.cell} is no overlap cell")
-    netlist = Path(f"cells/{args.cell}/{args.cell}.spice")
+    netlist = Path(args.netlist or f"cells/{args.cell}/{args.cell}.spice")
+    if not netlist.is_file():
+        raise SystemExit(f"{netlist} is missing")
     slews = (SHARPEST, float(data["clock_max_transition_ns"]) * 1e-9)
     todo = [Point(*values) for values in points(slews)]
-    print(f"proof of {args.cell}: {len(todo)} points on {args.jobs} jobs", flush=True)
+    print(f"proof of {args.cell} on {netlist}: {len(todo)} points on {args.jobs} jobs", flush=True)
     began = time.time()
 
     # Run every point, each on its own thread
@@ -250,7 +253,7 @@ def main(argv=None):
     Path(args.out).mkdir(parents=True, exist_ok=True)
     Path(args.out, f"{args.cell}.json").write_text(json.dumps([asdict(point) for point in results], indent=1))
     if args.table:
-        command = f"python3 -m ixolap.proof {args.cell} --table {args.table}"
+        command = " ".join(["python3 -m ixolap.proof", *(argv if argv is not None else sys.argv[1:])])
         Path(args.table).write_text(table(results, command))
     failed = [point for point in results if not point.passed]
     coupled = [point for point in results if not point.holds]

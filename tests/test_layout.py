@@ -151,6 +151,42 @@ def test_spacing_offset_takes_the_worst_pair_in_either_order():
     assert g.spacing_offset([far, near], right, 180) == 480
 
 
+def test_outside_band_keeps_what_sticks_out():
+    assert g.outside_band([(0, -20, 100, 320)], 0, 300) == [(0, -20, 100, 0), (0, 300, 100, 320)]
+    assert g.outside_band([(0, 0, 100, 301)], 0, 300) == [(0, 300, 100, 301)]
+    assert g.outside_band([(0, 0, 100, 300)], 0, 300) == []
+
+
+def test_outside_band_refuses_a_reversed_band():
+    with pytest.raises(ValueError):
+        g.outside_band([(0, 0, 100, 300)], 300, 0)
+    with pytest.raises(TypeError):
+        g.outside_band([(0, 0, 100, 300)], "0", 300)
+
+
+def test_notch_fills_close_gaps_just_under_the_spacing():
+    assert g.notch_fills([(0, 0, 100, 500), (279, 0, 379, 500)], 180) == [(100, 0, 279, 500)]
+    assert g.notch_fills([(0, 0, 100, 500), (280, 0, 380, 500)], 180) == []
+    assert g.notch_fills([(0, 0, 100, 500), (150, 600, 250, 900)], 180) == []
+
+
+def test_notch_fills_span_the_shared_height_in_either_order():
+    tall, short = (0, 0, 100, 900), (150, 300, 250, 600)
+    assert g.notch_fills([tall, short], 180) == [(100, 300, 150, 600)]
+    assert g.notch_fills([short, tall], 180) == [(100, 300, 150, 600)]
+    assert g.notch_fills([(0, 300, 100, 600), (150, 0, 250, 900)], 180) == [(100, 300, 150, 600)]
+
+
+@pytest.mark.parametrize("boxes, spacing", [
+    ([(0, 0, 100)], 180),
+    ([(100, 0, 0, 500)], 180),
+    ([(0, 0, 100, 500)], 0),
+])
+def test_notch_fills_refuse_garbled_boxes(boxes, spacing):
+    with pytest.raises(ValueError):
+        g.notch_fills(boxes, spacing)
+
+
 def test_largest_in_both_orders():
     assert g.largest(0.18, 0.21) == 0.21
     assert g.largest(0.21, 0.18) == 0.21

@@ -101,3 +101,46 @@ def test_row_must_hold_every_transistor_once():
         cell.place(nmos="MN0")
     with pytest.raises(ValueError, match="not nmos"):
         cell.place(nmos="MN0 MP0")
+
+
+def shared_supply(first, second, kind="nmos", gap=""):
+    # Two devices that share their supply column, with an optional pull apart.
+    make = nmos if kind == "nmos" else pmos
+    cell = Cell("ixt_pair", ports=["A", "B", "Y", "Z", "VDD", "VSS"], log=quiet)
+    supply = "VSS" if kind == "nmos" else "VDD"
+    cell.add(make("M0", "Y", "A", supply, w=first, contact="none"),
+             make("M1", "Z", "B", supply, w=second, contact="none"))
+    cell.place(**{kind: f"M0 {gap} M1"})
+    return cell
+
+
+@pytest.mark.parametrize("first, second, pitch", [
+    (0.74, 0.74, 0.51),
+    (0.74, 0.3, 0.54),
+    (0.3, 0.74, 0.54),
+])
+def test_unequal_neighbours_keep_gate_poly_clear_of_the_wider_activ(first, second, pitch):
+    cell = shared_supply(first, second)
+    assert cell.x("M1.g") - cell.x("M0.g") == pytest.approx(pitch)
+
+
+def test_pulled_apart_columns_keep_the_narrow_gate_notch():
+    cell = shared_supply(1.0, 0.15, kind="pmos", gap="+0.3")
+    narrow = cell.devices["M1"]
+    channel = narrow.channel()
+    activ = db.Region()
+    for layer, b, _ in cell.shapes:
+        if layer == "Activ":
+            activ.insert(db.Box(*b))
+    beside = db.Region(db.Box(channel[0] - 70, channel[1] - 400, channel[0], channel[1]))
+    beside += db.Region(db.Box(channel[0] - 70, channel[3], channel[0], channel[3] + 400))
+    assert (activ.merged() & beside).is_empty()
+
+
+def test_pulled_apart_supply_straps_leave_no_notch():
+    cell = shared_supply(1.0, 0.15, kind="pmos", gap="+0.3")
+    vdd = db.Region()
+    for layer, b, net in cell.shapes:
+        if layer == "Metal1" and net == "VDD":
+            vdd.insert(db.Box(*b))
+    assert vdd.merged().space_check(180).is_empty()

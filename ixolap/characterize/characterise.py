@@ -37,7 +37,7 @@ def grid_for(cell):
 def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
     """Every figure of one cell at one corner, as plain data for the Liberty writer."""
     started = time.monotonic()
-    sim = Simulator(folder, corner, netlist, jobs, report)
+    sim = Simulator(folder, corner, netlist, jobs)
     grid = grid_for(cell)
     work = Characteriser(sim, cell, ports, grid, report)
 

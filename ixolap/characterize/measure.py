@@ -12,6 +12,7 @@ from .waveform import MeasurementError
 
 EDGE_NAMES = {1: "rise", 0: "fall"}
 MARGIN = 5e-12
+START = 20e-12
 RACE_BATCH = 10
 
 
@@ -25,7 +26,7 @@ class Pace:
 
 @dataclass(frozen=True)
 class Race:
-    """One trial of a constraint search: a data edge against a clock edge, or a clock pulse."""
+    """One trial of a search: a data edge against a clock edge, or a clock pulse, from a stored level."""
 
     kind: str
     pin: str
@@ -36,11 +37,17 @@ class Race:
 
     @property
     def label(self):
-        return f"{self.kind} {self.pin} {EDGE_NAMES[self.edge]}, clock {self.clock_slew * 1e12:.4g} ps, data {self.data_slew * 1e12:.4g} ps, Q was {self.prior}"
+        return (f"{self.kind} {self.pin} {EDGE_NAMES[self.edge]}, clock {self.clock_slew * 1e12:.4g} ps, "
+                f"data {self.data_slew * 1e12:.4g} ps, storing {self.prior}")
 
 
 def when(cell, levels):
     return "&".join(("" if levels[pin] else "!") + pin for pin in [cell.clock, *cell.inputs, *cell.outputs] if pin in levels)
+
+
+def phase(settle, slew):
+    """A clock phase long enough for the output to settle after an edge of this slew."""
+    return 1.25 * settle + ramp(slew) + 50e-12
 
 
 class Characteriser:
@@ -64,29 +71,28 @@ class Characteriser:
         for pin, level in vector.items():
             drives[pin].to(level, time, slew)
 
+    def clocked(self, edges, slew):
+        clock = Drive(0)
+        for time, level in edges:
+            clock.to(level, time, slew)
+        return clock
+
     # Output settling time
 
-    def calibrate(self, phase):
+    def calibrate(self, length):
         """Capture 0, 1 and 0 with long clock phases at the slowest clock slew."""
         slew = max(self.grid.clock_slews)
+        events = [0.1e-9 + ramp(slew) / 2 + k * length for k in range(6)]
+        stop = events[-1] + length / 2
         bench = self.bench()
-        events = [0.1e-9 + ramp(slew) / 2 + k * phase for k in range(6)]
         for name, load in (("light", self.light), ("heavy", max(self.grid.loads))):
-            clock = Drive(0)
-            drives = self.drives(self.zero, clock)
-            for k, time in enumerate(events):
-                clock.to(1 - k % 2, time, slew)
-            self.move(drives, self.one, events[1] + phase / 2)
-            self.move(drives, self.zero, events[3] + phase / 2)
+            drives = self.drives(self.zero, self.clocked(zip(events, (1, 0, 1, 0, 1, 0)), slew))
+            self.move(drives, self.one, events[1] + length / 2)
+            self.move(drives, self.zero, events[3] + length / 2)
             bench.add(Dut(name, drives, load))
-        stop = events[-1] + phase / 2
         waves = self.sim.transient("calibrate", bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP)
-        found = {}
-        for name, record in records(waves, bench).items():
-            times = []
-            for event, end, level in ((events[2], events[3], 1), (events[4], stop, 0)):
-                times.append(self.settling(record, event, end, level))
-            found[name] = max(times)
+        found = {name: max(self.settling(record, events[2], events[3], 1), self.settling(record, events[4], stop, 0))
+                 for name, record in records(waves, bench).items()}
         return Pace(found["light"], found["heavy"])
 
     def settling(self, record, event, end, level):
@@ -102,10 +108,10 @@ class Characteriser:
     # Delay, transition and energy
 
     def delay_run(self, slew, pace, states):
-        """One run at one clock slew: an instance a load, and two that hold their state for the clock's own energy."""
+        """An instance a load, and two that hold their level through the clock edges for the clock's own energy."""
         length = ramp(slew)
-        high = low = 1.25 * pace.heavy + length + 50e-12
-        t2 = 20e-12 + length / 2
+        high = low = phase(pace.heavy, slew)
+        t2 = START + length / 2
         f2 = t2 + high
         t3 = f2 + low
         f3 = t3 + high
@@ -113,18 +119,12 @@ class Characteriser:
         edges = ((t2, 1), (f2, 0), (t3, 1), (f3, 0))
         bench = self.bench()
         for k, load in enumerate(self.grid.loads):
-            clock = Drive(0)
-            for time, level in edges:
-                clock.to(level, time, slew)
-            drives = self.drives(self.one, clock)
+            drives = self.drives(self.one, self.clocked(edges, slew))
             self.move(drives, self.zero, f2 + low / 2)
             dut = bench.add(Dut(f"load{k}", drives, load))
             dut.extra += self.start_in(states, {self.cell.clock: 0} | self.one | {self.output: 0}, dut)
         for name, held, other in (("hold0", self.zero, self.one), ("hold1", self.one, self.zero)):
-            clock = Drive(0)
-            for time, level in edges:
-                clock.to(level, time, slew)
-            drives = self.drives(held, clock)
+            drives = self.drives(held, self.clocked(edges, slew))
             self.move(drives, other, t2 + high / 2)
             self.move(drives, held, f2 + low / 2)
             dut = bench.add(Dut(name, drives, self.light))
@@ -132,6 +132,7 @@ class Characteriser:
         waves = self.sim.transient(f"delay/slew{self.grid.clock_slews.index(slew)}", bench.body(), bench.probes(), stop, MAXSTEP)
         found = records(waves, bench)
 
+        # measure each load's arcs
         start = lambda time: time - length / 2 - MARGIN
         before_data = ramp(QUICK) / 2 + MARGIN
         result = {"loads": {}, "clock": {}}
@@ -152,7 +153,7 @@ class Characteriser:
                 "fall_energy": (*record.energy(start(t3), start(f3)), when(self.cell, zero)),
             }
 
-        # quiet clock edges, with the data equal to the output and then unequal
+        # measure quiet clock edges, the data equal to the output and then not
         for name, held, other in (("hold0", self.zero, self.one), ("hold1", self.one, self.zero)):
             record = found[name]
             level = self.cell.state(held)
@@ -173,28 +174,25 @@ class Characteriser:
     # Pin capacitance
 
     def capacitance_run(self, pace):
-        """Charge over swing on each input, at the quick slew and the lightest load, in each clock or data state."""
-        high = low = 1.25 * pace.light + ramp(QUICK) + 50e-12
-        t1 = 20e-12 + ramp(QUICK) / 2
+        """Charge over swing of each pin at the quick slew, after a capture, in each clock and stored level."""
+        high = low = phase(pace.light, QUICK)
+        t1 = START + ramp(QUICK) / 2
         bench, samples = self.bench(), []
         for vector in (self.zero, self.one):
-            clock = Drive(0)
-            times = (t1, t1 + high, t1 + high + low, t1 + 2 * high + low)
-            for k, time in enumerate(times):
-                clock.to(1 - k % 2, time, QUICK)
-            dut = bench.add(Dut(f"clock{self.cell.state(vector)}", self.drives(vector, clock), self.light))
-            samples += [(dut.name, self.cell.clock, times[k], times[k + 1] if k + 1 < len(times) else times[-1] + low, k % 2 == 0) for k in (1, 2, 3)]
+            times = (t1, t1 + high, t1 + high + low, t1 + 2 * high + low, t1 + 2 * high + 2 * low)
+            dut = bench.add(Dut(f"clock{self.cell.state(vector)}", self.drives(vector, self.clocked(zip(times[:4], (1, 0, 1, 0)), QUICK)), self.light))
+            samples += [(dut.name, self.cell.clock, times[k], times[k + 1], k == 2) for k in (1, 2, 3)]
         for pin in self.cell.inputs:
             side = self.cell.sensitising(pin)
-            for level in (0, 1):
-                clock = Drive(0)
-                if level:
-                    clock.to(1, t1, QUICK)
-                drives = self.drives(side, clock)
-                times = (t1 + high, t1 + 1.5 * high, t1 + 2 * high)
-                drives[pin].to(1, times[0], QUICK).to(0, times[1], QUICK)
-                dut = bench.add(Dut(f"{pin.lower()}clock{level}", drives, self.light))
-                samples += [(dut.name, pin, times[0], times[1], True), (dut.name, pin, times[1], times[2], False)]
+            for clock_level in (0, 1):
+                for stored in (0, 1):
+                    level = next(level for level in (0, 1) if self.cell.state(side | {pin: level}) == stored)
+                    edges = [(t1, 1)] + [(t1 + high, 0)] * (1 - clock_level)
+                    drives = self.drives(side | {pin: level}, self.clocked(edges, QUICK))
+                    times = (t1 + 1.5 * high, t1 + 2 * high, t1 + 2.5 * high)
+                    drives[pin].to(1 - level, times[0], QUICK).to(level, times[1], QUICK)
+                    dut = bench.add(Dut(f"{pin.lower()}clock{clock_level}stored{stored}", drives, self.light))
+                    samples += [(dut.name, pin, times[0], times[1], level == 0), (dut.name, pin, times[1], times[2], level == 1)]
         stop = t1 + 2 * high + 2 * low
         waves = self.sim.transient("capacitance", bench.body(), bench.probes(), stop, MAXSTEP)
         found = records(waves, bench)
@@ -204,55 +202,49 @@ class Characteriser:
             if value * (1 if rising else -1) <= 0:
                 raise MeasurementError(f"{pin} of {name} draws charge of the wrong sign on its {'rising' if rising else 'falling'} edge")
             charges.setdefault(pin, {"rise": [], "fall": []})["rise" if rising else "fall"].append(abs(value) / self.vdd)
-        return {pin: {edge: float(np.mean(values)) for edge, values in found_pin.items()} for pin, found_pin in charges.items()}
+        return {pin: {edge: float(np.mean(values)) for edge, values in edges.items()} for pin, edges in charges.items()}
 
-    # Leakage
+    # States and leakage
 
     def states_run(self, pace):
-        """Each clock, data and output state, reached in a transient; its node voltages start later runs."""
-        high = 1.25 * pace.light + ramp(QUICK) + 50e-12
-        t1 = 20e-12 + ramp(QUICK) / 2
+        """Each clock, data and stored level, reached by a capture; its node voltages start later runs."""
+        high = phase(pace.light, QUICK)
+        t1 = START + ramp(QUICK) / 2
         bench, states = self.bench(), {}
         for clock_level in (0, 1):
             for vector in self.cell.vectors():
                 for stored in (0, 1):
-                    clock = Drive(0).to(1, t1, QUICK)
-                    drives = self.drives(self.zero if stored == 0 else self.one, clock)
+                    edges = [(t1, 1)] + [(t1 + high, 0)] * (1 - clock_level)
+                    drives = self.drives(self.one if stored else self.zero, self.clocked(edges, QUICK))
                     self.move(drives, vector, t1 + high / 2)
-                    if not clock_level:
-                        clock.to(0, t1 + high, QUICK)
                     dut = bench.add(Dut(f"state{len(states)}", drives, self.light))
-                    states[when(self.cell, {self.cell.clock: clock_level} | vector | {self.output: stored})] = dut.name
+                    levels = {self.cell.clock: clock_level} | vector | {self.output: stored}
+                    states[when(self.cell, levels)] = (dut.name, levels)
         stop = t1 + 2 * high
         waves = self.sim.transient("states", bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP, after=["wrnodev nodes.txt"])
         found = records(waves, bench)
-        for state, name in states.items():
-            stored = int(f"!{self.output}" not in state.split("&"))
-            found[name].settled(self.output, stored, stop, f"state {state} is held")
+        for state, (name, levels) in states.items():
+            found[name].settled(self.output, levels[self.output], stop, f"state {state} is held")
         return States(states, (self.sim.folder / "states/nodes.txt").read_text())
 
     def start_in(self, states, levels, dut):
-        """Node guesses that make dut start in the state of levels."""
-        source = states.names[when(self.cell, levels)]
-        return states.guesses(source, dut, self.cell.outputs)
+        """Node guesses that start dut in the state of levels."""
+        return states.guesses(states.names[when(self.cell, levels)][0], dut, self.cell.outputs)
 
     def leakage_run(self, states):
         """Power from all sources in an operating point held in each state."""
         bench, found = self.bench(), {}
-        for state, source in states.names.items():
-            levels = {term.lstrip("!"): int(not term.startswith("!")) for term in state.split("&")}
+        for state, (source, levels) in states.names.items():
             dut = bench.add(Dut(source, {pin: Drive(level) for pin, level in levels.items() if pin != self.output}, self.light))
             dut.extra += states.guesses(source, dut, self.cell.outputs)
         waves = self.sim.operating_point("leakage", bench.body(), bench.probes())
-        for state, source in states.names.items():
-            dut = next(dut for dut in bench.duts if dut.name == source)
-            stored = int(f"!{self.output}" not in state.split("&"))
+        for dut, (state, (_, levels)) in zip(bench.duts, states.names.items()):
             volts = float(waves[f"v({dut.node(self.output)})"][0])
-            if abs(volts - stored * self.vdd) > 0.1 * self.vdd:
+            if abs(volts - levels[self.output] * self.vdd) > 0.1 * self.vdd:
                 raise MeasurementError(f"the operating point lost state {state}: {self.output} is at {volts:.3g} V")
             watts = -self.vdd * float(waves[f"i({dut.supply()})"][0])
             for pin, drive in dut.drives.items():
-                watts -= drive.start * self.vdd * float(waves[f"i(v{pin.lower()}_{source})"][0])
+                watts -= drive.start * self.vdd * float(waves[f"i(v{pin.lower()}_{dut.name})"][0])
             if watts <= 0:
                 raise MeasurementError(f"state {state} draws no power from its supply ({watts:.3g} W)")
             found[state] = watts
@@ -261,14 +253,13 @@ class Characteriser:
     # Setup, hold and pulse width
 
     def race_dut(self, name, race, offset, start_race, states):
-        """An instance that starts holding race.prior and meets the race; returns it with its times and the level it must end at."""
+        """An instance that starts holding race.prior and meets the race, with its first and last edge and the level it must end at."""
         if race.kind in ("setup", "hold"):
             side = self.cell.sensitising(race.pin)
             value = lambda level: self.cell.state(side | {race.pin: level})
             before = 1 - race.edge
             levels = {self.cell.clock: 0} | side | {race.pin: before, self.output: race.prior}
-            clock = Drive(0).to(1, start_race, race.clock_slew)
-            drives = self.drives(side | {race.pin: before}, clock)
+            drives = self.drives(side | {race.pin: before}, self.clocked([(start_race, 1)], race.clock_slew))
             moved = start_race - offset if race.kind == "setup" else start_race + offset
             drives[race.pin].to(race.edge, moved, race.data_slew)
             target = value(race.edge) if race.kind == "setup" else value(before)
@@ -287,20 +278,20 @@ class Characteriser:
         return dut, first, last, target
 
     def race_start(self, race, offset):
-        """The time of the race's first clock edge, with room for data that moves before it."""
+        """The race's first clock edge, late enough for data that moves before it."""
         lead = ramp(race.clock_slew) / 2
         if race.kind == "setup":
             lead = max(lead, offset + ramp(race.data_slew) / 2)
         elif race.kind == "hold":
             lead = max(lead, -offset + ramp(race.data_slew) / 2)
-        return 20e-12 + lead
+        return START + lead
 
     def race_runs(self, trials, pace, states, stem):
         """Pass flags for [(race, offset)], in runs of at most RACE_BATCH instances."""
         count = max(self.sim.jobs, -(-len(trials) // RACE_BATCH))
         size = -(-len(trials) // count)
 
-        # group trials whose edges fall together, since a run steps finely wherever any of its instances moves
+        # group trials whose edges fall together, since a run steps finely wherever any instance moves
         order = sorted(range(len(trials)), key=lambda k: timing_key(*trials[k]))
         groups = [order[k:k + size] for k in range(0, len(order), size)]
         flags = self.sim.map(lambda item: self.race_run([trials[k] for k in item[1]], pace, states, f"{stem}-{item[0]}"), enumerate(groups))
@@ -311,22 +302,22 @@ class Characteriser:
 
     def race_run(self, trials, pace, states, name):
         start_race = max(self.race_start(race, offset) for race, offset in trials)
-        bench, plans = self.bench(), []
+        bench, plans, stop = self.bench(), [], 0.0
         for k, (race, offset) in enumerate(trials):
             dut, first, last, target = self.race_dut(f"r{k}", race, offset, start_race, states)
             bench.add(dut)
-            plans.append((dut, race, first, last, target))
-        settle = pace.light + 50e-12
-        stop = max(last for _, _, _, last, _ in plans) + settle
+            plans.append((dut, race, first, target))
+            stop = max(stop, last + pace.light + 50e-12)
         waves = self.sim.transient(f"races/{name}", bench.body(), bench.probes(currents=False), stop, MAXSTEP, options=COARSE)
         found = records(waves, bench)
+
+        # judge as a retest would: the right level at the end, and no glitch past half the swing on a level that stands
         flags = []
-        for dut, race, first, last, target in plans:
+        for dut, race, first, target in plans:
             record = found[dut.name]
             record.settled(self.output, race.prior, first - MARGIN, f"the race ({race.label})")
-            volts = record.volts(self.output)
             inside = record.time >= first
-            away = np.abs(volts[inside] - target * self.vdd) / self.vdd
+            away = np.abs(record.volts(self.output)[inside] - target * self.vdd) / self.vdd
             works = away[-1] < WRONG
             if race.prior == target:
                 works = works and away.max() < GLITCH
@@ -334,15 +325,14 @@ class Characteriser:
         return flags
 
     def constraints(self, races, brackets, pace, states, stem):
-        """Searches for each race, run in lockstep; returns {race: passing offset}."""
+        """The passing offset of each race, searched in lockstep."""
         searches = {search.Search(race.label, *brackets[race]): race for race in races}
         step = [0]
 
         def evaluate(asked):
-            name = f"{stem}/step{step[0]}"
             step[0] += 1
-            self.report(f"    {self.corner.name} {stem}: step {step[0]} of {1 + search.STEPS}, {len(asked)} instances")
-            return self.race_runs([(searches[owner], offset) for owner, offset in asked], pace, states, name)
+            self.report(f"    {self.corner.name} {self.cell.name} {stem}: step {step[0]} of {1 + search.STEPS}, {len(asked)} instances")
+            return self.race_runs([(searches[owner], offset) for owner, offset in asked], pace, states, f"{stem}/step{step[0] - 1}")
 
         values = search.run(list(searches), evaluate)
         return dict(zip(searches.values(), values))
@@ -358,23 +348,18 @@ def timing_key(race, offset):
 
 
 class States:
-    """The node voltages of instances held in each state, by state."""
+    """Node voltages of instances held in each state, by state."""
 
     def __init__(self, names, text):
         self.names = names
-        self.volts = {}
-        for node, volts in re.findall(r"^\.ic v\((\S+)\) = (\S+)", text, re.M):
-            self.volts[node] = volts
+        self.volts = dict(re.findall(r"^\.ic v\((\S+)\) = (\S+)", text, re.M))
         if not self.volts:
             raise MeasurementError("wrnodev wrote no node voltages")
 
     def guesses(self, source, dut, outputs):
         inner = f"x{source}."
         lines = [f".nodeset v(x{dut.name}.{node[len(inner):]})={volts}" for node, volts in self.volts.items() if node.startswith(inner)]
-        for pin in outputs:
-            node = f"{pin.lower()}_{source}"
-            if node in self.volts:
-                lines.append(f".nodeset v({dut.node(pin)})={self.volts[node]}")
+        lines += [f".nodeset v({dut.node(pin)})={self.volts[node]}" for pin in outputs if (node := f"{pin.lower()}_{source}") in self.volts]
         if not lines:
             raise MeasurementError(f"no node voltages were kept for instance {source}")
         return lines

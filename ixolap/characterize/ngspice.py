@@ -48,9 +48,9 @@ class Waves:
 class Simulator:
     """Writes each deck into its own run folder and counts the runs."""
 
-    def __init__(self, folder, corner, netlist, jobs=1, report=print):
+    def __init__(self, folder, corner, netlist, jobs=1):
         self.folder, self.corner, self.netlist = Path(folder), corner, Path(netlist).resolve()
-        self.jobs, self.report = max(1, int(jobs)), report
+        self.jobs = max(1, int(jobs))
         self.count, self.processor, self.lock = 0, 0.0, threading.Lock()
         if not self.netlist.is_file():
             raise SimulationError(f"netlist {self.netlist} is missing")

@@ -8,8 +8,8 @@ import klayout.db as db
 
 from . import kit
 from .devices import DeviceKey, generate
-from .geometry import (ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, edge_clearance, site_count,
-                       site_width, spacing_offset, to_dbu, to_um)
+from .geometry import (ROW_HEIGHT, SITE_WIDTH, TRACK_PITCH, edge_clearance, notch_fills, outside_band,
+                       site_count, site_width, spacing_offset, to_dbu, to_um)
 from .shapes import DeviceShapes, box_mirror, box_move, box_union, read_boxes
 
 ROUTE_LAYERS = {"M1": "Metal1", "M2": "Metal2", "poly": "GatPoly"}
@@ -306,6 +306,17 @@ class Cell:
         if share is not None and self._contacted(share):
             aligned = self._column_centre(left, "right") - self._column_centre(right, "left")
             need = max(need, aligned)
+            # A wider neighbour's shared Activ reaches past the narrower
+            # channel and must keep Gat.d from that gate's poly.
+            space = nm(kit.RULES["Gat.d"])
+            for tall, side, gated in ((left, "right", right), (right, "left", left)):
+                channel = gated.shapes.channel
+                overhang = outside_band(tall.local(side, "Activ"), channel[1], channel[3])
+                poly = gated.local("gate", "GatPoly")
+                pair = (overhang, poly) if tall is left else (poly, overhang)
+                value = spacing_offset(*pair, space)
+                if value is not None:
+                    need = max(need, value)
         elif share is not None:
             lengths = [d.shapes.channel[2] - d.shapes.channel[0] for d in (left, right)]
             need = max(need, lengths[0] // 2 + nm(kit.RULES["Gat.b"]) + lengths[1] // 2)
@@ -410,8 +421,12 @@ class Cell:
                 low, high = max(first[1], second[1]), min(first[3], second[3])
                 if high - low < nm(minimum):
                     raise ValueError(f"{left.name} and {right.name} overlap too little to share {layer}")
-                net = None if layer == "Activ" else left.net("right")
-                self.shapes.append((layer, (first[0], low, second[2], high), net))
+                if layer == "Activ":
+                    # Run between the contact columns only, so that a narrow
+                    # device keeps its Activ notch beside the gate.
+                    self.shapes.append((layer, (ending[0], low, starting[2], high), None))
+                else:
+                    self.shapes.append((layer, (first[0], low, second[2], high), left.net("right")))
 
     def _share_diffusion(self, left, right):
         # Strip the contacts of a stack node and fill Activ between the gates,
@@ -425,6 +440,7 @@ class Cell:
 
     def _rails_to_columns(self):
         height = nm(ROW_HEIGHT)
+        straps = {supply: [] for supply in SUPPLY.values()}
         for d in self.devices.values():
             supply = SUPPLY[d.transistor.kind]
             for side in ("left", "right"):
@@ -436,6 +452,12 @@ class Cell:
                 else:
                     strap = (m1[0], m1[1], m1[2], height)
                 self.shapes.append(("Metal1", strap, supply))
+                straps[supply].append(strap)
+
+        # Close the notch between the straps of a bridged column pair
+        for supply, boxes in straps.items():
+            for fill in notch_fills(boxes, nm(kit.RULES["M1.b"])):
+                self.shapes.append(("Metal1", fill, supply))
 
     # Terminals
 

@@ -136,6 +136,44 @@ def spacing_offset(left_boxes, right_boxes, spacing):
     return shift
 
 
+def outside_band(boxes, low, high):
+    # The parts of boxes that lie below low or above high.
+    low, high = _number(low, "low"), _number(high, "high")
+    if high < low:
+        raise ValueError(f"band ends before it starts: {low} to {high}")
+    parts = []
+    for x0, y0, x1, y1 in boxes:
+        if y0 < low:
+            parts.append((x0, y0, x1, min(y1, low)))
+        if y1 > high:
+            parts.append((x0, max(y0, high), x1, y1))
+    return parts
+
+
+def notch_fills(boxes, spacing):
+    # Boxes that close each gap narrower than spacing between two boxes that
+    # stand side by side, over the height they share.
+    spacing = _number(spacing, "spacing")
+    if spacing <= 0:
+        raise ValueError(f"spacing must be positive, not {spacing}")
+    checked = []
+    for box in boxes:
+        if len(box) != 4:
+            raise ValueError(f"a box needs four coordinates, not {box!r}")
+        x0, y0, x1, y1 = (_number(v, "coordinate") for v in box)
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"box {box!r} is empty or reversed")
+        checked.append(tuple(box))
+    checked.sort()
+    fills = []
+    for i, left in enumerate(checked):
+        for right in checked[i + 1:]:
+            low, high = max(left[1], right[1]), min(left[3], right[3])
+            if high > low and 0 < right[0] - left[2] < spacing:
+                fills.append((left[2], low, right[0], high))
+    return fills
+
+
 def largest(*values):
     numbers = [_number(v) for v in values if v is not None]
     if not numbers:

@@ -1,0 +1,213 @@
+Design review
+=============
+
+This page keeps the project's review of the ixolap plan: the cell as it was sized, the schematic proof that
+cleared it for layout, the findings of the plan's first review with the test or run that covers each, and the
+cases of the second review. The plan is the architecture document; its first review is the design review of
+the first plan, whose finding IDs R1 to R12 are used here.
+
+ixo_ovdff_1 as built
+--------------------
+
+The cell follows the plan's overlap flip-flop. CLK drives a two-inverter buffer whose output ``ck`` is the
+internal clock. ``ck`` gates the precharge PMOS of ``v1``, the footer, the clocked NMOS of the second stage and
+the clk' generator. The pull-down network between the clk' switch and the footer is a single NMOS on D. The
+schematic is ``cells/ixo_ovdff_1/ixo_ovdff_1.spice``, with 30 devices.
+
+Sizing the cell in the 45-point sweep moved it from the plan in four places. Each change came from a failing
+run, and each is in the proof below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - plan
+     - as built
+     - run that forced it
+   * - clk' generator
+     - one inverter whose pull-down is a stack of minimum-length NMOS, output straight to the clk' switch
+     - an inverter with a 2-high minimum-length NMOS stack, then two inverters (``ckx``, ``ckd``, ``ckb``)
+     - With the stack driving the switch directly, the switch's gate fell slowly and its drive faded long
+       before the 50% point. ``v1`` stalled at 0.35 V against a 0.30 V trip point at ss, 1.08 V, -40 C, and
+       the slow tail let a late D edge flow through at ff, 1.32 V, 125 C. The two inverters give the switch a
+       sharp edge, so the measured T_OV is the overlap the switch sees.
+   * - keeper on ``v1``
+     - weak keeper
+     - a clocked keeper (PMOS pair and NMOS pair, both gated by ``x``) enabled only after the overlap, by
+       ``ckb`` low and ``ckd`` high
+     - An always-on PMOS keeper fought the discharge and left ``v1`` above the trip point at ss, -40 C. An
+       always-on NMOS keeper pulled ``v1`` low when a 0 followed a 1 and lost the 0 at every corner.
+   * - keeper on the second-stage output
+     - weak keeper on Q
+     - the second stage drives an internal node ``x``, held by a clocked keeper enabled while ``ck`` is low
+     - A keeper that is on during evaluation lowers the trip point of the second stage (0.30 V at ss, -40 C)
+       and slows T_P2.
+   * - output
+     - Q is the second-stage output
+     - Q is driven by a static inverter from ``xb``, the inverse of ``x``
+     - Second review, case 3: a keeper can't hold Q against 8 fF from CLK. The static driver also adds two
+       stages to the flow-through path, which widens the overlap window.
+
+The second-stage NMOS devices (0.3 um each, stacked) are weaker than the pull-down network (0.74 um each), as
+inequality (6) of "A Novel Overlap-Based Logic Cell" (Section II-C) asks.
+
+The CLK pin's maximum transition is 140 ps. Capture and no flow-through were shown at 18.6 ps and at 140 ps at
+every point below.
+
+Schematic proof
+---------------
+
+The proof (``ixolap/proof.py``) simulates the hand-written schematic at 45 PVT points (mos_tt, mos_ss, mos_ff,
+mos_sf and mos_fs, at -40 C, 25 C and 125 C, at 1.08 V, 1.20 V and 1.32 V) and at two CLK slews (18.6 ps and
+140 ps, 20% to 80%). Each point is two ngspice runs:
+
+* The trip point of the second stage. CLK is held high and ``v1`` is forced from VDD to 0 V in 10 ns. The trip
+  point is ``v1`` where ``x`` rises through VDD/2. The keepers are part of the cell, so they are included.
+* A chain of two copies with a third, coupled copy, at a 2 ns period. The first copy takes D = 1, 1, 0, 1, 0,
+  0, 1, 1, 0, 1 and drives D of the second copy, which has 1 fF on Q. D changes 150 ps after each falling edge.
+  The third copy holds five 0s and then five 1s, with 8 fF from CLK and 3 fF from its own ``ckb`` to its Q and
+  no other load on Q.
+
+A point passes when, at every edge, each copy's Q is within 10% of VDD of the bit it should hold at the end of
+the high phase and at the end of the low phase, ``v1`` falls below the trip point where a 1 is captured, and
+``v1`` stays above the trip point while a 0 is captured. The second copy's check is the flow-through check:
+it must hold the first copy's previous bit while the first copy's Q moves. The 1, 1, 0 sequence is the
+lost-1 case of finding R5. T_OV is ``ck`` rising at 50% to ``ckb`` falling at 50%, and T_C1 is ``ck`` rising at
+50% to ``v1`` crossing the trip point, both over edges 1 to 9. The coupled copy's Q extremes are reported
+apart and don't decide the point.
+
+The run that made the table::
+
+    python3 -m ixolap.proof ixo_ovdff_1 --table doc/proof_ixo_ovdff_1.rst
+
+It made 180 simulations in 233 s on 3 jobs of an 8-core machine (11.4 processor minutes). All 90 points
+capture without flow-through. Over all points T_OV runs from 71 ps (ff, 1.32 V, -40 C) to 194 ps (ss,
+1.08 V, -40 C), and T_C1 reaches 88 ps (ss, 1.08 V, -40 C). The ratio of T_OV to T_C1 stays between 1.96 and
+2.14 at every point, so the stacked clk' generator tracks the discharge of ``v1`` over process, supply and
+temperature. The largest overlap that avoids flow-through is not searched by this proof; that is the second
+bench of deck 4 (finding R7).
+
+Under coupling, Q holds within 10% at every point with the 140 ps clock (worst 6.1% while holding 0 at ff,
+1.32 V, 125 C, and 90.6% while holding 1 at ss, 1.08 V, 125 C). With the 18.6 ps clock it does not: Q rises to
+41% of VDD and falls to 53% at ss, 1.08 V, 125 C. For comparison, the kit's sg13g2_dfrbpq_1 in the same
+stress at tt, 1.20 V, 25 C (one ngspice run, kit netlist, 8 fF from CLK to Q) rose to 35% and fell to 53%,
+against 30% and 59% for ixo_ovdff_1 at that point. A _1 output can't hold 8 fF from an 18.6 ps edge to 10%.
+This stays open as ``miss:coupling:ixo_ovdff_1_sharp_clock`` until the coupling bench fixes its clock edge.
+
+.. include:: proof_ixo_ovdff_1.rst
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R1
+     - high
+     - T_C1 taken to 50% of VDD passed a cell that never captured
+     - T_C1 is taken to the trip point of the second stage with its keepers, and capture is simulated directly
+     - The schematic proof measures T_C1 to the trip point and simulates capture at 45 points. Deck 4, its
+       unit tests and the second bench are not written yet (row ``review:R1``).
+   * - R2
+     - high
+     - one long-channel clk' inverter could not hold T_OV in the window
+     - stacked minimum-length clk' pull-down, CLK buffered in the cell, sizes from a 45-point proof
+     - The schematic proof above: 90 of 90 points pass, T_OV over T_C1 between 1.96 and 2.14.
+   * - R3
+     - high
+     - no cell worked at a 2.5 ns clock slew
+     - a CLK max_transition below 150 ps, proven at every point
+     - The proof at 140 ps, and the Liberty max_transition of CLK, which signoff's liberty check reads. The
+       TSPC sweep waits for ixo_tspcdff_1 (row ``review:R3``).
+   * - R4
+     - high
+     - deck 4's chain misses the toggle loop and inverting paths
+     - deck 4 finds every output-to-PDN path with its polarity
+     - Deck 4 is not written yet (row ``review:R4``).
+   * - R5
+     - high
+     - D = 1, 1, 0 lost a 1 at tt, ss and ff
+     - (5) and 1, 1, 0 in deck 4, second stage sized by (6), hold from a search on each data edge, block hold
+       repair at slow and fast
+     - The proof runs 1, 1, 0 at every point. The characteriser finds hold on each data edge by a bracketed
+       search, and signoff's arcs check simulates it again. Deck 4 and the block are not built yet (row
+       ``review:R5``).
+   * - R6
+     - medium
+     - the floating-node time at the slow corner is 46 times that at ff, 1.32 V, 125 C
+     - the fast corner signs off, and the dynamic-hold rows run at -40 C and 125 C
+     - The dynamic-hold rows wait for the TSPC cells and the hold bench (row ``review:R6``).
+   * - R7
+     - medium
+     - the window bound at corners that no bench ran
+     - the second bench runs at typ, slow and every binding corner
+     - The second bench is not written yet (row ``review:R7``).
+   * - R8
+     - high
+     - deck 1 flagged every clean overlap cell and missed removed precharge devices
+     - the precharge rule applies to gate-driving nodes, stack nodes are precharged through their clocked
+       NMOS, keepers are found by their feedback loop
+     - Deck 1 is not written yet (row ``review:R8``).
+   * - R9
+     - high
+     - the first plan needed about 38 core-hours
+     - 3 by 3 constraint tables, six-step searches, several instances a transient, one thread a run
+     - Every CI step prints its simulation count and time. The run on a 2-core machine is not measured yet
+       (row ``review:R9``).
+   * - R10
+     - medium
+     - an overlap divide-by-2 misses div2_fmax
+     - ixo_div2_1 is a TSPC toggle cell
+     - ixo_div2_1 and its toggle bench are not built yet (row ``review:R10``).
+   * - R11
+     - low
+     - Magic's default Via1 and Metal2 pads break M2.d
+     - viasrc, viadrn and viagate 0, gate contacts at one end
+     - signoff's drc check on ixo_ovdff_1.
+   * - R12
+     - medium
+     - 8 ps left in (3) at ff, 125 C
+     - tracking clk' generator, T_skew and T_jitter in deck 4, block skew within the budget
+     - Deck 4 and the block are not built yet (row ``review:R12``).
+
+Cases of the second review
+--------------------------
+
+The second review read the plan without simulating. Its cases are kept here as S1 to S6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - case
+     - status
+   * - S1
+     - A mux2 cell holding Q = 1 into the A input of a NAND2 cell: the longest Q dip into the fastest receiver.
+       The proof and deck 4 must run every ordered pair of overlap cells into every data input, including a
+       held 1, and take each cell's window over all senders.
+     - Not built yet: ixo_ovdffmux2_1, ixo_ovdffnand2_1 and deck 4 don't exist (row ``review:S1``). In
+       ixo_ovdff_1 the second stage drives ``x`` and Q follows through two static inverters, so a short dip
+       of ``x`` is filtered before it reaches a receiver.
+   * - S2
+     - A glitch on a held output level escapes the coupling rows, and divider outputs are clocks.
+     - The proof's coupled copy holds five 0s and five 1s and takes Q's extremes over the whole period. The
+       coupling bench and the divider rows are not built yet (row ``review:S2``).
+   * - S3
+     - A weak keeper can't hold Q low against 8 fF from CLK.
+     - Still open, and listed. Q now has a static driver and the proof measures the coupled peak at the
+       sharpest edge and the smallest load, but at 18.6 ps the peak reaches 41% of VDD, as it does for the
+       kit's flip-flop (row ``miss:coupling:ixo_ovdff_1_sharp_clock``).
+   * - S4
+     - A dynamic-hold bench that keeps D still hides the leakiest case.
+     - Not built yet: the hold bench and the TSPC cells don't exist (row ``review:S4``).
+   * - S5
+     - No bench checks that the dividers leave every power-up state.
+     - Not built yet: the dividers don't exist (row ``review:S5``).
+   * - S6
+     - The clock-input buffer is never run with a slow or reduced-swing input.
+     - Not built yet: ixo_clkinbuf_1 doesn't exist (row ``review:S6``).

@@ -1,0 +1,1 @@
+# ixolap package

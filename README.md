@@ -1,0 +1,52 @@
+# ixolap
+
+ixolap is a set of KLayout rule decks for dynamic sequential cells in IHP SG13G2, with a small cell library that
+proves them. The kit's DRC and LVS check geometry and connectivity; the decks find what those miss in TSPC and
+overlap-clocked flip-flops, such as a missing precharge device or a clk' brought in from outside the cell. The
+library is generated from source, characterised from extracted netlists and signed off at three corners.
+
+This release holds one cell, ixo_ovdff_1. The other eight cells and the four decks are on the pending list.
+
+## Tools
+
+You need the machine's EDA tools on PATH: `signoff`, `ngspice`, `magic`, `netgen` and `klayout`, with the IHP
+SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff` is the project's sign-off command: it runs the kit's DRC and
+LVS, extraction, Liberty and arc checks and the specification rows, and it compares the locked limits. Its last
+line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. While items stay on
+`signoff/pending`, the verdict is `SIGNOFF OPEN`.
+
+## Commands
+
+Both commands do their own set-up on a fresh machine (a virtual environment in `build/venv` with the package and
+pytest).
+
+| command | what it does |
+|---|---|
+| `make library` | proves the overlap cells at 45 PVT points, generates the layouts and LEF, extracts, characterises into `build/`, and runs `signoff run signoff/ixolap.toml` |
+| `make test` | `make library`, then the unit tests; `.ci/run` calls this |
+
+`make views` copies the built LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and
+`verilog/`. Run it after a change that moves them, and commit the result; signoff's rebuilt check compares
+the committed views with the ones just built.
+
+## Cells
+
+| cell | function | sites | area (um2) | devices |
+|---|---|---|---|---|
+| ixo_ovdff_1 | D flip-flop, rising CLK, overlap-clocked with its own clk' | | | 30 |
+
+The table below compares ixo_ovdff_1 with the kit's smallest flip-flop at the typical corner (tt, 1.20 V, 25 C).
+
+| figure | ixo_ovdff_1 | sg13g2_dfrbpq_1 |
+|---|---|---|
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `ixolap/` | the package: the schematic proof (`proof.py`), the layout generator (`layout/`) and the characteriser (`characterize/`) |
+| `cells/NAME/` | one folder a cell: schematic, layout source and cell data |
+| `lef/`, `lib/`, `verilog/` | committed views, generated |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest; `tests/cases` for inputs the project writes, `tests/fixtures` for files from elsewhere |
+| `doc/` | the design review with the schematic proof |
