@@ -11,7 +11,7 @@ STEP = @echo "== $@ ($$(date +%T))"
 
 .PHONY: library test setup proof layout lef extract characterise signoff pytest views clean
 
-library: setup proof layout lef extract characterise signoff
+library: setup layout lef extract proof characterise signoff
 test: library pytest
 
 setup: $(VENV)/ready
@@ -21,9 +21,10 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
 	touch $@
 
-proof: setup
+# Prove the overlap cells again on their extracted netlists
+proof: extract
 	$(STEP)
-	for cell in $(OVERLAP); do $(PYTHON) -m ixolap.proof $$cell --jobs $(JOBS) --out build/proof || exit 1; done
+	for cell in $(OVERLAP); do $(PYTHON) -m ixolap.proof $$cell --jobs $(JOBS) --out build/proof --netlist build/extracted/$$cell.spice || exit 1; done
 
 layout: setup
 	$(STEP)
@@ -38,7 +39,7 @@ extract: layout
 	$(STEP)
 	@start=$$(date +%s); signoff extract $(CONFIG) $(CELLS) && echo "extract: $(words $(CELLS)) cells in $$(( $$(date +%s) - start )) s"
 
-characterise: extract lef
+characterise: proof lef
 	$(STEP)
 	$(PYTHON) -m ixolap.characterize $(CELLS) --jobs $(JOBS)
 

@@ -94,6 +94,19 @@ stress at tt, 1.20 V, 25 C (one ngspice run, kit netlist, 8 fF from CLK to Q) ro
 against 30% and 59% for ixo_ovdff_1 at that point. A _1 output can't hold 8 fF from an 18.6 ps edge to 10%.
 This stays open as ``miss:coupling:ixo_ovdff_1_sharp_clock`` until the coupling bench fixes its clock edge.
 
+The same proof on the netlist that ``signoff extract`` writes from the layout, which CI runs on every change::
+
+    python3 -m ixolap.proof ixo_ovdff_1 --netlist build/extracted/ixo_ovdff_1.spice
+
+also passed at all 90 points (236 s on 3 jobs). Extraction loads the clk' generator more than the first stage,
+so T_OV grows to 106 to 306 ps while T_C1 reaches 98 ps, and the ratio of T_OV to T_C1 rises to between 2.8 and
+3.2. To see how much of the maximum side is left, the extracted cell was run at ff, 1.32 V, 125 C and at fs,
+1.32 V, 125 C with extra capacitance on ``ckx`` (a probe, not part of the proof; ``ckx`` drives the two
+sharpening inverters). At ff, T_OV of 118 to 123 ps passes, 146 to 152 ps (2 fF more) still passes, and 172 to
+178 ps (4 fF more) lets the rising Q of the first copy through the second copy at edge 3. At fs, 147 to 154 ps
+passes and 209 to 217 ps flows through. The flow-through margin at ff, 1.32 V, 125 C is therefore between 29
+and 49 ps, which is the budget for clock skew between overlap cells until deck 4 computes it (finding R12).
+
 .. include:: proof_ixo_ovdff_1.rst
 
 Findings of the first review

@@ -9,11 +9,12 @@ import numpy as np
 import pytest
 
 from ixolap.characterize import corners, liberty, search, tables, verilog
-from ixolap.characterize.cell import Cell
+from ixolap.characterize.benches import Drive
+from ixolap.characterize.cell import Cell, CellError, evaluate
 from ixolap.characterize.characterise import Grid
 from ixolap.characterize.corners import TYPICAL
-from ixolap.characterize.measure import Characteriser, Pace
-from ixolap.characterize.ngspice import Simulator
+from ixolap.characterize.measure import Characteriser, Pace, Race, physical
+from ixolap.characterize.ngspice import Simulator, solvable
 from ixolap.characterize.waveform import MeasurementError, crossing, crossings, transition
 
 PS, FF = 1e-12, 1e-15
@@ -130,6 +131,24 @@ def test_worst_takes_the_largest_in_either_order():
         search.worst([])
 
 
+# Race trials
+
+def test_setup_and_hold_trials_that_move_data_together_share_an_instance():
+    setup, hold = (Race(kind, "D", 1, 20 * PS, 100 * PS, 0) for kind in ("setup", "hold"))
+    assert physical(setup, 30 * PS) == physical(hold, -30 * PS)
+    assert physical(setup, 30 * PS) != physical(hold, 30 * PS)
+    assert physical(setup, 30 * PS) != physical(Race("setup", "D", 1, 20 * PS, 100 * PS, 1), 30 * PS)
+
+
+def test_a_pulse_shorter_than_its_edges_stays_short_of_the_rail():
+    drive = Drive(0).pulse(100 * PS, 20 * PS, 30 * PS)
+    times = np.linspace(0, 300, 3001) * PS
+    peak = drive.share(times).max()
+    print(f"a 20 ps pulse on 50 ps edges peaks at {peak:.3f} of the swing")
+    assert peak == pytest.approx(20 / 50, abs=1e-3)
+    assert drive.share([0.0, 300 * PS]).tolist() == [0.0, 0.0]
+
+
 # Table assembly
 
 def test_table_orders_its_indices():
@@ -153,6 +172,26 @@ def test_table_missing_a_point_raises():
 def test_table_with_a_point_off_its_grid_raises():
     with pytest.raises(tables.TableError):
         tables.assemble({1.0: 5.0, 2.0: 6.0, 2.5: 7.0}, (1.0, 2.0))
+
+
+# Netlist preparation
+
+def test_small_resistors_are_raised_and_hashes_renamed(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A B\nR1 A n#1 1m\nR2 n#1 B 25\nR3 B A rppd w=1u\n.ends\n")
+    found = solvable(netlist, tmp_path / "runs", 0.05).read_text().splitlines()
+    assert found[1:4] == ["R1 A n_h1 0.05", "R2 n_h1 B 25", "R3 B A rppd w=1u"]
+    clean = tmp_path / "clean.spice"
+    clean.write_text(".subckt clean A B\nR1 A B 10\n.ends\n")
+    assert solvable(clean, tmp_path / "runs", 0.05) == clean.resolve()
+
+
+def test_function_precedence():
+    assert evaluate("!A & B", {"A": 0, "B": 1}) == 1
+    assert evaluate("!(A & B)", {"A": 1, "B": 1}) == 0
+    assert evaluate("A | B & C", {"A": 1, "B": 0, "C": 0}) == 1
+    with pytest.raises(CellError):
+        evaluate("A & E", {"A": 1})
 
 
 # Liberty
@@ -281,8 +320,8 @@ def test_d_capacitance_by_charge_matches_hand_bounds_and_small_signal(tmp_path):
     netlist.write_text(GATE)
     cell = Cell("gate_probe", ["CLK", "D", "Q", "VDD", "VSS"], "CLK", ["D"], ["Q"], "D", 100 * PS)
     grid = Grid((20 * PS, 100 * PS), (1 * FF, 10 * FF), (20 * PS, 100 * PS), (20 * PS, 100 * PS))
-    sim = Simulator(tmp_path / "runs", TYPICAL, netlist, jobs=1)
-    found = Characteriser(sim, cell, cell.ports, grid).capacitance_run(Pace(100 * PS, 100 * PS))
+    simulator = Simulator(tmp_path / "runs", TYPICAL, netlist, jobs=1)
+    found = Characteriser(simulator, cell, cell.ports, grid).capacitance_run(Pace(100 * PS, 100 * PS))
     least, most = hand_gate_bounds(0.74e-6, 0.13e-6)
     average = small_signal_average(tmp_path / "ac", TYPICAL.vdd)
     print(f"D by hand: {least / FF:.3f} to {most / FF:.3f} fF; by AC averaged over the swing: {average / FF:.3f} fF")
@@ -290,4 +329,4 @@ def test_d_capacitance_by_charge_matches_hand_bounds_and_small_signal(tmp_path):
         print(f"D {edge} by charge: {found['D'][edge] / FF:.3f} fF")
         assert least < found["D"][edge] < most
         assert found["D"][edge] == pytest.approx(average, rel=0.05)
-    assert sim.count == 1
+    assert simulator.count == 1

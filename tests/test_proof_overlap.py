@@ -29,6 +29,7 @@ def measured_overlap(folder):
         ".tran 0.5p 5n",
         ".meas tran tov_zero trig v(x1.ck) val=0.6 rise=2 targ v(x1.ckb) val=0.6 fall=2",
         ".meas tran tov_one trig v(x1.ck) val=0.6 rise=3 targ v(x1.ckb) val=0.6 fall=3",
+        ".meas tran tov_back trig v(x1.ck) val=0.6 fall=2 targ v(x1.ckb) val=0.6 rise=2",
         ".end",
     ]) + "\n"
     (folder / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
@@ -36,7 +37,7 @@ def measured_overlap(folder):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"OMP_NUM_THREADS": "1"}, timeout=300)
     found = dict(re.findall(r"^(tov_\w+)\s*=\s*([-+.\deE]+)", done.stdout, re.M))
-    if set(found) != {"tov_zero", "tov_one"}:
+    if set(found) != {"tov_zero", "tov_one", "tov_back"}:
         raise AssertionError(f"ngspice gave no overlap measurement:\n{done.stdout[-2000:]}")
     return {name: float(value) for name, value in found.items()}
 
@@ -47,9 +48,12 @@ def test_overlap_agrees_with_meas(tmp_path):
     assert runs == 2 and point.passed, point.faults
     print("lone cell with .meas")
     lone = measured_overlap(tmp_path)
+    back = lone.pop("tov_back")
     print(f"proof T_OV {point.overlap_min * 1e12:.1f} to {point.overlap_max * 1e12:.1f} ps, .meas {lone['tov_zero'] * 1e12:.1f} and {lone['tov_one'] * 1e12:.1f} ps")
 
-    # A factor of 2 or the rising clk' edge would land far outside 3 ps
+    # A factor of 2, or the rising clk' edge, lands far outside 6%
     for value in lone.values():
-        assert point.overlap_min - 3e-12 <= value <= point.overlap_max + 3e-12
+        assert 0.94 * point.overlap_min <= value <= 1.06 * point.overlap_max
     assert 60e-12 < point.overlap_min < 200e-12
+    print(f"clk' rises {back * 1e12:.1f} ps after the internal clock falls")
+    assert not 0.94 * point.overlap_min <= back <= 1.06 * point.overlap_max

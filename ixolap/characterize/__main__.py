@@ -8,7 +8,11 @@ import time
 from pathlib import Path
 
 from . import cell as cells
-from . import corners, liberty, summary, verilog
+from . import corners, liberty, search, summary, tables, verilog
+from .cell import CellError
+from .liberty import LibertyError
+from .ngspice import SimulationError
+from .waveform import MeasurementError
 from .characterise import characterise, load, save
 
 
@@ -27,7 +31,6 @@ def arguments(argv):
 
 
 def areas(names, lefs, given):
-    """Cell areas from LEF macros, or from CELL=UM2 arguments."""
     found = {}
     for text in given:
         name, _, value = text.partition("=")
@@ -62,7 +65,7 @@ def main(argv=None):
     # characterise each corner
     results = {}
     for corner in chosen:
-        started, runs, cpu = time.monotonic(), 0, 0.0
+        started, runs, processor = time.monotonic(), 0, 0.0
         print(f"{corner.name}: {len(cell_data)} cells, {options.jobs} jobs", flush=True)
         for cell in cell_data:
             path = build / "char" / corner.name / f"{cell.name}.json"
@@ -72,9 +75,12 @@ def main(argv=None):
                 found = characterise(cell, ports[cell.name], corner, netlists[cell.name], build / "char" / corner.name / cell.name,
                                      options.jobs, report=lambda text: print(text, flush=True))
                 save(found, path)
-            runs, cpu = runs + found["runs"], cpu + found["processor_seconds"]
+            runs, processor = runs + found["runs"], processor + found["processor_seconds"]
             results.setdefault(corner.name, {})[cell.name] = found
-        print(f"{corner.name}: {runs} ngspice runs in {time.monotonic() - started:.0f} s, {cpu / 60:.1f} processor minutes", flush=True)
+        if options.from_results:
+            print(f"{corner.name}: results of {runs} earlier ngspice runs read", flush=True)
+        else:
+            print(f"{corner.name}: {runs} ngspice runs in {time.monotonic() - started:.0f} s, {processor / 60:.1f} processor minutes", flush=True)
 
     # write Liberty for each corner
     for corner in chosen:
@@ -108,4 +114,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (CellError, LibertyError, MeasurementError, SimulationError, search.BracketError, tables.TableError) as error:
+        sys.exit(f"characterisation failed: {error}")

@@ -56,7 +56,7 @@ class Drive:
         corners = sorted({0.0, *(t for middle, slew, _ in self.edges for t in (middle - ramp(slew) / 2, middle + ramp(slew) / 2))})
         if any(t < 0 for t in corners):
             raise MeasurementError(f"source {name} has an edge before time zero")
-        values = self.share(corners) * vdd
+        values = np.round(self.share(corners) * vdd, 9)
         pairs = [f"{t:.9g} {v:.9g}" for t, v in zip(corners, values)]
         rows = [" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
         return f"{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
@@ -64,7 +64,7 @@ class Drive:
 
 @dataclass
 class Dut:
-    """One instance of the cell with its own sources and supply, so that each draws a charge of its own."""
+    """An instance with sources and a supply of its own, so that each charge can be told apart."""
 
     name: str
     drives: dict
@@ -79,8 +79,6 @@ class Dut:
 
 
 class Bench:
-    """The instances, sources and probes of one run."""
-
     def __init__(self, cell, corner, ports):
         self.cell, self.corner, self.ports = cell, corner, ports
         self.duts = []
@@ -120,15 +118,10 @@ class Bench:
                 found += [f"i({dut.supply()})"] + [f"i(v{pin.lower()}_{dut.name})" for pin in dut.drives]
         return found
 
-    def end(self, settle):
-        return max(middle + ramp(slew) for dut in self.duts for drive in dut.drives.values() for middle, slew, _ in drive.edges) + settle
-
 
 class Record:
-    """The waves of one instance, with the helpers that measurements need."""
-
-    def __init__(self, waves, dut, cell, vdd):
-        self.waves, self.dut, self.cell, self.vdd = waves, dut, cell, vdd
+    def __init__(self, waves, dut, vdd):
+        self.waves, self.dut, self.vdd = waves, dut, vdd
         self.time = waves.time
 
     def volts(self, pin):
@@ -144,7 +137,6 @@ class Record:
         return waveform.level_at(self.time, self.volts(pin), time)
 
     def level(self, pin, time):
-        """0 or 1 within SETTLED of a rail, else None."""
         share = self.at(pin, time) / self.vdd
         return 0 if share <= SETTLED else 1 if share >= 1 - SETTLED else None
 
@@ -165,11 +157,11 @@ class Record:
 
     def energy(self, start, stop):
         """What the supply delivers from start to stop, and how long that is, for leakage to be taken off."""
-        return self.vdd * waveform.charge(self.time, self.supply_current(), start, stop), stop - start
+        return self.vdd * waveform.integral(self.time, self.supply_current(), start, stop), stop - start
 
     def charge(self, pin, start, stop):
-        return waveform.charge(self.time, self.pin_current(pin), start, stop)
+        return waveform.integral(self.time, self.pin_current(pin), start, stop)
 
 
 def records(waves, bench):
-    return {dut.name: Record(waves, dut, bench.cell, bench.corner.vdd) for dut in bench.duts}
+    return {dut.name: Record(waves, dut, bench.corner.vdd) for dut in bench.duts}

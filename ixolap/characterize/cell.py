@@ -37,11 +37,9 @@ class Cell:
         return [self.clock, *self.inputs, *self.outputs]
 
     def state(self, levels):
-        """The next state for input levels {pin: 0 or 1}."""
         return evaluate(self.next_state, levels)
 
     def vectors(self):
-        """Every assignment of the data inputs."""
         return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
 
     def sensitising(self, pin):
@@ -131,7 +129,8 @@ def read(path):
 
 
 def subckt_ports(netlist, name):
-    """The port order of subckt name in a SPICE netlist, with continuation lines joined."""
+    if not Path(netlist).is_file():
+        raise CellError(f"netlist {netlist} is missing; `signoff extract` writes it")
     text = Path(netlist).read_text(errors="replace")
     lines = []
     for line in text.splitlines():

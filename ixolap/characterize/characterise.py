@@ -10,12 +10,14 @@ from . import search, tables
 from .benches import QUICK, ramp
 from .liberty import GENERATOR
 from .measure import EDGE_NAMES, Characteriser, Pace, Race
-from .ngspice import Simulator
+from .ngspice import Simulator, solvable
 
 FIRST_SLEW = 0.0186e-9
 LOADS = (0.001e-12, 0.005e-12, 0.015e-12, 0.035e-12, 0.075e-12)
 DATA_SLEWS = (0.0186e-9, 0.1e-9, 0.3e-9)
 CALIBRATION_PHASE = 4e-9
+TRANSIENT_OHMS = 0.05
+LEAKAGE_OHMS = 1.0
 
 
 @dataclass
@@ -35,11 +37,10 @@ def grid_for(cell):
 
 
 def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
-    """Every figure of one cell at one corner, as plain data for the Liberty writer."""
     started = time.monotonic()
-    sim = Simulator(folder, corner, netlist, jobs)
+    simulator = Simulator(folder, corner, solvable(netlist, folder, TRANSIENT_OHMS), jobs)
     grid = grid_for(cell)
-    work = Characteriser(sim, cell, ports, grid, report)
+    work = Characteriser(simulator, cell, ports, grid, report)
 
     # find how long the output takes to settle
     pace = work.calibrate(CALIBRATION_PHASE)
@@ -49,10 +50,10 @@ def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
     # reach each state, then run delay, capacitance and leakage benches side by side
     states = work.states_run(pace)
     tasks = [lambda slew=slew: work.delay_run(slew, pace, states) for slew in grid.clock_slews]
-    tasks += [lambda: work.capacitance_run(pace), lambda: work.leakage_run(states)]
-    done = sim.map(lambda task: task(), tasks)
+    tasks += [lambda: work.capacitance_run(pace), lambda: work.leakage_run(states, solvable(netlist, folder, LEAKAGE_OHMS))]
+    done = simulator.map(lambda task: task(), tasks)
     delays, capacitance, leakage = done[:len(grid.clock_slews)], done[-2], done[-1]
-    report(f"  {corner.name} {cell.name}: delay tables, pin capacitance and leakage done ({sim.count} runs)")
+    report(f"  {corner.name} {cell.name}: delay tables, pin capacitance and leakage done ({simulator.count} runs)")
 
     # assemble delay tables
     figures = {}
@@ -95,7 +96,7 @@ def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
                 race = Race(kind, cell.clock, 1 if kind == "high" else 0, clock_slew, QUICK, prior)
                 races.append(race)
                 brackets[race] = (2e-12, light[clock_slew] + ramp(clock_slew))
-    found = work.constraints(races, brackets, pace, states, "races")
+    found = work.constraints(races, brackets, pace, states)
 
     # keep the worst stored level for each entry
     constraints = {}
@@ -113,7 +114,7 @@ def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
         pulses[kind] = tables.assemble(points, grid.constraint_clock_slews, name=f"{cell.name} {kind} pulse")
 
     seconds = time.monotonic() - started
-    report(f"  {corner.name} {cell.name}: {sim.count} ngspice runs, {seconds:.0f} s, {sim.processor:.0f} s of processor time")
+    report(f"  {corner.name} {cell.name}: {simulator.count} ngspice runs, {seconds:.0f} s, {simulator.processor:.0f} s of processor time")
     return {
         "grid": grid,
         "tables": figures,
@@ -123,9 +124,9 @@ def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
         "capacitance": capacitance,
         "leakage": leakage,
         "pace": pace,
-        "runs": sim.count,
+        "runs": simulator.count,
         "seconds": seconds,
-        "processor_seconds": sim.processor,
+        "processor_seconds": simulator.processor,
     }
 
 

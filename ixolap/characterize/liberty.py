@@ -59,8 +59,6 @@ class Writer:
 
 @dataclass
 class Library:
-    """What the writer needs of one corner: its name and conditions, the grid, and each cell's figures."""
-
     name: str
     vdd: float
     temp: float
@@ -68,7 +66,6 @@ class Library:
 
 
 def write(library, source):
-    """Liberty text for library; source names what the figures were measured on."""
     if not library.cells:
         raise LibertyError(f"{library.name} has no cell")
     grid = library.cells[0]["grid"]
@@ -247,7 +244,6 @@ class Group:
         return found[0]
 
     def values(self):
-        """The numbers of a table group, shaped by its indices."""
         rows = [[float(word) for word in text.split(",")] for text in self.complex.get("values", [])]
         index_2 = self.complex.get("index_2")
         try:
@@ -277,7 +273,6 @@ def tokens(text):
 
 
 def read(text):
-    """The top group of a Liberty text; anything that is not well formed raises."""
     words = list(tokens(text))
     position = 0
 

@@ -46,14 +46,13 @@ def when(cell, levels):
 
 
 def phase(settle, slew):
-    """A clock phase long enough for the output to settle after an edge of this slew."""
     return 1.25 * settle + ramp(slew) + 50e-12
 
 
 class Characteriser:
-    def __init__(self, sim, cell, ports, grid, report=print):
-        self.sim, self.cell, self.ports, self.grid, self.report = sim, cell, ports, grid, report
-        self.corner, self.vdd = sim.corner, sim.corner.vdd
+    def __init__(self, simulator, cell, ports, grid, report=print):
+        self.simulator, self.cell, self.ports, self.grid, self.report = simulator, cell, ports, grid, report
+        self.corner, self.vdd = simulator.corner, simulator.corner.vdd
         self.zero = next((vector for vector in cell.vectors() if cell.state(vector) == 0), None)
         self.one = next((vector for vector in cell.vectors() if cell.state(vector) == 1), None)
         if self.zero is None or self.one is None:
@@ -72,7 +71,8 @@ class Characteriser:
             drives[pin].to(level, time, slew)
 
     def clocked(self, edges, slew):
-        clock = Drive(0)
+        edges = list(edges)
+        clock = Drive(1 - edges[0][1] if edges else 0)
         for time, level in edges:
             clock.to(level, time, slew)
         return clock
@@ -90,7 +90,7 @@ class Characteriser:
             self.move(drives, self.one, events[1] + length / 2)
             self.move(drives, self.zero, events[3] + length / 2)
             bench.add(Dut(name, drives, load))
-        waves = self.sim.transient("calibrate", bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP)
+        waves = self.simulator.transient("calibrate", bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP)
         found = {name: max(self.settling(record, events[2], events[3], 1), self.settling(record, events[4], stop, 0))
                  for name, record in records(waves, bench).items()}
         return Pace(found["light"], found["heavy"])
@@ -111,25 +111,30 @@ class Characteriser:
         """An instance a load, and two that hold their level through the clock edges for the clock's own energy."""
         length = ramp(slew)
         high = low = phase(pace.heavy, slew)
-        t2 = START + length / 2
+
+        # start with the clock high, so that floating nodes hold what a clock phase left on them
+        f1 = START + length / 2
+        t2 = f1 + low
         f2 = t2 + high
         t3 = f2 + low
         f3 = t3 + high
         stop = f3 + low
-        edges = ((t2, 1), (f2, 0), (t3, 1), (f3, 0))
+        edges = ((f1, 0), (t2, 1), (f2, 0), (t3, 1), (f3, 0))
         bench = self.bench()
         for k, load in enumerate(self.grid.loads):
-            drives = self.drives(self.one, self.clocked(edges, slew))
+            clock = self.clocked(edges, slew)
+            drives = self.drives(self.zero, clock)
+            self.move(drives, self.one, f1 + low / 2)
             self.move(drives, self.zero, f2 + low / 2)
             dut = bench.add(Dut(f"load{k}", drives, load))
-            dut.extra += self.start_in(states, {self.cell.clock: 0} | self.one | {self.output: 0}, dut)
+            dut.extra += self.start_in(states, {self.cell.clock: 1} | self.zero | {self.output: 0}, dut)
         for name, held, other in (("hold0", self.zero, self.one), ("hold1", self.one, self.zero)):
             drives = self.drives(held, self.clocked(edges, slew))
             self.move(drives, other, t2 + high / 2)
             self.move(drives, held, f2 + low / 2)
             dut = bench.add(Dut(name, drives, self.light))
-            dut.extra += self.start_in(states, {self.cell.clock: 0} | held | {self.output: self.cell.state(held)}, dut)
-        waves = self.sim.transient(f"delay/slew{self.grid.clock_slews.index(slew)}", bench.body(), bench.probes(), stop, MAXSTEP)
+            dut.extra += self.start_in(states, {self.cell.clock: 1} | held | {self.output: self.cell.state(held)}, dut)
+        waves = self.simulator.transient(f"delay/slew{self.grid.clock_slews.index(slew)}", bench.body(), bench.probes(), stop, MAXSTEP)
         found = records(waves, bench)
 
         # measure each load's arcs
@@ -194,7 +199,7 @@ class Characteriser:
                     dut = bench.add(Dut(f"{pin.lower()}clock{clock_level}stored{stored}", drives, self.light))
                     samples += [(dut.name, pin, times[0], times[1], level == 0), (dut.name, pin, times[1], times[2], level == 1)]
         stop = t1 + 2 * high + 2 * low
-        waves = self.sim.transient("capacitance", bench.body(), bench.probes(), stop, MAXSTEP)
+        waves = self.simulator.transient("capacitance", bench.body(), bench.probes(), stop, MAXSTEP)
         found = records(waves, bench)
         charges = {}
         for name, pin, time, following, rising in samples:
@@ -221,23 +226,21 @@ class Characteriser:
                     levels = {self.cell.clock: clock_level} | vector | {self.output: stored}
                     states[when(self.cell, levels)] = (dut.name, levels)
         stop = t1 + 2 * high
-        waves = self.sim.transient("states", bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP, after=["wrnodev nodes.txt"])
+        waves = self.simulator.transient("states", bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP, after=["wrnodev nodes.txt"])
         found = records(waves, bench)
         for state, (name, levels) in states.items():
             found[name].settled(self.output, levels[self.output], stop, f"state {state} is held")
-        return States(states, (self.sim.folder / "states/nodes.txt").read_text())
+        return States(states, (self.simulator.folder / "states/nodes.txt").read_text())
 
     def start_in(self, states, levels, dut):
-        """Node guesses that start dut in the state of levels."""
         return states.guesses(states.names[when(self.cell, levels)][0], dut, self.cell.outputs)
 
-    def leakage_run(self, states):
-        """Power from all sources in an operating point held in each state."""
+    def leakage_run(self, states, netlist=None):
         bench, found = self.bench(), {}
         for state, (source, levels) in states.names.items():
             dut = bench.add(Dut(source, {pin: Drive(level) for pin, level in levels.items() if pin != self.output}, self.light))
             dut.extra += states.guesses(source, dut, self.cell.outputs)
-        waves = self.sim.operating_point("leakage", bench.body(), bench.probes())
+        waves = self.simulator.operating_point("leakage", bench.body(), bench.probes(), netlist)
         for dut, (state, (_, levels)) in zip(bench.duts, states.names.items()):
             volts = float(waves[f"v({dut.node(self.output)})"][0])
             if abs(volts - levels[self.output] * self.vdd) > 0.1 * self.vdd:
@@ -278,7 +281,6 @@ class Characteriser:
         return dut, first, last, target
 
     def race_start(self, race, offset):
-        """The race's first clock edge, late enough for data that moves before it."""
         lead = ramp(race.clock_slew) / 2
         if race.kind == "setup":
             lead = max(lead, offset + ramp(race.data_slew) / 2)
@@ -286,34 +288,40 @@ class Characteriser:
             lead = max(lead, -offset + ramp(race.data_slew) / 2)
         return START + lead
 
-    def race_runs(self, trials, pace, states, stem):
-        """Pass flags for [(race, offset)], in runs of at most RACE_BATCH instances."""
-        count = max(self.sim.jobs, -(-len(trials) // RACE_BATCH))
-        size = -(-len(trials) // count)
+    def race_runs(self, trials, pace, states, step):
+        # share an instance between a setup and a hold trial whose data moves at the same time
+        members = {}
+        for k, trial in enumerate(trials):
+            members.setdefault(physical(*trial), []).append(k)
+        count = max(self.simulator.jobs, -(-len(members) // RACE_BATCH))
+        size = -(-len(members) // count)
 
         # group trials whose edges fall together, since a run steps finely wherever any instance moves
-        order = sorted(range(len(trials)), key=lambda k: timing_key(*trials[k]))
-        groups = [order[k:k + size] for k in range(0, len(order), size)]
-        flags = self.sim.map(lambda item: self.race_run([trials[k] for k in item[1]], pace, states, f"{stem}-{item[0]}"), enumerate(groups))
+        order = sorted(members, key=lambda key: timing_key(*trials[members[key][0]]))
+        groups = [[[(k, *trials[k]) for k in members[key]] for key in order[j:j + size]] for j in range(0, len(order), size)]
+        self.report(f"    {self.corner.name} {self.cell.name} races, step {step} of {1 + search.STEPS}: "
+                    f"{len(trials)} trials on {len(members)} instances in {len(groups)} runs")
         found = {}
-        for group, group_flags in zip(groups, flags):
-            found.update(zip(group, group_flags))
+        for flags in self.simulator.map(lambda item: self.race_run(item[1], pace, states, f"races/step{step}-{item[0]}"), enumerate(groups)):
+            found.update(flags)
         return [found[k] for k in range(len(trials))]
 
-    def race_run(self, trials, pace, states, name):
-        start_race = max(self.race_start(race, offset) for race, offset in trials)
+    def race_run(self, shared, pace, states, name):
+        """Flags by trial number for [[(number, race, offset)] that share an instance]."""
+        start_race = max(self.race_start(race, offset) for trials in shared for _, race, offset in trials)
         bench, plans, stop = self.bench(), [], 0.0
-        for k, (race, offset) in enumerate(trials):
-            dut, first, last, target = self.race_dut(f"r{k}", race, offset, start_race, states)
+        for j, trials in enumerate(shared):
+            for k, race, offset in trials:
+                dut, first, last, target = self.race_dut(f"r{j}", race, offset, start_race, states)
+                plans.append((k, dut, race, first, target))
             bench.add(dut)
-            plans.append((dut, race, first, target))
             stop = max(stop, last + pace.light + 50e-12)
-        waves = self.sim.transient(f"races/{name}", bench.body(), bench.probes(currents=False), stop, MAXSTEP, options=COARSE)
+        waves = self.simulator.transient(name, bench.body(), bench.probes(currents=False), stop, MAXSTEP, options=COARSE)
         found = records(waves, bench)
 
         # judge as a retest would: the right level at the end, and no glitch past half the swing on a level that stands
-        flags = []
-        for dut, race, first, target in plans:
+        flags = {}
+        for k, dut, race, first, target in plans:
             record = found[dut.name]
             record.settled(self.output, race.prior, first - MARGIN, f"the race ({race.label})")
             inside = record.time >= first
@@ -321,25 +329,30 @@ class Characteriser:
             works = away[-1] < WRONG
             if race.prior == target:
                 works = works and away.max() < GLITCH
-            flags.append(bool(works))
+            flags[k] = bool(works)
         return flags
 
-    def constraints(self, races, brackets, pace, states, stem):
-        """The passing offset of each race, searched in lockstep."""
+    def constraints(self, races, brackets, pace, states):
         searches = {search.Search(race.label, *brackets[race]): race for race in races}
         step = [0]
 
         def evaluate(asked):
             step[0] += 1
-            self.report(f"    {self.corner.name} {self.cell.name} {stem}: step {step[0]} of {1 + search.STEPS}, {len(asked)} instances")
-            return self.race_runs([(searches[owner], offset) for owner, offset in asked], pace, states, f"{stem}/step{step[0] - 1}")
+            return self.race_runs([(searches[owner], offset) for owner, offset in asked], pace, states, step[0])
 
         values = search.run(list(searches), evaluate)
         return dict(zip(searches.values(), values))
 
 
+def physical(race, offset):
+    """What is simulated: a setup trial at x and a hold trial at -x move the data at the same time."""
+    if race.kind in ("setup", "hold"):
+        moved = -offset if race.kind == "setup" else offset
+        return ("data", race.pin, race.edge, race.clock_slew, race.data_slew, race.prior, round(moved * 1e15))
+    return (race.kind, race.pin, race.clock_slew, race.prior, round(offset * 1e15))
+
+
 def timing_key(race, offset):
-    """Where the race's data edge lies against its clock edge."""
     if race.kind == "setup":
         return (0, -offset, race.clock_slew)
     if race.kind == "hold":
@@ -348,8 +361,6 @@ def timing_key(race, offset):
 
 
 class States:
-    """Node voltages of instances held in each state, by state."""
-
     def __init__(self, names, text):
         self.names = names
         self.volts = dict(re.findall(r"^\.ic v\((\S+)\) = (\S+)", text, re.M))

@@ -29,8 +29,6 @@ class SimulationError(RuntimeError):
 
 @dataclass
 class Waves:
-    """Vectors of one run by probe name, with time first for a transient."""
-
     names: list
     data: np.ndarray
 
@@ -46,8 +44,6 @@ class Waves:
 
 
 class Simulator:
-    """Writes each deck into its own run folder and counts the runs."""
-
     def __init__(self, folder, corner, netlist, jobs=1):
         self.folder, self.corner, self.netlist = Path(folder), corner, Path(netlist).resolve()
         self.jobs = max(1, int(jobs))
@@ -57,8 +53,8 @@ class Simulator:
         if not shutil.which("ngspice"):
             raise SimulationError("ngspice is not on PATH")
 
-    def deck(self, title, body, control, options=FINE):
-        lines = [f"* {title}", *corners.model_lines(self.corner), f'.include "{self.netlist}"', f"{OPTIONS} {options}", *body,
+    def deck(self, title, body, control, options=FINE, netlist=None):
+        lines = [f"* {title}", *corners.model_lines(self.corner), f'.include "{Path(netlist).resolve() if netlist else self.netlist}"', f"{OPTIONS} {options}", *body,
                  ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10", *control, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
@@ -70,17 +66,17 @@ class Simulator:
             raise SimulationError(f"{self.folder / name}: the run stopped at {waves.time[-1]:.4g} s of {stop:.4g} s")
         return waves
 
-    def operating_point(self, name, body, probes):
+    def operating_point(self, name, body, probes, netlist=None):
         control = ["op", f"wrdata waves.txt {' '.join(probes)}"]
-        return self._run(name, body, control, ["index", *probes])
+        return self._run(name, body, control, ["index", *probes], netlist=netlist)
 
-    def _run(self, name, body, control, names, options=FINE):
+    def _run(self, name, body, control, names, options=FINE, netlist=None):
         folder = self.folder / name
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         (folder / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
-        (folder / "deck.cir").write_text(self.deck(f"ixolap characterisation, {self.corner.name}, {name}", body, control, options))
+        (folder / "deck.cir").write_text(self.deck(f"ixolap characterisation, {self.corner.name}, {name}", body, control, options, netlist))
         environment = os.environ | {"OMP_NUM_THREADS": "1"}
         with open(folder / "ngspice.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
@@ -98,12 +94,40 @@ class Simulator:
         return read_waves(folder / "waves.txt", names)
 
     def map(self, function, items):
-        """function over items, at most jobs at a time, in order."""
         items = list(items)
         if self.jobs == 1 or len(items) < 2:
             return [function(item) for item in items]
         with ThreadPoolExecutor(self.jobs) as pool:
             return list(pool.map(function, items))
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.lower())
+    if not found:
+        return None
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(found[1]) * scale.get(found[2], 1.0)
+
+
+def solvable(netlist, folder, ohms):
+    """A copy of the netlist with no resistor under ohms and no # in a node name, or the netlist itself if it needs neither.
+
+    Extracted resistors of micro-ohms stall ngspice and swamp leakage with rounding, and wrnodev leaves out
+    the nodes that Magic names with a #.
+    """
+    netlist = Path(netlist).resolve()
+    text = netlist.read_text(errors="replace")
+    small = lambda value: (number := spice_number(value)) is not None and number < ohms
+    raised = re.sub(r"(?im)^(r\S*\s+\S+\s+\S+\s+)(\S+)", lambda match: f"{match[1]}{ohms:g}" if small(match[2]) else match[0], text)
+    raised = raised.replace("#", "_h")
+    if raised == text:
+        return netlist
+    if re.search(r"(?im)^\.(inc|lib)", text):
+        raise SimulationError(f"{netlist} includes other files, so a copy with its small resistors raised cannot be made")
+    path = Path(folder) / f"{netlist.stem}.{ohms:g}ohm.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(raised)
+    return path.resolve()
 
 
 def read_waves(path, names):

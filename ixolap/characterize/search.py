@@ -32,9 +32,9 @@ class Search:
         if len(offsets) != len(passed) or len(offsets) != self.comb_size:
             raise BracketError(f"{self.name}: the comb has {len(passed)} results for {self.comb_size} offsets")
         if not passed[-1]:
-            raise BracketError(f"{self.name}: the passing end {self.passing * 1e12:.1f} ps fails")
+            raise BracketError(f"{self.name}: the passing end {self.passing * 1e12:.1f} ps fails; the cell does not work there, or the bracket is too narrow")
         if passed[0]:
-            raise BracketError(f"{self.name}: the failing end {self.failing * 1e12:.1f} ps passes")
+            raise BracketError(f"{self.name}: the failing end {self.failing * 1e12:.1f} ps passes; the bracket is too narrow")
 
         # walk in from the passing end to the first failure
         edge = len(passed) - 1

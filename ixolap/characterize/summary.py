@@ -6,7 +6,6 @@ NS, FF, PW, FJ = 1e-9, 1e-15, 1e-12, 1e-15
 
 
 def corner_figures(results, cells):
-    """Per cell: CLK to Q at the middle of the tables, the worst setup and hold, pulse widths, pin capacitance and leakage."""
     found = {}
     for cell in cells:
         result = results[cell.name]

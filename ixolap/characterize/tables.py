@@ -37,7 +37,6 @@ def axis(values, name):
 
 
 def assemble(points, index_1, index_2=None, name="table"):
-    """A table from {(first, second): value}, or {first: value} with one axis; every grid point must be there."""
     first = axis(index_1, f"{name} index_1")
     second = axis(index_2, f"{name} index_2") if index_2 is not None else ()
     keys = [(a, b) for a in first for b in second] if second else list(first)

@@ -29,7 +29,6 @@ def crossing(time, volts, level, edge, start=-np.inf, stop=np.inf, name="signal"
 
 
 def transition(time, volts, edge, rails, lower=0.2, upper=0.8, start=-np.inf, stop=np.inf, name="signal"):
-    """Time from the lower to the upper threshold on a rise, or from the upper to the lower on a fall."""
     low, high = rails
     first, second = (lower, upper) if edge else (upper, lower)
     begin = crossing(time, volts, low + first * (high - low), edge, start, stop, name)
@@ -42,7 +41,6 @@ def level_at(time, volts, when):
 
 
 def integral(time, values, start, stop):
-    """Trapezoidal integral from start to stop, with the end samples interpolated."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(f"integral from {start * 1e12:.1f} ps to {stop * 1e12:.1f} ps lies outside the run")
@@ -51,7 +49,3 @@ def integral(time, values, start, stop):
     samples = np.interp(points, time, values)
     return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(points)))
 
-
-def charge(time, amperes, start, stop, standing=0.0):
-    """Charge delivered from start to stop, less a standing current."""
-    return integral(time, amperes, start, stop) - standing * (stop - start)
