@@ -73,19 +73,22 @@ the high phase and at the end of the low phase, ``v1`` falls below the trip poin
 ``v1`` stays above the trip point while a 0 is captured. The second copy's check is the flow-through check:
 it must hold the first copy's previous bit while the first copy's Q moves. The 1, 1, 0 sequence is the
 lost-1 case of finding R5. T_OV is ``ck`` rising at 50% to ``ckb`` falling at 50%, and T_C1 is ``ck`` rising at
-50% to ``v1`` crossing the trip point, both over edges 1 to 9. The coupled copy's Q extremes are reported
-apart and don't decide the point.
+50% to ``v1`` crossing the trip point, both over all ten edges. The first edge starts from the DC operating
+point, where leakage has charged the pull-down node ``n1`` close to VDD, so it gives the slowest T_C1. The
+table also gives the smallest distance between ``v1`` and the trip point while a 0 is captured. The coupled
+copy's Q extremes are reported apart and don't decide the point.
 
 The run that made the table::
 
-    python3 -m ixolap.proof ixo_ovdff_1 --table doc/proof_ixo_ovdff_1.rst
+    python3 -m ixolap.proof ixo_ovdff_1 --jobs 8 --table doc/proof_ixo_ovdff_1.rst
 
-It made 180 simulations in 233 s on 3 jobs of an 8-core machine (11.4 processor minutes). All 90 points
-capture without flow-through. Over all points T_OV runs from 71 ps (ff, 1.32 V, -40 C) to 194 ps (ss,
-1.08 V, -40 C), and T_C1 reaches 88 ps (ss, 1.08 V, -40 C). The ratio of T_OV to T_C1 stays between 1.96 and
-2.14 at every point, so the stacked clk' generator tracks the discharge of ``v1`` over process, supply and
-temperature. The largest overlap that avoids flow-through is not searched by this proof; that is the second
-bench of deck 4 (finding R7).
+It made 180 simulations in 109 s on 8 jobs (13.9 processor minutes). All 90 points capture without
+flow-through. Over all points T_OV runs from 71 ps (ff, 1.32 V, -40 C) to 201 ps (ss, 1.08 V, -40 C), and
+T_C1 reaches 96 ps (ss, 1.08 V, -40 C, first edge). The ratio of T_OV to T_C1 stays between 1.81 (sf, 1.08 V,
+-40 C) and 2.12 (fs, 1.32 V, 125 C), so the stacked clk' generator tracks the discharge of ``v1`` over
+process, supply and temperature. The smallest distance of ``v1`` above the trip point while a 0 is captured
+after a 1 is 129 mV (ff, 1.08 V, 125 C, 140 ps clock). The largest overlap that avoids flow-through is not
+searched by this proof; that is the second bench of deck 4 (finding R7).
 
 Under coupling, Q holds within 10% at every point with the 140 ps clock (worst 6.1% while holding 0 at ff,
 1.32 V, 125 C, and 90.6% while holding 1 at ss, 1.08 V, 125 C). With the 18.6 ps clock it does not: Q rises to
@@ -98,9 +101,10 @@ The same proof on the netlist that ``signoff extract`` writes from the layout, w
 
     python3 -m ixolap.proof ixo_ovdff_1 --netlist build/extracted/ixo_ovdff_1.spice
 
-also passed at all 90 points (236 s on 3 jobs). Extraction loads the clk' generator more than the first stage,
-so T_OV grows to 106 to 306 ps while T_C1 reaches 98 ps, and the ratio of T_OV to T_C1 rises to between 2.8 and
-3.2. To see how much of the maximum side is left, the extracted cell was run at ff, 1.32 V, 125 C and at fs,
+also passed at all 90 points (167 s on 6 jobs). Extraction loads the clk' generator more than the first stage,
+so T_OV grows to 106 to 306 ps while T_C1 reaches 107 ps (ss, 1.08 V, -40 C, first edge), and the ratio of T_OV
+to T_C1 rises to between 2.60 and 3.15. The drain and wiring capacitance on ``v1`` also damps the dip while a 0
+is captured after a 1: the smallest distance above the trip point is 236 mV (ff, 1.08 V, 125 C). To see how much of the maximum side is left, the extracted cell was run at ff, 1.32 V, 125 C and at fs,
 1.32 V, 125 C with extra capacitance on ``ckx`` (a probe, not part of the proof; ``ckx`` drives the two
 sharpening inverters). At ff, T_OV of 118 to 123 ps passes, 146 to 152 ps (2 fF more) still passes, and 172 to
 178 ps (4 fF more) lets the rising Q of the first copy through the second copy at edge 3. At fs, 147 to 154 ps
@@ -130,7 +134,7 @@ Findings of the first review
      - high
      - one long-channel clk' inverter could not hold T_OV in the window
      - stacked minimum-length clk' pull-down, CLK buffered in the cell, sizes from a 45-point proof
-     - The schematic proof above: 90 of 90 points pass, T_OV over T_C1 between 1.96 and 2.14.
+     - The schematic proof above: 90 of 90 points pass, T_OV over T_C1 between 1.81 and 2.12.
    * - R3
      - high
      - no cell worked at a 2.5 ns clock slew
@@ -224,3 +228,74 @@ The second review read the plan without simulating. Its cases are kept here as S
    * - S6
      - The clock-input buffer is never run with a slow or reduced-swing input.
      - Not built yet: ixo_clkinbuf_1 doesn't exist (row ``review:S6``).
+
+Review of the as-built cell
+---------------------------
+
+The changes from the plan listed under "ixo_ovdff_1 as built" went to one reviewer who had no part in them and
+saw only the requirements and the change. The reviewer ran schematic-level ngspice benches of their own and
+reran the proof's bench at all 90 points with a finer time step (agreement within about 2 ps). No fault of
+high severity was found. The findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - severity
+     - failing case
+     - disposition
+   * - V1
+     - medium
+     - When a 0 follows a 1, ``v1`` floats during the overlap and is pulled down about 0.35 V by the falling
+       ``x`` and the ``ckb`` edge. The margin to the trip point was 127 mV at ff, 1.08 V, 125 C (140 ps
+       clock). 1 fF of added coupling from ``ckx`` took ``v1`` below the trip point, and 2 fF from ``ckx`` or
+       3 fF from ``ckb`` made the cell capture 1 instead of 0. The clocked keepers hold ``v1`` in both steady
+       phases, so a two-phase floating-node analysis in deck 1 would not list it.
+     - The proof now reports this margin at every point (129 mV worst on the schematic). The extracted cell,
+       with 0.55 fF of wiring coupling from clock nets to ``v1``, passes at all 90 points. Deck 1 must treat
+       the overlap as a phase of its own, with ``ckd`` as a late true clock, and set the coupling limit of
+       ``v1`` from this margin (row ``review:V1``).
+   * - V2
+     - medium
+     - Read from the netlist, not run. The clocked keepers put clock-gated devices of both polarities on
+       ``v1`` and ``x``. Under the plan's wording the ``x``-gated pull-up stack on ``v1`` is neither a
+       precharge device nor a keeper; counted as a data pull-up it would hide a removed precharge PMOS, and a
+       deck 2 that takes every clock-gated PMOS on ``v1`` as precharge would flag the inverted-clock device.
+       The architecture document still describes the planned cell.
+     - Decks 1 and 2 are not written yet. A series stack with one device gated from a feedback loop must count
+       as a keeper, whatever clocks gate the others, and deck 2's polarity rule applies to the precharge
+       PMOS, the footer and the evaluation switch only (row ``review:V2``). This page describes the cell as
+       built.
+   * - V3
+     - low to medium
+     - Metastability resolves slowly. At ss, 1.08 V, -40 C, with D falling 181.259 ps after the CLK edge,
+       ``v1`` and ``x`` sat near mid-supply for about 4 ns and Q rose about 4.9 ns after the edge with no
+       clock edge. The resolution time constant is about 0.25 to 0.35 ns there and about 50 ps at tt.
+     - Open. The cell must not sample an asynchronous input; the block's modulus word must be loaded
+       synchronously. No metastability bench exists yet (row ``review:V3``).
+   * - V4
+     - low
+     - T_C1 left out the first edge, which is the slowest (96 ps at ss, 1.08 V, -40 C against 88 ps), and the
+       smallest T_OV over T_C1 is 1.81, not 1.96.
+     - Fixed. The proof takes T_OV and T_C1 over all ten edges, and the numbers on this page are from that run.
+   * - V5
+     - low to medium
+     - The corpus kind "clk' inverter shortened until capture fails" is hard to build here: a single 0.3 um
+       device in place of the stack still captures at ss, 1.08 V, -40 C, and a 1.0 um device fails only at
+       sf, 1.08 V, -40 C on the first edge.
+     - Open until the corpus is built. The mutation must be defined for this topology (for example by
+       bypassing the two sharpening inverters), and deck 4 must pick its minimum-side binding corner by the
+       ratio of T_OV to T_C1 as well as by T_C1 (row ``review:V5``).
+   * - V6
+     - low
+     - The coupling figure is a transient peak, where Table IV of the paper gives static levels. A Q spike of
+       39.2% of VDD at ss, 1.08 V, 125 C did not upset a following copy (its ``v1`` fell only to 1.026 V
+       against a trip point of 0.548 V) at the four points run.
+     - Open until the coupling bench exists. The bench keeps the 18.6 ps edge and adds the check that a
+       following copy is not upset (row ``review:V6``).
+
+The reviewer also found sound: clock skew between copies of 47 to 127 ps before failure, depending on the
+corner (far above the 8 ps of finding R12); state kept for 10 us with the clock stopped high and low at ff,
+sf and fs at 1.32 V, 125 C and ss at 1.08 V, -40 C; no flip of a held 1 by CLK runt pulses of 20 to 150 ps;
+Q following D from the first edge after a 1 us supply ramp; and a correct receiving copy behind a 500 ohm,
+100 fF wire at ff and a 2 kohm, 200 fF wire at ss.

@@ -42,6 +42,7 @@ class Point:
     overlap_min: float = float("nan")
     overlap_max: float = float("nan")
     discharge_max: float = float("nan")
+    zero_margin: float = float("nan")
     high_frac: float = float("nan")
     low_frac: float = float("nan")
     faults: list = field(default_factory=list)
@@ -99,7 +100,7 @@ def judge(point, time, waves, trip):
     """Capture, hold, flow-through and coupling verdicts of one chain run, with T_OV and T_C1."""
     vdd, edges = point.vdd, len(BITS)
     level = lambda name, when: float(np.interp(when, time, waves[name]))
-    overlaps, discharges, faults = [], [], []
+    overlaps, discharges, margins, faults = [], [], [], []
     if time[-1] < pin_edge(edges - 1) + PERIOD - SAMPLE:
         raise MeasurementError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the last sample")
 
@@ -110,8 +111,7 @@ def judge(point, time, waves, trip):
         low_end = pin_edge(k) + PERIOD - SAMPLE
         clock = first_crossing(time, waves["ck1"], vdd / 2, 1, start, high_end, f"internal clock at edge {k}")
         clkb = first_crossing(time, waves["ckb1"], vdd / 2, 0, clock, high_end, f"clk' at edge {k}")
-        if k:
-            overlaps.append(clkb - clock)
+        overlaps.append(clkb - clock)
 
         # Check both copies against the bit each should hold
         for copy, bit in ((1, BITS[k]), (2, BITS[k - 1] if k else None)):
@@ -127,10 +127,12 @@ def judge(point, time, waves, trip):
                 fall = crossings(time, v1, trip, 0, clock, high_end)
                 if not fall:
                     faults.append(f"edge {k}: V1 of copy {copy} never fell below the trip point {trip:.3f} V")
-                elif k:
+                else:
                     discharges.append(fall[0] - clock)
-            elif np.min(v1[window]) < trip:
-                faults.append(f"edge {k}: V1 of copy {copy} dipped to {np.min(v1[window]):.3f} V, below the trip point")
+            else:
+                margins.append(np.min(v1[window]) - trip)
+                if margins[-1] < 0:
+                    faults.append(f"edge {k}: V1 of copy {copy} dipped to {np.min(v1[window]):.3f} V, below the trip point")
 
     # Take the coupled copy's extremes over held bits
     zeros = (time >= pin_edge(1) - PERIOD / 4) & (time < pin_edge(5) - PERIOD / 4)
@@ -146,6 +148,7 @@ def judge(point, time, waves, trip):
     point.trip = trip
     point.overlap_min, point.overlap_max = min(overlaps), max(overlaps)
     point.discharge_max = max(discharges) if discharges else float("inf")
+    point.zero_margin = min(margins) if margins else float("nan")
     point.faults = faults
     return point
 
@@ -196,6 +199,7 @@ def table(results, command):
         "     - trip (V)",
         "     - T_OV (ps)",
         "     - T_C1 max (ps)",
+        "     - V1 over trip, holding 0 (mV)",
         "     - result",
         "     - coupled Q low / high (% VDD)",
     ]
@@ -208,6 +212,7 @@ def table(results, command):
             f"     - {point.trip:.3f}",
             f"     - {point.overlap_min * 1e12:.0f} to {point.overlap_max * 1e12:.0f}",
             f"     - {point.discharge_max * 1e12:.0f}",
+            f"     - {point.zero_margin * 1e3:.0f}",
             "     - pass" if point.passed else f"     - FAIL: {'; '.join(point.faults[:2])}",
             f"     - {point.low_frac * 100:.1f} / {point.high_frac * 100:.1f}" + ("" if point.holds else " (over 10%)"),
         ]

@@ -79,9 +79,11 @@ def test_v1_that_stays_above_trip_fails_capture():
 
 def test_v1_dip_on_a_zero_just_past_trip():
     print("V1 dip while capturing 0")
-    assert run(zero_dip=TRIP + 0.001).passed
+    passed = run(zero_dip=TRIP + 0.001)
+    assert passed.passed and passed.zero_margin == pytest.approx(0.001, abs=1e-4)
     failed = run(zero_dip=TRIP - 0.001)
     assert any("dipped" in fault for fault in failed.faults)
+    assert failed.zero_margin == pytest.approx(-0.001, abs=1e-4)
 
 
 def test_coupled_levels_just_past_limits():

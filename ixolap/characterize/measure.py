@@ -14,6 +14,7 @@ EDGE_NAMES = {1: "rise", 0: "fall"}
 MARGIN = 5e-12
 START = 20e-12
 RACE_BATCH = 10
+RACE_RUNS = 4
 
 
 @dataclass
@@ -293,7 +294,9 @@ class Characteriser:
         members = {}
         for k, trial in enumerate(trials):
             members.setdefault(physical(*trial), []).append(k)
-        count = max(self.simulator.jobs, -(-len(members) // RACE_BATCH))
+        # Fix the grouping by count, never by jobs: instances that share a run share its time steps,
+        # so another grouping moves the constraint figures by a few percent.
+        count = max(RACE_RUNS, -(-len(members) // RACE_BATCH))
         size = -(-len(members) // count)
 
         # group trials whose edges fall together, since a run steps finely wherever any instance moves

@@ -31,14 +31,36 @@ the committed views with the ones just built.
 
 ## Cells
 
-| cell | function | sites | area (um2) | devices |
-|---|---|---|---|---|
-| ixo_ovdff_1 | D flip-flop, rising CLK, overlap-clocked with its own clk' | | | 30 |
+| cell | function | sites | area (um2) | devices | CLK max transition |
+|---|---|---|---|---|---|
+| ixo_ovdff_1 | D flip-flop, rising CLK, overlap-clocked with its own clk' | 23 | 41.73 | 30 | 140 ps |
 
-The table below compares ixo_ovdff_1 with the kit's smallest flip-flop at the typical corner (tt, 1.20 V, 25 C).
+The table compares ixo_ovdff_1 with the kit's smallest flip-flop at the typical corner (tt, 1.20 V, 25 C),
+with a 79.3 ps clock slew and 15 fF on Q. The ixo_ovdff_1 figures come from `make library` on the commit that
+added this table (`build/char/summary.json`, characterised from `signoff extract`'s netlist), and the area from
+`lef/ixolap.lef`. The kit figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, with the delays
+interpolated to the same point, and from its LEF.
 
 | figure | ixo_ovdff_1 | sg13g2_dfrbpq_1 |
 |---|---|---|
+| area | 41.73 um2 (23 sites) | 48.99 um2 (27 sites) |
+| devices | 30 | 28 |
+| CLK to Q, rising / falling | 315 / 351 ps | 227 / 218 ps |
+| setup of D, worst table entry | -107 ps | |
+| hold of D, worst table entry | 264 ps | |
+| minimum CLK pulse, high / low | 178 / 182 ps | |
+| CLK / D capacitance | 2.67 / 1.16 fF | 2.77 / 1.42 fF |
+| leakage, mean over states | 306 pW | 511 pW |
+| reset | none | RESET_B |
+
+The overlap cell trades clock-to-Q delay for a negative setup time: D may still change while the internal
+clock rises, and it must hold until the overlap ends. Its hold time is therefore long, and a block that uses it
+must repair hold at the slow and fast corners. The kit's setup and hold tables mix D and RESET_B arcs and are
+not compared here.
+
+Don't let an overlap cell sample an asynchronous input. Its first stage regenerates only through minimum-size
+keepers, so a metastable capture can take several nanoseconds to resolve at ss, 1.08 V, -40 C (design review,
+finding V3).
 
 ## Layout of the repository
 
