@@ -174,8 +174,9 @@ Findings of the first review
      - high
      - the first plan needed about 38 core-hours
      - 3 by 3 constraint tables, six-step searches, several instances a transient, one thread a run
-     - Every CI step prints its simulation count and time. The run on a 2-core machine is not measured yet
-       (row ``review:R9``).
+     - Every CI step prints its simulation count and time. With ixo_ovdff_1 alone, ``.ci/run`` took 351 s on
+       8 cores and 945 s on 2 cores (the run restricted to two cores with taskset). At that cost nine cells
+       would not fit the budget (row ``review:R9``).
    * - R10
      - medium
      - an overlap divide-by-2 misses div2_fmax

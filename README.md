@@ -62,6 +62,12 @@ Don't let an overlap cell sample an asynchronous input. Its first stage regenera
 keepers, so a metastable capture can take several nanoseconds to resolve at ss, 1.08 V, -40 C (design review,
 finding V3).
 
+## Run time
+
+`.ci/run` on a clean clone with only ixo_ovdff_1 took 351 s on 8 cores and 945 s with the same run held to two
+cores. On 8 cores, the proof made 180 simulations in 117 s, characterisation made 165 runs at three corners in
+about 160 s, and `signoff run` took 34 s.
+
 ## Layout of the repository
 
 | folder | contents |
