@@ -6,10 +6,11 @@ PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS := $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
 OVERLAP := $(notdir $(patsubst %/cell.toml,%,$(shell grep -l 'family = "overlap"' cells/*/cell.toml)))
+TSPC := $(notdir $(patsubst %/cell.toml,%,$(shell grep -l 'family = "tspc"' cells/*/cell.toml)))
 CONFIG := signoff/ixolap.toml
 STEP = @echo "== $@ ($$(date +%T))"
 
-.PHONY: library test setup proof layout lef extract characterise signoff pytest views clean
+.PHONY: library test setup proof sweep layout lef extract characterise signoff pytest views clean
 
 library: setup layout lef extract proof characterise signoff
 test: library pytest
@@ -25,6 +26,11 @@ $(VENV)/ready: pyproject.toml
 proof: extract
 	$(STEP)
 	for cell in $(OVERLAP); do $(PYTHON) -m ixolap.proof $$cell --jobs $(JOBS) --out build/proof --netlist build/extracted/$$cell.spice || exit 1; done
+
+# Sweep the TSPC schematics at 45 PVT points and write their tables for the design review
+sweep: setup
+	$(STEP)
+	for cell in $(TSPC); do $(PYTHON) -m ixolap.sweep $$cell --jobs $(JOBS) --out build/sweep/schematic --table doc/sweep_$$cell.rst || exit 1; done
 
 layout: setup
 	$(STEP)
