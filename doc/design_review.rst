@@ -113,6 +113,79 @@ and 49 ps, which is the budget for clock skew between overlap cells until deck 4
 
 .. include:: proof_ixo_ovdff_1.rst
 
+ixo_tspcdff_1 and ixo_div2_1 as built
+-------------------------------------
+
+Both TSPC cells are the nine-transistor positive-edge TSPC flip-flop with a static inverter on Q, 11 devices in
+10 sites. The first stage is a PMOS stack on D and CLK over an NMOS on D, so ``x`` follows the inverse of D
+while CLK is low and can only fall while CLK is high. The second stage precharges ``y`` while CLK is low and
+discharges it through ``x`` and a CLK footer while CLK is high. The third stage drives ``z`` from ``y`` through
+a PMOS and a stack of a CLK NMOS over a ``y`` NMOS, so ``z`` floats while CLK is low. Q is the inverse of
+``z``, so no dynamic node drives a routed wire. ixo_div2_1 is the same circuit with ``z`` in place of D, so
+its next state is the inverse of its state. It has no reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - devices (W in um, L = 0.13 um)
+   * - first
+     - PMOS on D 0.6, PMOS on CLK 0.6, NMOS on D 0.3
+   * - second
+     - precharge PMOS on CLK 0.4, NMOS on ``x`` 0.6, footer NMOS on CLK 0.6
+   * - third
+     - PMOS on ``y`` 0.6, NMOS on CLK 0.5, NMOS on ``y`` 0.5
+   * - output
+     - PMOS 1.12, NMOS 0.74
+
+In the third stage the CLK NMOS sits next to ``z``, so the stack node is held low through the ``y`` NMOS while
+CLK is low and ``z`` is not shared with it in that phase. The precharge PMOS is the smallest device of the
+second stage, which keeps the rise of ``y`` slow while the third stage's CLK NMOS is still on after the
+falling clock edge. In the sweep below a held Q moved at most 3.3% of VDD with the 140 ps clock slew, where
+this falling-edge race is longest, and 4.8% with the 18.6 ps slew. The CLK pin's maximum transition is 140 ps for both cells.
+
+Corner sweep of the TSPC cells
+------------------------------
+
+``ixolap/sweep.py`` simulates each TSPC cell at the 45 PVT points of the overlap proof and at two CLK slews
+(18.6 ps and the 140 ps maximum transition), before layout on the schematic (finding R3). ``make sweep`` writes
+the two tables below from the schematics.
+
+For ixo_tspcdff_1, two copies run in a chain (Q of the first drives D of the second, 2 fF on the last Q) with
+a 1 ns clock period and D = 1, 1, 0, 1, 0, 0, 1, 1, 0, 1. D moves 20 ps after each clock ramp has ended, which
+is after the hold time at every point, so that the first-stage node floats for most of the high phase with
+the new D on its gate. A point passes when both copies hold the expected bit within 10% of VDD at the end of
+each clock phase and a Q that holds its bit moves less than 10% of VDD over the whole period.
+
+For ixo_div2_1, two copies run in a chain, the second clocked by Q of the first, for 16 input periods at 3 GHz
+with the 18.6 ps slew and at 1 GHz with the 140 ps slew (a 233 ps ramp does not fit in a 3 GHz half period).
+From the third input period on, Q must take a new level at every rising clock edge and cross mid-supply once.
+At the 18.6 ps slew a second run starts 16 copies from every combination of levels on ``x``, ``y`` and ``z``,
+set with .ic, eight with the clock starting low and eight with it starting high, and each must divide from
+its third input period on (second review, case 5). The chain run starts both copies with ``z`` high, because
+a floating ``z`` at the operating point leaves the second copy's clock at mid-supply and the operating point
+fails to converge on the extracted netlist.
+
+Both cells passed at all 90 points on the schematic. The slowest CLK to Q of ixo_tspcdff_1 was 237 ps (ss,
+1.08 V, -40 C, 140 ps clock). The same sweep on the netlists that ``signoff extract`` writes::
+
+    python3 -m ixolap.sweep ixo_tspcdff_1 --netlist build/extracted/ixo_tspcdff_1.spice
+    python3 -m ixolap.sweep ixo_div2_1 --netlist build/extracted/ixo_div2_1.spice
+
+passed at all 90 points for both cells. The slowest CLK to Q of the extracted ixo_tspcdff_1 was 235 ps at the
+same point, a held Q moved at most 3.3% of VDD, and every start of the extracted ixo_div2_1 divided by its
+third period at all 45 points. CI does not run the sweep (it costs about 2 and 5 processor-minutes for the two
+cells). signoff's logic and arcs checks and the toggle bench simulate both cells again at the three sign-off
+corners on every change.
+
+ixo_tspcdff_1:
+
+.. include:: sweep_ixo_tspcdff_1.rst
+
+ixo_div2_1:
+
+.. include:: sweep_ixo_div2_1.rst
+
 Findings of the first review
 ----------------------------
 
@@ -139,8 +212,8 @@ Findings of the first review
      - high
      - no cell worked at a 2.5 ns clock slew
      - a CLK max_transition below 150 ps, proven at every point
-     - The proof at 140 ps, and the Liberty max_transition of CLK, which signoff's liberty check reads. The
-       TSPC sweep waits for ixo_tspcdff_1 (row ``review:R3``).
+     - The proof at 140 ps, the TSPC sweep at 140 ps, and the Liberty max_transition of CLK, which signoff's
+       liberty check reads. Deck 4 at the maximum slew waits for deck 4 (row ``review:R3``).
    * - R4
      - high
      - deck 4's chain misses the toggle loop and inverting paths
@@ -181,7 +254,9 @@ Findings of the first review
      - medium
      - an overlap divide-by-2 misses div2_fmax
      - ixo_div2_1 is a TSPC toggle cell
-     - ixo_div2_1 and its toggle bench are not built yet (row ``review:R10``).
+     - The toggle bench under ``signoff run`` measures div2_fmax at every corner (4.32 GHz at slow on the
+       extracted ixo_div2_1). The divider study's row for the overlap toggle cell is not measured yet (row
+       ``review:R10``).
    * - R11
      - low
      - Magic's default Via1 and Metal2 pads break M2.d
@@ -192,6 +267,48 @@ Findings of the first review
      - 8 ps left in (3) at ff, 125 C
      - tracking clk' generator, T_skew and T_jitter in deck 4, block skew within the budget
      - Deck 4 and the block are not built yet (row ``review:R12``).
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - P1
+     - high
+     - a keeper rule based only on feedback loops makes the second-stage PMOS of ixo_ovdff_1 a keeper of
+       ``x``, so deck 1 flags every clean overlap cell
+     - nets are ordered by data flow from the data pins, and a keeper's loop gate lies downstream of its node
+     - Deck 1 and its unit test on the clean ixo_ovdff_1 netlist are not written yet (row ``review:P1``).
+   * - P2
+     - high
+     - deck 4 built paths only into copies of the same cell, so the mux2 cell holding a 1 into the NAND2 cell
+       is never run
+     - deck 4 takes every overlap cell of the library together and every ordered sender-to-receiver pair
+     - Deck 4 and the mux2 and nand2 cells are not built yet (row ``review:P2``).
+   * - P3
+     - high
+     - the budget of 110 processor-minutes did not close, and an ngspice start costs as much as a short
+       transient
+     - each line is priced as run count times the cost of one run on two cores, and one ngspice process or
+       transient carries many benches
+     - Each issue's CI run on two cores, with the count and time of every step. The budget closes only with
+       all nine cells (row ``review:P3``).
+   * - P4
+     - medium
+     - with a static output stage Q settles to the rail before every edge, so static coupling rows can't fail
+     - the coupling rows judge Q's extremes over the whole period, and the static level is reported beside them
+     - The coupling bench is not built yet (row ``review:P4``).
+   * - P5
+     - medium
+     - a 150 ps edge can't be drawn at 3 GHz
+     - the duty bench runs a 0.8 V sine at 3 GHz and a 150 ps full-swing edge at 1 GHz
+     - The clock-input buffer and its bench are not built yet (row ``review:P5``).
 
 Cases of the second review
 --------------------------
@@ -225,7 +342,9 @@ The second review read the plan without simulating. Its cases are kept here as S
      - Not built yet: the hold bench and the TSPC cells don't exist (row ``review:S4``).
    * - S5
      - No bench checks that the dividers leave every power-up state.
-     - Not built yet: the dividers don't exist (row ``review:S5``).
+     - The TSPC sweep starts ixo_div2_1 from every combination of its stored nodes, with the clock low and
+       high, at all 45 points, and every start divides from its third input period. ixo_div23_1 and
+       ixo_div4_1 are not built yet (row ``review:S5``).
    * - S6
      - The clock-input buffer is never run with a slow or reduced-swing input.
      - Not built yet: ixo_clkinbuf_1 doesn't exist (row ``review:S6``).
