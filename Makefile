@@ -9,6 +9,7 @@ OVERLAP := $(notdir $(patsubst %/cell.toml,%,$(shell grep -l 'family = "overlap"
 TSPC := $(notdir $(patsubst %/cell.toml,%,$(shell grep -l 'family = "tspc"' cells/*/cell.toml)))
 CONFIG := signoff/ixolap.toml
 STEP = @echo "== $@ ($$(date +%T))"
+TIMED = @TIMEFORMAT="$@: %U s user and %S s system processor time, %R s wall"; time
 
 .PHONY: library test setup proof sweep layout lef extract characterise signoff pytest views clean
 
@@ -18,44 +19,43 @@ test: library pytest
 setup: $(VENV)/ready
 $(VENV)/ready: pyproject.toml
 	$(STEP)
-	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	$(TIMED) { python3 -m venv --system-site-packages $(VENV) && \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'; }
 	touch $@
 
 # Prove the overlap cells again on their extracted netlists
 proof: extract
 	$(STEP)
-	for cell in $(OVERLAP); do $(PYTHON) -m ixolap.proof $$cell --jobs $(JOBS) --out build/proof --netlist build/extracted/$$cell.spice || exit 1; done
+	$(TIMED) for cell in $(OVERLAP); do $(PYTHON) -m ixolap.proof $$cell --jobs $(JOBS) --out build/proof --netlist build/extracted/$$cell.spice || exit 1; done
 
 # Sweep the TSPC schematics at 45 PVT points and write their tables for the design review
 sweep: setup
 	$(STEP)
-	for cell in $(TSPC); do $(PYTHON) -m ixolap.sweep $$cell --jobs $(JOBS) --out build/sweep/schematic --table doc/sweep_$$cell.rst || exit 1; done
+	$(TIMED) for cell in $(TSPC); do $(PYTHON) -m ixolap.sweep $$cell --jobs $(JOBS) --out build/sweep/schematic --table doc/sweep_$$cell.rst || exit 1; done
 
 layout: setup
 	$(STEP)
-	@start=$$(date +%s); for cell in $(CELLS); do $(PYTHON) cells/$$cell/layout.py || exit 1; done; \
-	echo "layout: $(words $(CELLS)) cells in $$(( $$(date +%s) - start )) s"
+	$(TIMED) for cell in $(CELLS); do $(PYTHON) cells/$$cell/layout.py || exit 1; done
 
 lef: layout
 	$(STEP)
-	$(PYTHON) -m ixolap.layout.lef build/lef/ixolap.lef $(CELLS:%=build/gds/%.gds)
+	$(TIMED) $(PYTHON) -m ixolap.layout.lef build/lef/ixolap.lef $(CELLS:%=build/gds/%.gds)
 
 extract: layout
 	$(STEP)
-	@start=$$(date +%s); signoff extract $(CONFIG) $(CELLS) && echo "extract: $(words $(CELLS)) cells in $$(( $$(date +%s) - start )) s"
+	$(TIMED) signoff extract $(CONFIG) $(CELLS)
 
 characterise: proof lef
 	$(STEP)
-	$(PYTHON) -m ixolap.characterize $(CELLS) --jobs $(JOBS)
+	$(TIMED) $(PYTHON) -m ixolap.characterize $(CELLS) --jobs $(JOBS)
 
 signoff: characterise
 	$(STEP)
-	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; echo "signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+	$(TIMED) signoff run $(CONFIG)
 
 pytest: setup
 	$(STEP)
-	$(PYTHON) -m pytest -q tests
+	$(TIMED) $(PYTHON) -m pytest -q tests
 
 # Copy freshly built views over the committed ones, after a change that moves them
 views:

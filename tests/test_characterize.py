@@ -3,21 +3,27 @@
 import os
 import random
 import re
+import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ixolap.characterize import cell as cells
 from ixolap.characterize import corners, liberty, search, tables, verilog
-from ixolap.characterize.benches import Drive
+from ixolap.characterize.benches import Drive, Dut, ramp, records
 from ixolap.characterize.cell import Cell, CellError, evaluate
 from ixolap.characterize.characterise import Grid
 from ixolap.characterize.corners import TYPICAL
-from ixolap.characterize.measure import Characteriser, Pace, Race, physical
-from ixolap.characterize.ngspice import Simulator, solvable
+from ixolap.characterize.measure import (GLITCH, HELD, MARGIN, WATCH, WRONG, Characteriser, Pace, Pool, Race, States, Trial, left_rail, physical,
+                                         rail, works)
+from ixolap.characterize.ngspice import FINE, Simulator, solvable
 from ixolap.characterize.waveform import MeasurementError, crossing, crossings, transition
 
 PS, FF = 1e-12, 1e-15
+CASES = Path(__file__).parent / "cases"
+CELLS = Path(__file__).parent.parent / "cells"
 
 
 # Threshold crossings
@@ -330,3 +336,296 @@ def test_d_capacitance_by_charge_matches_hand_bounds_and_small_signal(tmp_path):
         assert least < found["D"][edge] < most
         assert found["D"][edge] == pytest.approx(average, rel=0.05)
     assert simulator.count == 1
+
+
+# Stored state and dividers
+
+def divider(next_state="!IQ"):
+    return Cell("tiny_div2", ["CLK", "Q", "VDD", "VSS"], "CLK", [], ["Q"], next_state, 100 * PS)
+
+
+def flip_flop():
+    return Cell("tiny_dff", ["CLK", "D", "Q", "VDD", "VSS"], "CLK", ["D"], ["Q"], "D", 100 * PS)
+
+
+def test_toggle_next_state_inverts_the_stored_level():
+    for function in ("!IQ", "IQN", "!(IQ)"):
+        cell = divider(function)
+        print(f"{function}: from 0 to {cell.state({}, 0)}, from 1 to {cell.state({}, 1)}")
+        assert cell.keeps_state
+        assert [cell.state({}, stored) for stored in (0, 1)] == [1, 0]
+        assert cell.vectors() == [{}]
+        assert cell.toggling() == {} and cell.setting(0) is None and cell.setting(1) is None
+        assert cell.capture(0, 1) == {} and cell.capture(1, 0) == {}
+        assert cell.keeping(0) is None and cell.keeping(1) is None
+
+
+def test_a_flip_flop_is_set_by_its_data_whatever_it_stores():
+    cell = flip_flop()
+    assert not cell.keeps_state
+    assert cell.setting(0) == {"D": 0} and cell.setting(1) == {"D": 1}
+    assert cell.toggling() is None
+    assert cell.keeping(0) == {"D": 0} and cell.capture(0, 1) == {"D": 1}
+    assert [cell.state({"D": level}) for level in (0, 1)] == [0, 1]
+
+
+def test_a_stored_state_with_no_level_or_an_unknown_name_fails():
+    with pytest.raises(CellError):
+        divider().state({})
+    with pytest.raises(CellError):
+        evaluate("!IQ & EN", {"IQ": 0, "IQN": 1})
+    with pytest.raises(CellError):
+        cells.read(CASES / "characterize_unknown_state.toml")
+    with pytest.raises(CellError):
+        divider("IQ").capture(0, 1)
+
+
+def test_the_divider_and_the_flip_flop_cell_data_read():
+    found = cells.read(CELLS / "ixo_div2_1" / "cell.toml")
+    assert found.keeps_state and found.inputs == [] and found.signals == ["CLK", "Q"]
+    assert not cells.read(CELLS / "ixo_tspcdff_1" / "cell.toml").keeps_state
+
+
+def test_garbled_or_missing_inputs_fail(tmp_path):
+    with pytest.raises(CellError):
+        cells.read(CASES / "characterize_garbled_cell.toml")
+    with pytest.raises(CellError):
+        cells.read(tmp_path / "cell.toml")
+    with pytest.raises(CellError):
+        cells.check_ports(divider(), tmp_path / "missing.spice")
+    with pytest.raises(MeasurementError):
+        States({}, (CASES / "characterize_garbled_nodes.txt").read_text())
+    text = tiny_divider_library().replace('next_state : "!IQ";', "")
+    with pytest.raises(liberty.LibertyError):
+        verilog.figures(liberty.read(text), "tiny_div2")
+
+
+def tiny_divider():
+    """The hand-made data set with no data pin, and clock power on falling edges only, as a divider has it."""
+    cell = tiny_cell()
+    passive = lambda base: tables.assemble({slew: base for slew in cell["grid"].clock_slews}, cell["grid"].clock_slews)
+    return cell | {"name": "tiny_div2", "next_state": "!IQ", "constraints": {}, "capacitance": {"CLK": cell["capacitance"]["CLK"]},
+                   "clock_power": {"Q": {"fall": passive(0.5 * FF)}, "!Q": {"fall": passive(0.4 * FF)}},
+                   "leakage": {"!CLK&!Q": 100e-12, "CLK&Q": 120e-12}}
+
+
+def tiny_divider_library():
+    return liberty.write(liberty.Library("tiny_typ", 1.2, 25, [tiny_divider()]), "a hand-made data set")
+
+
+def test_liberty_of_a_divider_reads_back():
+    top = liberty.read(tiny_divider_library())
+    cell = top.one("cell", "tiny_div2")
+    assert cell.one("ff").args == ["IQ", "IQN"]
+    assert cell.one("ff").attributes == {"clocked_on": "CLK", "next_state": "!IQ"}
+    assert [pin.args[0] for pin in cell.all("pin")] == ["Q", "CLK"]
+    assert cell.one("pin", "Q").attributes["function"] == "IQ"
+    assert cell.one("pin", "Q").one("timing").attributes["timing_type"] == "rising_edge"
+    clock = cell.one("pin", "CLK")
+    assert float(clock.attributes["max_transition"]) == pytest.approx(0.1)
+    assert clock.one("timing").attributes["timing_type"] == "min_pulse_width"
+    powers = clock.all("internal_power")
+    assert sorted(power.attributes["when"] for power in powers) == ["!Q", "Q"]
+    assert all(power.all("fall_power") and not power.all("rise_power") for power in powers)
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(110)
+
+
+def test_verilog_of_a_divider_toggles_from_zero(tmp_path):
+    top = liberty.read(tiny_divider_library())
+    text = verilog.write([divider()], top, "a hand-made data set")
+    print(text)
+    assert "IQ <= ~IQ;" in text and "initial IQ = 1'b0;" in text and "$setup" not in text and "input CLK;" in text
+    swapped = verilog.write([divider("IQN")], liberty.read(tiny_divider_library().replace('"!IQ"', '"IQN"')), "a hand-made data set")
+    assert "IQ <= (~IQ);" in swapped
+
+    # simulate four clock edges
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("iverilog and vvp are needed to run the divider's model")
+    bench = tmp_path / "bench.v"
+    bench.write_text(text + """
+module bench;
+  reg clock = 1'b0;
+  wire q;
+  tiny_div2 divider (.CLK(clock), .Q(q));
+  initial begin
+    #1 $display("start %b", q);
+    repeat (4) begin
+      #5 clock = 1'b1;
+      #5 clock = 1'b0;
+      $display("after %b", q);
+    end
+  end
+endmodule
+""")
+    subprocess.run(["iverilog", "-g2012", "-s", "bench", "-o", str(tmp_path / "bench.vvp"), str(bench)], check=True)
+    shown = subprocess.run(["vvp", str(tmp_path / "bench.vvp")], capture_output=True, text=True, check=True).stdout
+    print(shown)
+    assert re.findall(r"^(?:start|after) ([01x])$", shown, re.M) == ["0", "1", "0", "1", "0"]
+
+
+# Leakage of stored states
+
+DIVIDER = """* the divider's stages, as in its schematic
+.subckt tiny_div2 CLK Q VDD VSS
+XMP0 a z VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMP1 x CLK a VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMN0 x z VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP2 y CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMN1 y x b VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMN2 b CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMP3 z y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMN3 z CLK c VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMN4 c y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+C0 z VSS 1f
+R0 Q q1 10
+XMP4 q1 z VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMN5 q1 z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_floating_gate_nets_of_the_divider(tmp_path):
+    netlist = tmp_path / "tiny_div2.spice"
+    netlist.write_text(DIVIDER)
+    parts = cells.devices(netlist, "tiny_div2")
+    assert sorted({part.kind for part in parts}) == ["nmos", "pmos", "r"]
+    vdd, sources = 1.2, ["vdd", "vss", "clk"]
+    high = {"vdd": vdd, "vss": 0.0, "clk": vdd, "z": 0.0, "y": vdd, "x": 0.0, "a": vdd, "b": 0.0, "c": 0.0, "q": vdd, "q1": vdd}
+    low = high | {"clk": 0.0, "z": vdd, "q": 0.0, "q1": 0.0}
+    print("clock high:", cells.floating(parts, high, sources, vdd), "clock low:", cells.floating(parts, low, sources, vdd))
+    assert cells.floating(parts, high, sources, vdd) == ["x", "y"]
+    assert cells.floating(parts, low, sources, vdd) == ["z"]
+
+    # take x just either side of half the supply, where it turns on the path that drives y
+    assert cells.floating(parts, high | {"x": vdd / 2 * 1.01}, sources, vdd) == ["x"]
+    assert cells.floating(parts, high | {"x": vdd / 2 * 0.99}, sources, vdd) == ["x", "y"]
+    with pytest.raises(CellError):
+        cells.devices(netlist, "other")
+
+
+def test_a_node_just_past_its_rail_band_has_moved():
+    vdd, band = 1.2, HELD * 1.2
+    reference = {"z": 1.2, "y": 0.0, "c": 0.6, "q": 1.19}
+    nodes = {"z", "y", "c", "q"}
+    inside = {"z": 1.2 - band * 0.99, "y": band * 0.99, "c": 0.0, "q": 1.2 - band * 0.99}
+    past = {"z": 1.2 - band * 1.01, "y": band * 1.01, "c": 1.2, "q": 1.2 - band * 1.01}
+    assert left_rail(reference, inside, nodes, vdd) == []
+    assert left_rail(reference, past, nodes, vdd) == ["q", "y", "z"]
+    assert left_rail(reference, {"y": 0.0, "q": 1.2}, nodes, vdd) == ["z"]
+    assert left_rail(reference, inside | {"q": 0.0}, nodes, vdd) == ["q"]
+    assert rail(1.2 + band * 0.99, vdd) == vdd and rail(-band * 0.99, vdd) == 0.0 and rail(0.5, vdd) is None
+    assert rail(1.5, vdd) == vdd and rail(-0.3, vdd) == 0.0
+    assert rail(1.2 - band * 1.01, vdd) is None and rail(band * 1.01, vdd) is None
+    assert left_rail({"z": 1.34}, {"z": 1.2 - band * 0.99}, {"z"}, vdd) == []
+
+
+def test_a_race_that_flips_back_after_it_settled_fails():
+    vdd = 1.2
+    time = np.linspace(0, 3e-9, 3001)
+    rising = np.clip((time - 0.1e-9) / 50e-12, 0, 1) * vdd
+    back = rising * (time < 1e-9) + np.clip(1 - (time - 1e-9) / 50e-12, 0, 1) * vdd * (time >= 1e-9)
+    print(f"the output is watched for {WATCH * 1e9:g} ns after the last edge")
+    assert works(time, rising, 0.05e-9, 0, 1, vdd)
+    assert not works(time, back, 0.05e-9, 0, 1, vdd)
+
+    # end just inside and just past the wrong level, and glitch just either side of the limit on a level that stands
+    assert works(time, rising * (1 - WRONG * 0.99), 0.05e-9, 0, 1, vdd)
+    assert not works(time, rising * (1 - WRONG * 1.01), 0.05e-9, 0, 1, vdd)
+    for share, expected in ((GLITCH * 0.99, True), (GLITCH * 1.01, False)):
+        glitch = vdd - share * vdd * np.exp(-((time - 0.5e-9) / 30e-12) ** 2)
+        assert works(time, glitch, 0.05e-9, 1, 1, vdd) is expected
+        assert works(time, glitch, 0.05e-9, 0, 1, vdd)
+
+
+@pytest.fixture(scope="module")
+def tspc(tmp_path_factory):
+    """The TSPC flip-flop's schematic at typ, with its states reached by a capture."""
+    folder = tmp_path_factory.mktemp("tspc")
+    cell = cells.read(CELLS / "ixo_tspcdff_1" / "cell.toml")
+    netlist = CELLS / "ixo_tspcdff_1" / "ixo_tspcdff_1.spice"
+    grid = Grid((20 * PS, 100 * PS), (1 * FF, 10 * FF), (20 * PS, 100 * PS), (20 * PS, 100 * PS))
+    simulator = Simulator(folder, TYPICAL, netlist, jobs=1)
+    work = Characteriser(simulator, cell, cell.ports, grid)
+    return work, work.states_run(Pace(200 * PS, 200 * PS)), netlist, folder
+
+
+def test_held_leakage_matches_a_free_transient_from_the_capture(tspc):
+    work, states, netlist, folder = tspc
+    watts, held = work.leakage_run(states, netlist)
+    print("held nodes:", held)
+    print("leakage:", {state: f"{value * 1e12:.1f} pW" for state, value in watts.items()})
+    assert held.get("CLK&D&Q") == ["y"] and "z" in held.get("!CLK&!D&Q", [])
+    assert all(value > 0 for value in watts.values())
+
+    # let y float where the capture left it, as a running clock does, and take the mean power of the supply and the drives
+    state = "CLK&D&Q"
+    source, levels = states.names[state]
+    bench = work.bench()
+    dut = bench.add(Dut(source, {pin: Drive(level) for pin, level in levels.items() if pin != work.output}, work.light))
+    dut.extra += states.lines(source, dut, work.cell.outputs)
+    record = records(work.simulator.transient("window", bench.body(), bench.probes(), 2e-9, 100 * PS, options=FINE), bench)[source]
+    energy, seconds = record.energy(1e-9, 2e-9)
+    drawn = energy / seconds + sum(drive.start * work.vdd * np.mean(record.pin_current(pin)[record.time >= 1e-9])
+                                   for pin, drive in dut.drives.items())
+    print(f"{state}: {watts[state] * 1e12:.1f} pW at the operating point with y held, {drawn * 1e12:.1f} pW over 1 ns with y floating")
+    assert record.level(work.output, 2e-9) == 1
+    assert drawn == pytest.approx(watts[state], rel=0.2)
+
+
+def test_a_state_whose_nodes_say_otherwise_is_refused(tspc):
+    work, states, netlist, _ = tspc
+    names = dict(states.names)
+    wrong, _ = names.pop("CLK&D&!Q")
+    names["CLK&D&Q"] = (wrong, names["CLK&D&Q"][1])
+    with pytest.raises(MeasurementError, match="lost state CLK&D&Q"):
+        work.leakage_run(States(names, "".join(f".ic v({node}) = {volts}\n" for node, volts in states.volts.items())), netlist)
+
+
+def test_a_trial_that_does_not_start_in_its_session_levels_is_refused(tspc):
+    work, states, _, _ = tspc
+    levels = {"CLK": 0, "D": 0, "Q": 1}
+    drives = {"CLK": Drive(0).to(1, 100 * PS, 20 * PS), "D": Drive(1)}
+    with pytest.raises(MeasurementError):
+        Pool(work, states).run([Trial(levels, Dut("s", drives, work.light), 1e-9, 20 * PS, FINE)])
+    with pytest.raises(MeasurementError):
+        Pool(work, states).run([Trial(levels, Dut("other", {"CLK": Drive(0), "D": Drive(0)}, work.light), 1e-9, 20 * PS, FINE)])
+
+
+# A divider's clock energy, which signoff can't reach
+
+def test_divider_clock_fall_energy_matches_a_single_edge_from_each_state(tmp_path):
+    cell = cells.read(CELLS / "ixo_div2_1" / "cell.toml")
+    grid = Grid((20 * PS, 100 * PS), (1 * FF,), (20 * PS, 100 * PS), (20 * PS, 100 * PS))
+    simulator = Simulator(tmp_path, TYPICAL, CELLS / "ixo_div2_1" / "ixo_div2_1.spice", jobs=1)
+    work, pace, slew = Characteriser(simulator, cell, cell.ports, grid), Pace(200 * PS, 200 * PS), 20 * PS
+    states = work.states_run(pace)
+    pool = Pool(work, states)
+    try:
+        plan = work.delay_plan(slew, pace)
+        found = work.delay_measure(plan, dict(zip(plan["trials"], pool.run(list(plan["trials"].values())))))
+    finally:
+        pool.close()
+    print("clock energy by state:", {state: {edge: f"{samples[0][0] / FF:.3f} fJ" for edge, samples in edges.items()}
+                                     for state, edges in found["clock"].items()})
+    assert sorted(found["clock"]) == ["!Q", "Q"] and all(list(edges) == ["fall"] for edges in found["clock"].values())
+
+    # let the clock fall once from each state held high, over the same window
+    _, f2, t3, _ = plan["times"]
+    window = t3 - f2
+    fall = 100 * PS
+    bench = work.bench()
+    for level in (0, 1):
+        source, levels = states.names["CLK&Q" if level else "CLK&!Q"]
+        dut = bench.add(Dut(f"fall{level}", {"CLK": Drive(1).to(0, fall, slew)}, work.light))
+        dut.extra += states.lines(source, dut, cell.outputs)
+    records_found = records(simulator.transient("single", bench.body(), bench.probes(), fall + window, 20 * PS), bench)
+    begin = fall - ramp(slew) / 2 - MARGIN
+    for level, state in ((1, "Q"), (0, "!Q")):
+        single, _ = records_found[f"fall{level}"].energy(begin, begin + window)
+        measured = found["clock"][state]["fall"][0][0]
+        print(f"{state}: {measured / FF:.3f} fJ in the delay run, {single / FF:.3f} fJ from a single edge")
+        assert measured == pytest.approx(single, rel=0.05)
+
+    # the states must differ by more than twice the tolerance, so that swapped states can't pass
+    high, low = (found["clock"][state]["fall"][0][0] for state in ("Q", "!Q"))
+    assert abs(high - low) > 2 * 0.05 * max(abs(high), abs(low))

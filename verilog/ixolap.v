@@ -16,8 +16,45 @@ module ixo_ovdff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.315, 0.351);
-    $setup(D, posedge CLK, -0.170);
+    (posedge CLK => (Q : D)) = (0.317, 0.351);
+    $setup(D, posedge CLK, -0.158);
     $hold(posedge CLK, D, 0.206);
+  endspecify
+endmodule
+
+module ixo_tspcdff_1 (CLK, D, Q);
+  input CLK;
+  input D;
+  output Q;
+  reg IQ;
+
+  initial IQ = 1'b0;
+
+  always @(posedge CLK)
+    IQ <= D;
+
+  assign Q = IQ;
+
+  specify
+    (posedge CLK => (Q : D)) = (0.140, 0.168);
+    $setup(D, posedge CLK, 0.090);
+    $hold(posedge CLK, D, 0.023);
+  endspecify
+endmodule
+
+module ixo_div2_1 (CLK, Q);
+  input CLK;
+  output Q;
+  reg IQ;
+
+  initial IQ = 1'b0;
+
+  always @(posedge CLK)
+    IQ <= ~IQ;
+
+  assign Q = IQ;
+
+  specify
+    (posedge CLK => (Q : ~IQ)) = (0.160, 0.186);
   endspecify
 endmodule

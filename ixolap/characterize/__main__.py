@@ -65,7 +65,7 @@ def main(argv=None):
     # characterise each corner
     results = {}
     for corner in chosen:
-        started, runs, processor = time.monotonic(), 0, 0.0
+        started, runs, analyses, processor = time.monotonic(), 0, 0, 0.0
         print(f"{corner.name}: {len(cell_data)} cells, {options.jobs} jobs", flush=True)
         for cell in cell_data:
             path = build / "char" / corner.name / f"{cell.name}.json"
@@ -75,12 +75,13 @@ def main(argv=None):
                 found = characterise(cell, ports[cell.name], corner, netlists[cell.name], build / "char" / corner.name / cell.name,
                                      options.jobs, report=lambda text: print(text, flush=True))
                 save(found, path)
-            runs, processor = runs + found["runs"], processor + found["processor_seconds"]
+            runs, analyses, processor = runs + found["runs"], analyses + found.get("analyses", found["runs"]), processor + found["processor_seconds"]
             results.setdefault(corner.name, {})[cell.name] = found
         if options.from_results:
             print(f"{corner.name}: results of {runs} earlier ngspice runs read", flush=True)
         else:
-            print(f"{corner.name}: {runs} ngspice runs in {time.monotonic() - started:.0f} s, {processor / 60:.1f} processor minutes", flush=True)
+            print(f"{corner.name}: {runs} ngspice runs for {analyses} analyses in {time.monotonic() - started:.0f} s, "
+                  f"{processor / 60:.1f} processor minutes", flush=True)
 
     # write Liberty for each corner
     for corner in chosen:

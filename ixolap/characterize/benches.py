@@ -52,14 +52,22 @@ class Drive:
             total += step * np.clip((times - middle + length / 2) / length, 0, 1)
         return np.clip(total, 0, 1)
 
-    def source(self, name, node, vdd):
+    def points(self, vdd, name="a source"):
+        """(time, volts) at each corner of the waveform, from time zero."""
         corners = sorted({0.0, *(t for middle, slew, _ in self.edges for t in (middle - ramp(slew) / 2, middle + ramp(slew) / 2))})
         if any(t < 0 for t in corners):
-            raise MeasurementError(f"source {name} has an edge before time zero")
+            raise MeasurementError(f"{name} has an edge before time zero")
         values = np.round(self.share(corners) * vdd, 9)
-        pairs = [f"{t:.9g} {v:.9g}" for t, v in zip(corners, values)]
+        return [f"{t:.9g} {v:.9g}" for t, v in zip(corners, values)]
+
+    def source(self, name, node, vdd):
+        pairs = self.points(vdd, f"source {name}")
         rows = [" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
         return f"{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
+
+    def alter(self, name, vdd):
+        """The ngspice command that gives source name this waveform."""
+        return f"alter @{name}[pwl] = [ {' '.join(self.points(vdd, f'source {name}'))} ]"
 
 
 @dataclass
@@ -117,6 +125,13 @@ class Bench:
             if currents:
                 found += [f"i({dut.supply()})"] + [f"i(v{pin.lower()}_{dut.name})" for pin in dut.drives]
         return found
+
+    def alters(self, dut):
+        """Commands that turn the instance of the same name in this bench into dut: its drives and its load."""
+        if dut.name not in [other.name for other in self.duts]:
+            raise MeasurementError(f"the bench has no instance {dut.name}")
+        lines = [drive.alter(f"v{pin.lower()}_{dut.name}", self.corner.vdd) for pin, drive in dut.drives.items()]
+        return lines + [f"alter cload_{pin.lower()}_{dut.name} = {dut.load:.9g}" for pin in self.cell.outputs]
 
 
 class Record:

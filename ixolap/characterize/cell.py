@@ -8,6 +8,7 @@ from pathlib import Path
 
 SUPPLY = re.compile(r"(?i)vdd|vpwr|vcc")
 GROUND = re.compile(r"(?i)vss|vgnd|gnd")
+STORED = ("IQ", "IQN")
 
 
 class CellError(RuntimeError):
@@ -36,16 +37,44 @@ class Cell:
     def signals(self):
         return [self.clock, *self.inputs, *self.outputs]
 
-    def state(self, levels):
-        return evaluate(self.next_state, levels)
+    @property
+    def keeps_state(self):
+        """Whether the next state names the stored one (IQ or IQN), as a divider's does."""
+        return any(name in STORED for name in re.findall(r"[A-Za-z_]\w*", self.next_state))
+
+    def state(self, levels, stored=None):
+        """The next state after a clock edge, from input levels and, where the function names it, the stored level."""
+        known = dict(levels)
+        if stored is not None:
+            known |= {"IQ": int(stored), "IQN": 1 - int(stored)}
+        return evaluate(self.next_state, known)
 
     def vectors(self):
         return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
 
-    def sensitising(self, pin):
+    def setting(self, level):
+        """Input levels after which a clock edge stores level whatever was stored, or None."""
+        return next((vector for vector in self.vectors() if self.state(vector, 0) == self.state(vector, 1) == level), None)
+
+    def toggling(self):
+        """Input levels under which every clock edge inverts the stored level, or None."""
+        return next((vector for vector in self.vectors() if all(self.state(vector, stored) != stored for stored in (0, 1))), None)
+
+    def capture(self, stored, level):
+        """Input levels under which a clock edge takes the stored level to level."""
+        for vector in self.vectors():
+            if self.state(vector, stored) == level:
+                return vector
+        raise CellError(f"{self.name}: no input levels take a stored {stored} to {level} under {self.next_state!r}")
+
+    def keeping(self, stored):
+        """Input levels under which a clock edge leaves the stored level as it is, or None."""
+        return next((vector for vector in self.vectors() if self.state(vector, stored) == stored), None)
+
+    def sensitising(self, pin, stored=0):
         """Levels of the other inputs under which pin alone sets the next state, with pin low."""
         for vector in self.vectors():
-            if vector[pin] == 0 and self.state(vector) != self.state(vector | {pin: 1}):
+            if vector[pin] == 0 and self.state(vector, stored) != self.state(vector | {pin: 1}, stored):
                 return vector
         raise CellError(f"{self.name}: no input levels let {pin} set the next state of {self.next_state!r}")
 
@@ -124,7 +153,11 @@ def read(path):
         raise CellError(f"{path}: ports {cell.ports} do not match clock, inputs and outputs")
     if not cell.supplies or not cell.grounds:
         raise CellError(f"{path}: {cell.name} needs a supply and a ground port")
-    cell.state(dict.fromkeys(cell.inputs, 0))
+
+    # evaluate the next state everywhere, so that a name that is no input or stored state fails here
+    found = {cell.state(vector, stored) for vector in cell.vectors() for stored in (0, 1)}
+    if found != {0, 1}:
+        raise CellError(f"{path}: next_state {cell.next_state!r} never takes both levels")
     return cell
 
 
@@ -143,6 +176,77 @@ def subckt_ports(netlist, name):
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             return [word for word in words[2:] if "=" not in word]
     raise CellError(f"{netlist} holds no subckt {name}")
+
+
+@dataclass
+class Device:
+    """A device inside a cell: kind is nmos, pmos, r, or other for one whose conduction is not known; nodes in lower case."""
+
+    kind: str
+    nodes: tuple
+
+    @property
+    def gate(self):
+        return self.nodes[1] if self.kind in ("nmos", "pmos") else None
+
+    @property
+    def channel(self):
+        """The nodes that the device joins when it conducts."""
+        return (self.nodes[0], self.nodes[2]) if self.kind in ("nmos", "pmos") else self.nodes
+
+
+def devices(netlist, name):
+    """The MOS devices, resistors and other elements of subckt name, capacitors left out."""
+    lines, inside, found = [], False, []
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0][0].lower()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and first in "xm" and len(words) >= 6:
+            terminals = [word for word in words[1:] if "=" not in word]
+            model = terminals.pop().lower()
+            kind = "pmos" if re.search(r"pmos|pfet", model) else "nmos" if re.search(r"nmos|nfet", model) else "other"
+            found.append(Device(kind, tuple(word.lower() for word in (terminals[:4] if kind != "other" else terminals))))
+        elif inside and first == "r" and len(words) >= 3:
+            found.append(Device("r", (words[1].lower(), words[2].lower())))
+        elif inside and first not in "c.":
+            found.append(Device("other", tuple(word.lower() for word in words[1:] if "=" not in word)))
+    if not any(device.kind in ("nmos", "pmos") for device in found):
+        raise CellError(f"{netlist}: subckt {name} holds no MOS device")
+    return found
+
+
+def floating(parts, volts, sources, vdd):
+    """Gate nets that no conducting path joins to a source, from each net's volts.
+
+    A MOS device conducts when its gate is past half the supply in its own sense, and a resistor or an unknown
+    element always does, so that a doubtful net counts as driven.
+    """
+    reached, todo = set(sources), list(sources)
+    joins = {}
+    for device in parts:
+        gate = volts.get(device.gate) if device.gate else None
+        if device.kind == "nmos" and (gate is None or gate < vdd / 2) or device.kind == "pmos" and (gate is None or gate > vdd / 2):
+            continue
+        for node in device.channel:
+            joins.setdefault(node, set()).update(device.channel)
+    while todo:
+        for node in joins.get(todo.pop(), ()):
+            if node not in reached:
+                reached.add(node)
+                todo.append(node)
+    gates = {device.gate for device in parts if device.gate}
+    return sorted(gates - reached)
 
 
 def check_ports(cell, netlist):

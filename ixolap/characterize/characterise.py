@@ -9,7 +9,7 @@ import numpy as np
 from . import search, tables
 from .benches import QUICK, ramp
 from .liberty import GENERATOR
-from .measure import EDGE_NAMES, Characteriser, Pace, Race
+from .measure import EDGE_NAMES, Characteriser, Pace, Pool, Race
 from .ngspice import Simulator, solvable
 
 FIRST_SLEW = 0.0186e-9
@@ -47,13 +47,28 @@ def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
     report(f"  {corner.name} {cell.name}: output settles in {pace.light * 1e12:.0f} ps at "
            f"{grid.loads[0] * 1e15:g} fF and {pace.heavy * 1e12:.0f} ps at {grid.loads[-1] * 1e15:g} fF")
 
-    # reach each state, then run delay, capacitance and leakage benches side by side
+    # reach each state, then measure capacitance and leakage side by side, then delays in sessions started in the states
     states = work.states_run(pace)
-    tasks = [lambda slew=slew: work.delay_run(slew, pace, states) for slew in grid.clock_slews]
-    tasks += [lambda: work.capacitance_run(pace), lambda: work.leakage_run(states, solvable(netlist, folder, LEAKAGE_OHMS))]
-    done = simulator.map(lambda task: task(), tasks)
-    delays, capacitance, leakage = done[:len(grid.clock_slews)], done[-2], done[-1]
-    report(f"  {corner.name} {cell.name}: delay tables, pin capacitance and leakage done ({simulator.count} runs)")
+    pool = Pool(work, states)
+    try:
+        found = measured(cell, corner, netlist, folder, simulator, grid, work, pace, states, pool, report)
+        pool.close()
+    except BaseException:
+        pool.close(strict=False)
+        raise
+    seconds = time.monotonic() - started
+    report(f"  {corner.name} {cell.name}: {simulator.count} ngspice runs for {simulator.analyses} analyses, {seconds:.0f} s, "
+           f"{simulator.processor:.0f} s of processor time")
+    return found | {"runs": simulator.count, "analyses": simulator.analyses, "seconds": seconds, "processor_seconds": simulator.processor}
+
+
+def measured(cell, corner, netlist, folder, simulator, grid, work, pace, states, pool, report):
+    done = simulator.map(lambda task: task(), [lambda: work.capacitance_run(pace, states),
+                                               lambda: work.leakage_run(states, solvable(netlist, folder, LEAKAGE_OHMS))])
+    capacitance, (leakage, held) = done
+    delays = work.delay_runs(pace, pool)
+    report(f"  {corner.name} {cell.name}: delay tables, pin capacitance and leakage done "
+           f"({simulator.count} runs, {simulator.analyses} analyses)")
 
     # assemble delay tables
     figures = {}
@@ -96,7 +111,7 @@ def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
                 race = Race(kind, cell.clock, 1 if kind == "high" else 0, clock_slew, QUICK, prior)
                 races.append(race)
                 brackets[race] = (2e-12, light[clock_slew] + ramp(clock_slew))
-    found = work.constraints(races, brackets, pace, states)
+    found = work.constraints(races, brackets, pace, pool)
 
     # keep the worst stored level for each entry
     constraints = {}
@@ -113,8 +128,6 @@ def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
                   for slew in grid.constraint_clock_slews}
         pulses[kind] = tables.assemble(points, grid.constraint_clock_slews, name=f"{cell.name} {kind} pulse")
 
-    seconds = time.monotonic() - started
-    report(f"  {corner.name} {cell.name}: {simulator.count} ngspice runs, {seconds:.0f} s, {simulator.processor:.0f} s of processor time")
     return {
         "grid": grid,
         "tables": figures,
@@ -123,10 +136,8 @@ def characterise(cell, ports, corner, netlist, folder, jobs, report=print):
         "pulses": pulses,
         "capacitance": capacitance,
         "leakage": leakage,
+        "leakage_held": held,
         "pace": pace,
-        "runs": simulator.count,
-        "seconds": seconds,
-        "processor_seconds": simulator.processor,
     }
 
 

@@ -6,15 +6,21 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import search
-from .benches import GLITCH, MAXSTEP, QUICK, SETTLED, WRONG, Bench, Drive, Dut, ramp, records
-from .ngspice import COARSE
+from .benches import GLITCH, MAXSTEP, QUICK, SETTLED, WRONG, Bench, Drive, Dut, Record, ramp, records
+from .cell import devices, floating
+from .ngspice import COARSE, FINE
 from .waveform import MeasurementError
 
 EDGE_NAMES = {1: "rise", 0: "fall"}
 MARGIN = 5e-12
 START = 20e-12
-RACE_BATCH = 10
-RACE_RUNS = 4
+SLOT = "s"
+LANE = 24
+TOGGLES = 3
+HELD = 0.1
+WATCH = 2e-9
+WATCH_STEP = 100e-12
+DRIVEN = 10
 
 
 @dataclass
@@ -54,10 +60,7 @@ class Characteriser:
     def __init__(self, simulator, cell, ports, grid, report=print):
         self.simulator, self.cell, self.ports, self.grid, self.report = simulator, cell, ports, grid, report
         self.corner, self.vdd = simulator.corner, simulator.corner.vdd
-        self.zero = next((vector for vector in cell.vectors() if cell.state(vector) == 0), None)
-        self.one = next((vector for vector in cell.vectors() if cell.state(vector) == 1), None)
-        if self.zero is None or self.one is None:
-            raise MeasurementError(f"{cell.name}: next_state {cell.next_state!r} never takes both levels")
+        self.rising, self.falling = cell.capture(0, 1), cell.capture(1, 0)
         self.output = cell.outputs[0]
         self.light = min(grid.loads)
 
@@ -81,19 +84,28 @@ class Characteriser:
     # Output settling time
 
     def calibrate(self, length):
-        """Capture 0, 1 and 0 with long clock phases at the slowest clock slew."""
+        """Capture 0, 1 and 0 with long clock phases at the slowest clock slew.
+
+        A divider powers up in a state that nothing sets, so its second and third edges are timed in whichever
+        order they come, and they must store opposite levels.
+        """
         slew = max(self.grid.clock_slews)
         events = [0.1e-9 + ramp(slew) / 2 + k * length for k in range(6)]
         stop = events[-1] + length / 2
         bench = self.bench()
         for name, load in (("light", self.light), ("heavy", max(self.grid.loads))):
-            drives = self.drives(self.zero, self.clocked(zip(events, (1, 0, 1, 0, 1, 0)), slew))
-            self.move(drives, self.one, events[1] + length / 2)
-            self.move(drives, self.zero, events[3] + length / 2)
+            drives = self.drives(self.falling, self.clocked(zip(events, (1, 0, 1, 0, 1, 0)), slew))
+            self.move(drives, self.rising, events[1] + length / 2)
+            self.move(drives, self.falling, events[3] + length / 2)
             bench.add(Dut(name, drives, load))
         waves = self.simulator.transient("calibrate", bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP)
-        found = {name: max(self.settling(record, events[2], events[3], 1), self.settling(record, events[4], stop, 0))
-                 for name, record in records(waves, bench).items()}
+        found = {}
+        for name, record in records(waves, bench).items():
+            levels = (1, 0) if not self.cell.keeps_state else (record.level(self.output, events[3]), record.level(self.output, stop))
+            if None in levels or levels[0] == levels[1]:
+                raise MeasurementError(f"{self.output} of {name} does not toggle between the clock edges at "
+                                       f"{events[2] * 1e9:.4g} ns and {events[4] * 1e9:.4g} ns")
+            found[name] = max(self.settling(record, events[2], events[3], levels[0]), self.settling(record, events[4], stop, levels[1]))
         return Pace(found["light"], found["heavy"])
 
     def settling(self, record, event, end, level):
@@ -108,8 +120,14 @@ class Characteriser:
 
     # Delay, transition and energy
 
-    def delay_run(self, slew, pace, states):
-        """An instance a load, and two that hold their level through the clock edges for the clock's own energy."""
+    def delay_runs(self, pace, pool):
+        """Delay, transition and energy at each clock slew and load."""
+        plans = [self.delay_plan(slew, pace) for slew in self.grid.clock_slews]
+        found = iter(pool.run([trial for plan in plans for trial in plan["trials"].values()]))
+        return [self.delay_measure(plan, {name: next(found) for name in plan["trials"]}) for plan in plans]
+
+    def delay_plan(self, slew, pace):
+        """A trial a load, and two that hold their level through the clock edges for the clock's own energy."""
         length = ramp(slew)
         high = low = phase(pace.heavy, slew)
 
@@ -121,22 +139,26 @@ class Characteriser:
         f3 = t3 + high
         stop = f3 + low
         edges = ((f1, 0), (t2, 1), (f2, 0), (t3, 1), (f3, 0))
-        bench = self.bench()
+        trials = {}
         for k, load in enumerate(self.grid.loads):
             clock = self.clocked(edges, slew)
-            drives = self.drives(self.zero, clock)
-            self.move(drives, self.one, f1 + low / 2)
-            self.move(drives, self.zero, f2 + low / 2)
-            dut = bench.add(Dut(f"load{k}", drives, load))
-            dut.extra += self.start_in(states, {self.cell.clock: 1} | self.zero | {self.output: 0}, dut)
-        for name, held, other in (("hold0", self.zero, self.one), ("hold1", self.one, self.zero)):
+            drives = self.drives(self.falling, clock)
+            self.move(drives, self.rising, f1 + low / 2)
+            self.move(drives, self.falling, f2 + low / 2)
+            levels = {self.cell.clock: 1} | self.falling | {self.output: 0}
+            trials[f"load{k}"] = Trial(levels, Dut(SLOT, drives, load), stop, MAXSTEP, FINE)
+        for stored, held, other in self.quiet():
             drives = self.drives(held, self.clocked(edges, slew))
             self.move(drives, other, t2 + high / 2)
             self.move(drives, held, f2 + low / 2)
-            dut = bench.add(Dut(name, drives, self.light))
-            dut.extra += self.start_in(states, {self.cell.clock: 1} | held | {self.output: self.cell.state(held)}, dut)
-        waves = self.simulator.transient(f"delay/slew{self.grid.clock_slews.index(slew)}", bench.body(), bench.probes(), stop, MAXSTEP)
-        found = records(waves, bench)
+            levels = {self.cell.clock: 1} | held | {self.output: stored}
+            trials[f"hold{stored}"] = Trial(levels, Dut(SLOT, drives, self.light), stop, MAXSTEP, FINE)
+        return {"slew": slew, "length": length, "high": high, "low": low, "times": (t2, f2, t3, f3), "stop": stop, "trials": trials}
+
+    def delay_measure(self, plan, found):
+        length, high, low, stop = plan["length"], plan["high"], plan["low"], plan["stop"]
+        t2, f2, t3, f3 = plan["times"]
+        quiet = self.quiet()
 
         # measure each load's arcs
         start = lambda time: time - length / 2 - MARGIN
@@ -148,8 +170,8 @@ class Characteriser:
             record.settled(self.output, 1, start(f2), "the clock falls")
             record.settled(self.output, 1, start(t3), "the falling capture")
             record.settled(self.output, 0, start(f3), "the clock falls again")
-            one = self.one | {self.cell.clock: 1, self.output: 1}
-            zero = self.zero | {self.cell.clock: 1, self.output: 0}
+            one = self.rising | {self.cell.clock: 1, self.output: 1}
+            zero = self.falling | {self.cell.clock: 1, self.output: 0}
             result["loads"][load] = {
                 "cell_rise": record.delay(self.output, 1, t2, start(f2)),
                 "rise_transition": record.transition(self.output, 1, t2, start(f2)),
@@ -160,13 +182,12 @@ class Characteriser:
             }
 
         # measure quiet clock edges, the data equal to the output and then not
-        for name, held, other in (("hold0", self.zero, self.one), ("hold1", self.one, self.zero)):
-            record = found[name]
-            level = self.cell.state(held)
+        after = lambda vector, clock: when(self.cell, vector | {self.cell.clock: clock})
+        for level, held, other in quiet:
+            record = found[f"hold{level}"]
             record.settled(self.output, level, start(t2), "the quiet capture")
             record.settled(self.output, level, stop, "the end")
             same, unequal = held | {self.output: level}, other | {self.output: level}
-            after = lambda vector, clock: when(self.cell, vector | {self.cell.clock: clock})
             result["clock"][when(self.cell, same)] = {
                 "rise": [(*record.energy(start(t2), t2 + high / 2 - before_data), after(same, 1)),
                          (*record.energy(start(t3), start(f3)), after(same, 1))],
@@ -175,29 +196,49 @@ class Characteriser:
             result["clock"][when(self.cell, unequal)] = {
                 "fall": [(*record.energy(start(f2), f2 + low / 2 - before_data), after(unequal, 0))],
             }
+
+        # take a divider's falling clock edges from the lightest load, since each rising edge moves its output
+        if not quiet:
+            record = found["load0"]
+            for level, begin, end in ((1, start(f2), start(t3)), (0, start(f3), stop - MARGIN)):
+                vector = (self.rising if level else self.falling) | {self.output: level}
+                result["clock"][when(self.cell, vector)] = {"fall": [(*record.energy(begin, end), after(vector, 0))]}
         return result
+
+    def quiet(self):
+        """(stored level, input levels that keep it, input levels that would change it) for each level, if every level can be kept."""
+        found = [(level, self.cell.keeping(level), self.cell.capture(level, 1 - level)) for level in (0, 1)]
+        return found if all(held is not None for _, held, _ in found) else []
 
     # Pin capacitance
 
-    def capacitance_run(self, pace):
-        """Charge over swing of each pin at the quick slew, after a capture, in each clock and stored level."""
+    def capacitance_run(self, pace, states=None):
+        """Charge over swing of each pin at the quick slew, after a capture, in each clock and stored level.
+
+        With states, each instance starts where the states run left that level; without, from its operating point.
+        """
         high = low = phase(pace.light, QUICK)
         t1 = START + ramp(QUICK) / 2
         bench, samples = self.bench(), []
-        for vector in (self.zero, self.one):
+        settings = [(stored, vector) for stored in (0, 1) if (vector := self.cell.setting(stored)) is not None]
+        if len(settings) < 2:
+            settings = [(0, self.cell.capture(0, 1))]
+        for stored, vector in settings:
             times = (t1, t1 + high, t1 + high + low, t1 + 2 * high + low, t1 + 2 * high + 2 * low)
-            dut = bench.add(Dut(f"clock{self.cell.state(vector)}", self.drives(vector, self.clocked(zip(times[:4], (1, 0, 1, 0)), QUICK)), self.light))
+            dut = bench.add(Dut(f"clock{stored}", self.drives(vector, self.clocked(zip(times[:4], (1, 0, 1, 0)), QUICK)), self.light))
+            dut.extra += self.start_in(states, {self.cell.clock: 0} | vector | {self.output: stored}, dut) if states else []
             samples += [(dut.name, self.cell.clock, times[k], times[k + 1], k == 2) for k in (1, 2, 3)]
         for pin in self.cell.inputs:
-            side = self.cell.sensitising(pin)
             for clock_level in (0, 1):
                 for stored in (0, 1):
-                    level = next(level for level in (0, 1) if self.cell.state(side | {pin: level}) == stored)
+                    side = self.cell.sensitising(pin, stored)
+                    level = next(level for level in (0, 1) if self.cell.state(side | {pin: level}, stored) == stored)
                     edges = [(t1, 1)] + [(t1 + high, 0)] * (1 - clock_level)
                     drives = self.drives(side | {pin: level}, self.clocked(edges, QUICK))
                     times = (t1 + 1.5 * high, t1 + 2 * high, t1 + 2.5 * high)
                     drives[pin].to(1 - level, times[0], QUICK).to(level, times[1], QUICK)
                     dut = bench.add(Dut(f"{pin.lower()}clock{clock_level}stored{stored}", drives, self.light))
+                    dut.extra += self.start_in(states, {self.cell.clock: 0} | side | {pin: level, self.output: stored}, dut) if states else []
                     samples += [(dut.name, pin, times[0], times[1], level == 0), (dut.name, pin, times[1], times[2], level == 1)]
         stop = t1 + 2 * high + 2 * low
         waves = self.simulator.transient("capacitance", bench.body(), bench.probes(), stop, MAXSTEP)
@@ -213,54 +254,131 @@ class Characteriser:
     # States and leakage
 
     def states_run(self, pace):
-        """Each clock, data and stored level, reached by a capture; its node voltages start later runs."""
+        """Each clock, data and stored level, reached by a capture; its node voltages start later runs.
+
+        Where no input sets the stored level, as in a divider, two instances see TOGGLES and TOGGLES + 1 rising
+        edges from power-up, and each is named after the level that it is seen to store at the end.
+        """
         high = phase(pace.light, QUICK)
         t1 = START + ramp(QUICK) / 2
-        bench, states = self.bench(), {}
+        bench, planned = self.bench(), []
         for clock_level in (0, 1):
             for vector in self.cell.vectors():
-                for stored in (0, 1):
-                    edges = [(t1, 1)] + [(t1 + high, 0)] * (1 - clock_level)
-                    drives = self.drives(self.one if stored else self.zero, self.clocked(edges, QUICK))
-                    self.move(drives, vector, t1 + high / 2)
-                    dut = bench.add(Dut(f"state{len(states)}", drives, self.light))
-                    levels = {self.cell.clock: clock_level} | vector | {self.output: stored}
-                    states[when(self.cell, levels)] = (dut.name, levels)
-        stop = t1 + 2 * high
+                if all(self.cell.setting(stored) is not None for stored in (0, 1)):
+                    for stored in (0, 1):
+                        edges = [(t1, 1)] + [(t1 + high, 0)] * (1 - clock_level)
+                        drives = self.drives(self.cell.setting(stored), self.clocked(edges, QUICK))
+                        self.move(drives, vector, t1 + high / 2)
+                        planned.append((bench.add(Dut(f"state{len(planned)}", drives, self.light)), clock_level, vector, stored))
+                    continue
+                toggling = self.cell.toggling()
+                if toggling is None:
+                    raise MeasurementError(f"{self.cell.name}: no input levels set or toggle the state of {self.cell.next_state!r}")
+                for extra in (0, 1):
+                    rises = [t1 + 2 * high * k for k in range(1 - extra, TOGGLES + 1)]
+                    edges = [(time, level) for rise in rises for time, level in ((rise, 1), (rise + high, 0))]
+                    edges = edges[:-1] if clock_level else edges
+                    drives = self.drives(toggling, self.clocked(edges, QUICK))
+                    self.move(drives, vector, rises[-1] + high / 2)
+                    planned.append((bench.add(Dut(f"state{len(planned)}", drives, self.light)), clock_level, vector, None))
+        stop = max(edge[0] for dut, *_ in planned for edge in dut.drives[self.cell.clock].edges) + high
         waves = self.simulator.transient("states", bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP, after=["wrnodev nodes.txt"])
         found = records(waves, bench)
-        for state, (name, levels) in states.items():
-            found[name].settled(self.output, levels[self.output], stop, f"state {state} is held")
+
+        # name each instance after the state that it holds
+        states = {}
+        for dut, clock_level, vector, stored in planned:
+            seen = found[dut.name].level(self.output, stop)
+            if seen is None or stored is not None and seen != stored:
+                raise MeasurementError(f"{self.output} of {dut.name} is at {found[dut.name].at(self.output, stop):.3g} V at the end of the states run, "
+                                       f"where it should store {stored if stored is not None else 'a level'}")
+            levels = {self.cell.clock: clock_level} | vector | {self.output: seen}
+            states.setdefault(when(self.cell, levels), (dut.name, levels))
+        missing = [when(self.cell, {self.cell.clock: clock_level} | vector | {self.output: stored})
+                   for clock_level in (0, 1) for vector in self.cell.vectors() for stored in (0, 1)]
+        missing = [state for state in missing if state not in states]
+        if missing:
+            raise MeasurementError(f"the states run reached no instance in {', '.join(missing)}: the cell does not toggle")
         return States(states, (self.simulator.folder / "states/nodes.txt").read_text())
 
     def start_in(self, states, levels, dut):
-        return states.guesses(states.names[when(self.cell, levels)][0], dut, self.cell.outputs)
+        return states.lines(states.names[when(self.cell, levels)][0], dut, self.cell.outputs)
 
-    def leakage_run(self, states, netlist=None):
-        bench, found = self.bench(), {}
+    def leakage_run(self, states, netlist):
+        """DC power of each state, with the gate nets that float in it held where its capture left them.
+
+        An operating point moves a floating node to wherever leakage balances, which a running clock never lets
+        it reach, and a gate net left a little off its rail can turn a device half on. So each gate net that no
+        conducting path joins to a supply or a drive is held by a source: at its rail if the capture left it near
+        one or beyond it, since a clock edge can push a floating node past the supply, and at the captured voltage
+        otherwise. The figure is the power that every source delivers, the holds too, because the charge that a
+        held node loses is given back from the supply when the clock next drives it. A state whose stored nodes
+        still leave their rails is lost, and fails.
+        """
+        parts = devices(netlist, self.cell.name)
+        sources = [port.lower() for port in [*self.cell.supplies, *self.cell.grounds, self.cell.clock, *self.cell.inputs]]
+        holds = {}
+        for state, (source, levels) in states.names.items():
+            volts = states.nodes(source) | self.port_volts(levels)
+            holds[state] = {node: rail(volts[node], self.vdd) if rail(volts[node], self.vdd) is not None else volts[node]
+                            for node in floating(parts, volts, sources, self.vdd) if node in volts}
+        held = {state: sorted(nodes) for state, nodes in holds.items() if nodes}
+        if held:
+            self.report(f"    {self.corner.name} {self.cell.name}: leakage with floating nodes held: "
+                        + "; ".join(f"{', '.join(nodes)} in {state}" for state, nodes in held.items()))
+        gates = {device.gate for device in parts if device.gate}
+        found = {}
+        for state, (watts, moved, holding) in self.operating_points("leakage", states, holds, gates, netlist).items():
+            if moved:
+                raise MeasurementError(f"the operating point lost state {state}: {', '.join(moved)} left the rail that the capture left them at"
+                                       + (f", with {', '.join(held[state])} held" if state in held else ""))
+            # leakage into a floating node stays within a few times the state's own; a driven node carries far more
+            if holding > DRIVEN * watts:
+                raise MeasurementError(f"state {state} draws {watts * 1e12:.4g} pW, and the sources that hold {', '.join(held[state])} "
+                                       f"carry {holding * 1e12:.4g} pW: a held node is driven")
+            found[state] = watts
+        return found, held
+
+    def port_volts(self, levels):
+        """Lower-case port names and their volts in a state."""
+        found = {port.lower(): self.vdd for port in self.cell.supplies} | {port.lower(): 0.0 for port in self.cell.grounds}
+        return found | {pin.lower(): level * self.vdd for pin, level in levels.items()}
+
+    def operating_points(self, name, states, holds, gates, netlist):
+        """{state: (DC power from every source, stored nodes that left their rail at either gmin, the holds' currents at the supply)}."""
+        bench = self.bench()
         for state, (source, levels) in states.names.items():
             dut = bench.add(Dut(source, {pin: Drive(level) for pin, level in levels.items() if pin != self.output}, self.light))
-            dut.extra += states.guesses(source, dut, self.cell.outputs)
-        waves = self.simulator.operating_point("leakage", bench.body(), bench.probes(), netlist)
-        for dut, (state, (_, levels)) in zip(bench.duts, states.names.items()):
-            volts = float(waves[f"v({dut.node(self.output)})"][0])
-            if abs(volts - levels[self.output] * self.vdd) > 0.1 * self.vdd:
-                raise MeasurementError(f"the operating point lost state {state}: {self.output} is at {volts:.3g} V")
+            dut.extra += states.lines(source, dut, self.cell.outputs, ".nodeset")
+            dut.extra += [f"vhold_{node}_{dut.name} x{dut.name}.{node} 0 {volts:.9g}" for node, volts in holds.get(state, {}).items()]
+        probes = bench.probes() + [f"i(vhold_{node}_{source})" for state, (source, _) in states.names.items() for node in holds.get(state, {})]
+        points = self.simulator.operating_points(name, bench.body(), probes, netlist)
+        found = {}
+        for dut, (state, (source, levels)) in zip(bench.duts, states.names.items()):
+            reference = states.nodes(source) | {self.output.lower(): levels[self.output] * self.vdd}
+            moved = []
+            for waves, text in points:
+                volts = node_volts(text, dut.name) | {self.output.lower(): float(waves[f"v({dut.node(self.output)})"][0])}
+                moved += [node for node in left_rail(reference, volts, gates | {self.output.lower()}, self.vdd) if node not in moved]
+            waves = points[0][0]
             watts = -self.vdd * float(waves[f"i({dut.supply()})"][0])
             for pin, drive in dut.drives.items():
                 watts -= drive.start * self.vdd * float(waves[f"i(v{pin.lower()}_{dut.name})"][0])
-            if watts <= 0:
+            currents = [(volts, float(waves[f"i(vhold_{node}_{source})"][0])) for node, volts in holds.get(state, {}).items()]
+            holding = self.vdd * sum(abs(amperes) for _, amperes in currents)
+            watts -= sum(volts * amperes for volts, amperes in currents)
+            if watts <= 0 and not moved:
                 raise MeasurementError(f"state {state} draws no power from its supply ({watts:.3g} W)")
-            found[state] = watts
+            found[state] = (watts, moved, holding)
         return found
 
     # Setup, hold and pulse width
 
-    def race_dut(self, name, race, offset, start_race, states):
-        """An instance that starts holding race.prior and meets the race, with its first and last edge and the level it must end at."""
+    def race_dut(self, race, offset, start_race):
+        """An instance that starts holding race.prior and meets the race: its levels at time zero, first and last edge and the level it must end at."""
         if race.kind in ("setup", "hold"):
-            side = self.cell.sensitising(race.pin)
-            value = lambda level: self.cell.state(side | {race.pin: level})
+            side = self.cell.sensitising(race.pin, race.prior)
+            value = lambda level: self.cell.state(side | {race.pin: level}, race.prior)
             before = 1 - race.edge
             levels = {self.cell.clock: 0} | side | {race.pin: before, self.output: race.prior}
             drives = self.drives(side | {race.pin: before}, self.clocked([(start_race, 1)], race.clock_slew))
@@ -271,15 +389,13 @@ class Characteriser:
             last = max(start_race + ramp(race.clock_slew) / 2, moved + ramp(race.data_slew) / 2)
         else:
             target = 1 - race.prior
-            vector = self.one if target else self.zero
+            vector = self.cell.capture(race.prior, target)
             level = 0 if race.kind == "high" else 1
             levels = {self.cell.clock: level} | vector | {self.output: race.prior}
             drives = self.drives(vector, Drive(level).pulse(start_race, offset, race.clock_slew))
             first = start_race - ramp(race.clock_slew) / 2
             last = start_race + offset + ramp(race.clock_slew) / 2
-        dut = Dut(name, drives, self.light)
-        dut.extra += self.start_in(states, levels, dut)
-        return dut, first, last, target
+        return levels, Dut(SLOT, drives, self.light), first, last, target
 
     def race_start(self, race, offset):
         lead = ramp(race.clock_slew) / 2
@@ -289,59 +405,43 @@ class Characteriser:
             lead = max(lead, -offset + ramp(race.data_slew) / 2)
         return START + lead
 
-    def race_runs(self, trials, pace, states, step):
-        # share an instance between a setup and a hold trial whose data moves at the same time
+    def race_runs(self, trials, pace, pool, step):
+        """A pass flag for each (race, offset); trials that move the data at the same time share one run.
+
+        Each run watches the output for WATCH after the last edge. A marginal capture in a dynamic cell can leave
+        a node half discharged, and the output then flips a nanosecond after it looked settled.
+        """
         members = {}
         for k, trial in enumerate(trials):
             members.setdefault(physical(*trial), []).append(k)
-        # Fix the grouping by count, never by jobs: instances that share a run share its time steps,
-        # so another grouping moves the constraint figures by a few percent.
-        count = max(RACE_RUNS, -(-len(members) // RACE_BATCH))
-        size = -(-len(members) // count)
-
-        # group trials whose edges fall together, since a run steps finely wherever any instance moves
-        order = sorted(members, key=lambda key: timing_key(*trials[members[key][0]]))
-        groups = [[[(k, *trials[k]) for k in members[key]] for key in order[j:j + size]] for j in range(0, len(order), size)]
         self.report(f"    {self.corner.name} {self.cell.name} races, step {step} of {1 + search.STEPS}: "
-                    f"{len(trials)} trials on {len(members)} instances in {len(groups)} runs")
-        found = {}
-        for flags in self.simulator.map(lambda item: self.race_run(item[1], pace, states, f"races/step{step}-{item[0]}"), enumerate(groups)):
-            found.update(flags)
-        return [found[k] for k in range(len(trials))]
+                    f"{len(trials)} trials in {len(members)} transients")
+        plans, runs = [], []
+        for shared in members.values():
+            start_race = max(self.race_start(*trials[k]) for k in shared)
+            for k in shared:
+                levels, dut, first, last, target = self.race_dut(*trials[k], start_race)
+                plans.append((k, trials[k][0], first, target))
+            runs.append(Trial(levels, dut, last + max(pace.light + 50e-12, WATCH), WATCH_STEP, COARSE, currents=False))
+        found = pool.run(runs)
 
-    def race_run(self, shared, pace, states, name):
-        """Flags by trial number for [[(number, race, offset)] that share an instance]."""
-        start_race = max(self.race_start(race, offset) for trials in shared for _, race, offset in trials)
-        bench, plans, stop = self.bench(), [], 0.0
-        for j, trials in enumerate(shared):
-            for k, race, offset in trials:
-                dut, first, last, target = self.race_dut(f"r{j}", race, offset, start_race, states)
-                plans.append((k, dut, race, first, target))
-            bench.add(dut)
-            stop = max(stop, last + pace.light + 50e-12)
-        waves = self.simulator.transient(name, bench.body(), bench.probes(currents=False), stop, MAXSTEP, options=COARSE)
-        found = records(waves, bench)
+        # judge each trial of each run
+        flags, at = {}, 0
+        for shared, record in zip(members.values(), found):
+            for k in shared:
+                _, race, first, target = plans[at]
+                at += 1
+                record.settled(self.output, race.prior, first - MARGIN, f"the race ({race.label})")
+                flags[k] = works(record.time, record.volts(self.output), first, race.prior, target, self.vdd)
+        return [flags[k] for k in range(len(trials))]
 
-        # judge as a retest would: the right level at the end, and no glitch past half the swing on a level that stands
-        flags = {}
-        for k, dut, race, first, target in plans:
-            record = found[dut.name]
-            record.settled(self.output, race.prior, first - MARGIN, f"the race ({race.label})")
-            inside = record.time >= first
-            away = np.abs(record.volts(self.output)[inside] - target * self.vdd) / self.vdd
-            works = away[-1] < WRONG
-            if race.prior == target:
-                works = works and away.max() < GLITCH
-            flags[k] = bool(works)
-        return flags
-
-    def constraints(self, races, brackets, pace, states):
+    def constraints(self, races, brackets, pace, pool):
         searches = {search.Search(race.label, *brackets[race]): race for race in races}
         step = [0]
 
         def evaluate(asked):
             step[0] += 1
-            return self.race_runs([(searches[owner], offset) for owner, offset in asked], pace, states, step[0])
+            return self.race_runs([(searches[owner], offset) for owner, offset in asked], pace, pool, step[0])
 
         values = search.run(list(searches), evaluate)
         return dict(zip(searches.values(), values))
@@ -355,25 +455,128 @@ def physical(race, offset):
     return (race.kind, race.pin, race.clock_slew, race.prior, round(offset * 1e15))
 
 
-def timing_key(race, offset):
-    if race.kind == "setup":
-        return (0, -offset, race.clock_slew)
-    if race.kind == "hold":
-        return (0, offset, race.clock_slew)
-    return (1, offset, race.clock_slew)
+def works(time, volts, first, prior, target, vdd):
+    """Judge a race as a retest would: the right level at the end, and no glitch past half the swing on a level that stands."""
+    away = np.abs(volts[time >= first] - target * vdd) / vdd
+    return bool(away[-1] < WRONG and (prior != target or away.max() < GLITCH))
+
+
+@dataclass
+class Trial:
+    """One transient of a session's instance: its levels at time zero, its drives and load, and how to run it."""
+
+    levels: dict
+    dut: Dut
+    stop: float
+    maxstep: float
+    options: str
+    currents: bool = True
+
+
+class Pool:
+    """Sessions that each hold one instance, started in one state, open until closed.
+
+    Each trial runs alone, so its result does not hang on what else is simulated or on the number of jobs.
+    A state's trials are split evenly over sessions of at most LANE trials a call, in order, so that two jobs
+    can share them.
+    """
+
+    def __init__(self, work, states):
+        self.work, self.states, self.sessions = work, states, {}
+
+    def session(self, state, lane, levels):
+        if (state, lane) not in self.sessions:
+            bench = self.work.bench()
+            drives = {pin: Drive(level) for pin, level in levels.items() if pin != self.work.output}
+            dut = bench.add(Dut(SLOT, drives, self.work.light))
+            dut.extra += self.work.start_in(self.states, levels, dut)
+            name = re.sub(r"\W", "", state.replace("!", "n").replace("&", "_"))
+            self.sessions[state, lane] = (bench, self.work.simulator.session(f"sessions/{name}-{lane}", bench.body()))
+        return self.sessions[state, lane]
+
+    def run(self, trials):
+        """A Record for each Trial, in order."""
+        groups = {}
+        for k, trial in enumerate(trials):
+            if trial.dut.name != SLOT or any(drive.start != trial.levels[pin] for pin, drive in trial.dut.drives.items()):
+                raise MeasurementError(f"trial {k} does not start in the levels {trial.levels} of its session")
+            groups.setdefault(when(self.work.cell, trial.levels), []).append(k)
+        work = []
+        for state, members in groups.items():
+            lanes = -(-len(members) // LANE)
+            size = -(-len(members) // lanes)
+            work += [(state, j // size, members[j:j + size]) for j in range(0, len(members), size)]
+
+        def lane(item):
+            state, number, members = item
+            bench, session = self.session(state, number, trials[members[0]].levels)
+            found = []
+            for k in members:
+                trial = trials[k]
+                commands = [f"option {trial.options}", *bench.alters(trial.dut)]
+                waves = session.transient(commands, bench.probes(trial.currents), trial.stop, trial.maxstep)
+                found.append((k, Record(waves, trial.dut, self.work.vdd)))
+            return found
+
+        results = {}
+        for found in self.work.simulator.map(lane, work):
+            results.update(found)
+        return [results[k] for k in range(len(trials))]
+
+    def close(self, strict=True):
+        failure = None
+        for _, session in self.sessions.values():
+            try:
+                session.close(strict)
+            except Exception as error:
+                failure = failure or error
+        self.sessions = {}
+        if failure is not None and strict:
+            raise failure
 
 
 class States:
+    """The instances of the states run by state, and the node voltages that each was left with."""
+
     def __init__(self, names, text):
         self.names = names
-        self.volts = dict(re.findall(r"^\.ic v\((\S+)\) = (\S+)", text, re.M))
+        self.volts = {node: float(volts) for node, volts in re.findall(r"^\.ic v\((\S+)\) = (\S+)", text, re.M)}
         if not self.volts:
             raise MeasurementError("wrnodev wrote no node voltages")
 
-    def guesses(self, source, dut, outputs):
+    def nodes(self, source):
+        """{node inside instance source: volts}."""
         inner = f"x{source}."
-        lines = [f".nodeset v(x{dut.name}.{node[len(inner):]})={volts}" for node, volts in self.volts.items() if node.startswith(inner)]
-        lines += [f".nodeset v({dut.node(pin)})={self.volts[node]}" for pin in outputs if (node := f"{pin.lower()}_{source}") in self.volts]
+        return {node[len(inner):]: volts for node, volts in self.volts.items() if node.startswith(inner)}
+
+    def lines(self, source, dut, outputs, directive=".ic"):
+        """Lines that start dut where instance source was left: .ic holds a floating node at t = 0, .nodeset only guides."""
+        lines = [f"{directive} v(x{dut.name}.{node})={volts:.9g}" for node, volts in self.nodes(source).items()]
+        lines += [f"{directive} v({dut.node(pin)})={self.volts[node]:.9g}" for pin in outputs if (node := f"{pin.lower()}_{source}") in self.volts]
         if not lines:
             raise MeasurementError(f"no node voltages were kept for instance {source}")
         return lines
+
+
+def node_volts(text, name):
+    """{node inside instance name: volts} from wrnodev's text."""
+    inner = f"x{name}."
+    return {node[len(inner):]: float(volts) for node, volts in re.findall(r"^\.ic v\((\S+)\) = (\S+)", text, re.M) if node.startswith(inner)}
+
+
+def left_rail(reference, found, nodes, vdd, share=HELD):
+    """Nodes that the reference leaves within share of the supply from a rail, or beyond it, and found does not.
+
+    A node missing from found has left it, so that a short or garbled listing never passes.
+    """
+    moved = []
+    for node in sorted(nodes):
+        level = rail(reference[node], vdd, share) if node in reference else None
+        if level is not None and (node not in found or not abs(found[node] - level) <= share * vdd):
+            moved.append(node)
+    return moved
+
+
+def rail(volts, vdd, share=HELD):
+    """The rail within share of the supply from volts, or beyond which volts lies, or None."""
+    return 0.0 if volts <= share * vdd else vdd if volts >= (1 - share) * vdd else None

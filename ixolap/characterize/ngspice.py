@@ -19,6 +19,7 @@ OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-13"
 # Edge timing takes a tight truncation error; a pass or fail verdict does not.
 FINE = "trtol=1"
 COARSE = "trtol=7"
+GMINS = (None, 1e-15)
 FAILURE = re.compile(r"^\s*error|timestep too small|singular matrix|no such vector|simulation\(s\) aborted|"
                      r"could not find|unknown subckt|cannot open|not found", re.I | re.M)
 
@@ -47,16 +48,19 @@ class Simulator:
     def __init__(self, folder, corner, netlist, jobs=1):
         self.folder, self.corner, self.netlist = Path(folder), corner, Path(netlist).resolve()
         self.jobs = max(1, int(jobs))
-        self.count, self.processor, self.lock = 0, 0.0, threading.Lock()
+        self.count, self.analyses, self.processor, self.lock = 0, 0, 0.0, threading.Lock()
         if not self.netlist.is_file():
             raise SimulationError(f"netlist {self.netlist} is missing")
         if not shutil.which("ngspice"):
             raise SimulationError("ngspice is not on PATH")
 
     def deck(self, title, body, control, options=FINE, netlist=None):
-        lines = [f"* {title}", *corners.model_lines(self.corner), f'.include "{Path(netlist).resolve() if netlist else self.netlist}"', f"{OPTIONS} {options}", *body,
+        lines = [*self.circuit(title, body, options, netlist),
                  ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10", *control, "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
+
+    def circuit(self, title, body, options=FINE, netlist=None):
+        return [f"* {title}", *corners.model_lines(self.corner), f'.include "{Path(netlist).resolve() if netlist else self.netlist}"', f"{OPTIONS} {options}", *body]
 
     def transient(self, name, body, probes, stop, maxstep, after=(), options=FINE):
         stop = float(f"{stop:.9g}")
@@ -70,7 +74,22 @@ class Simulator:
         control = ["op", f"wrdata waves.txt {' '.join(probes)}"]
         return self._run(name, body, control, ["index", *probes], netlist=netlist)
 
-    def _run(self, name, body, control, names, options=FINE, netlist=None):
+    def operating_points(self, name, body, probes, netlist=None, gmins=GMINS):
+        """One operating point for each gmin (None keeps ngspice's own), with every node voltage: [(Waves, nodes text)]."""
+        control = []
+        for k, gmin in enumerate(gmins):
+            control += ([] if gmin is None else [f"option gmin={gmin:g}"]) + ["op", f"wrdata op{k}.txt {' '.join(probes)}", f"wrnodev nodes{k}.txt"]
+        outputs = [(f"op{k}.txt", ["index", *probes]) for k in range(len(gmins))]
+        waves = self._run(name, body, control, outputs=outputs, netlist=netlist)
+        found = []
+        for k, wave in enumerate(waves):
+            path = self.folder / name / f"nodes{k}.txt"
+            if not path.is_file():
+                raise SimulationError(f"{path} was not written")
+            found.append((wave, path.read_text()))
+        return found
+
+    def _run(self, name, body, control, names=None, options=FINE, netlist=None, outputs=None):
         folder = self.folder / name
         if folder.exists():
             shutil.rmtree(folder)
@@ -84,14 +103,24 @@ class Simulator:
             process.returncode = os.waitstatus_to_exitcode(status)
         seconds = used.ru_utime + used.ru_stime
         (folder / "processor.txt").write_text(f"{seconds:.3f}\n")
-        with self.lock:
-            self.count += 1
-            self.processor += seconds
+        self.charge(seconds, analyses=1)
         text = (folder / "ngspice.log").read_text(errors="replace")
         if process.returncode != 0 or FAILURE.search(text):
             found = FAILURE.search(text)
             raise SimulationError(f"ngspice failed in {folder}: " + (found.group(0).strip() if found else f"exit {process.returncode}"))
-        return read_waves(folder / "waves.txt", names)
+        if outputs is None:
+            return read_waves(folder / "waves.txt", names)
+        return [read_waves(folder / file, columns) for file, columns in outputs]
+
+    def session(self, name, body, options=FINE):
+        """An ngspice process in pipe mode that keeps the circuit of body for many transients."""
+        return Session(self, name, body, options)
+
+    def charge(self, seconds, runs=1, analyses=0):
+        with self.lock:
+            self.count += runs
+            self.processor += seconds
+            self.analyses += analyses
 
     def map(self, function, items):
         items = list(items)
@@ -99,6 +128,91 @@ class Simulator:
             return [function(item) for item in items]
         with ThreadPoolExecutor(self.jobs) as pool:
             return list(pool.map(function, items))
+
+
+class Session:
+    """One ngspice process in pipe mode: its circuit is read and expanded once, then altered for each transient.
+
+    Expanding the kit's device subcircuits costs about as much as a short transient of one instance, so a search
+    runs each trial alone in a session that stays open from step to step.
+    """
+
+    def __init__(self, simulator, name, body, options):
+        self.simulator, self.folder, self.transients, self.marks = simulator, simulator.folder / name, 0, 0
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        (self.folder / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
+        lines = simulator.circuit(f"ixolap characterisation, {simulator.corner.name}, {name}", body, options)
+        (self.folder / "deck.cir").write_text("\n".join([*lines, ".end"]) + "\n")
+        self.log = open(self.folder / "ngspice.log", "w")
+        environment = os.environ | {"OMP_NUM_THREADS": "1"}
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=self.folder, env=environment, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError as error:
+            self.log.close()
+            raise SimulationError(f"ngspice could not start in {self.folder}: {error}") from None
+        simulator.charge(0.0)
+        try:
+            self.send(["set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"])
+        except SimulationError:
+            self.close(strict=False)
+            raise
+
+    def send(self, commands):
+        """ngspice's output up to a mark echoed after commands; a fault raises."""
+        self.marks += 1
+        mark = f"ixolap-mark-{self.marks}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in [*commands, f"echo {mark}"]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError(f"ngspice has stopped; see {self.folder / 'ngspice.log'}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            raise SimulationError(f"ngspice ended before {mark}; see {self.folder / 'ngspice.log'}")
+        self.log.flush()
+        text = "".join(lines)
+        if found := FAILURE.search(text):
+            raise SimulationError(f"ngspice failed in {self.folder}: {found.group(0).strip()}")
+        return text
+
+    def transient(self, commands, probes, stop, maxstep):
+        """Waves of one transient after commands (alter lines), from time zero to stop."""
+        self.transients += 1
+        path = self.folder / "waves.txt"
+        path.unlink(missing_ok=True)
+        stop = float(f"{stop:.9g}")
+        self.send([*commands, f"tran {TSTEP:g} {stop:.9g} 0 {maxstep:.9g}", f"wrdata waves.txt {' '.join(probes)}", "destroy all"])
+        self.simulator.charge(0.0, runs=0, analyses=1)
+        waves = read_waves(path, ["time", *probes])
+        if waves.time[-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"{self.folder}: transient {self.transients} stopped at {waves.time[-1]:.4g} s of {stop:.4g} s")
+        return waves
+
+    def close(self, strict=True):
+        if self.log.closed:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        _, status, used = os.wait4(self.process.pid, 0)
+        seconds = used.ru_utime + used.ru_stime
+        (self.folder / "processor.txt").write_text(f"{seconds:.3f}\n")
+        self.simulator.charge(seconds, runs=0)
+        if strict and (status := os.waitstatus_to_exitcode(status)) != 0:
+            raise SimulationError(f"ngspice exited with {status} in {self.folder}")
 
 
 def spice_number(text):

@@ -23,7 +23,9 @@ def corner_figures(results, cells):
                            "least": round(min(result["leakage"].values()) / PW, 1),
                            "most": round(max(result["leakage"].values()) / PW, 1)},
             "ngspice_runs": result["runs"],
+            "ngspice_analyses": result.get("analyses", result["runs"]),
             "seconds": round(result["seconds"], 1),
+            "processor_seconds": round(result["processor_seconds"], 1),
         }
         for pin, kinds in constraints.items():
             for kind in ("setup", "hold"):

@@ -12,6 +12,8 @@ def expression(function):
     for token in re.findall(r"[A-Za-z_]\w*|[01]|[!&*|+^()]|\S", function):
         if token in VERILOG_OPERATORS:
             parts.append(VERILOG_OPERATORS[token])
+        elif token == "IQN":
+            parts.append("(~IQ)")
         elif re.fullmatch(r"[A-Za-z_]\w*|[01]", token):
             parts.append(token if token not in "01" else f"1'b{token}")
         else:
