@@ -142,7 +142,15 @@ In the third stage the CLK NMOS sits next to ``z``, so the stack node is held lo
 CLK is low and ``z`` is not shared with it in that phase. The precharge PMOS is the smallest device of the
 second stage, which keeps the rise of ``y`` slow while the third stage's CLK NMOS is still on after the
 falling clock edge. In the sweep below a held Q moved at most 3.3% of VDD with the 140 ps clock slew, where
-this falling-edge race is longest, and 4.8% with the 18.6 ps slew. The CLK pin's maximum transition is 140 ps for both cells.
+this falling-edge race is longest, and 4.8% with the 18.6 ps slew.
+
+The floating nodes cost power in two states. When Q of ixo_div2_1 rises, the fall of ``z`` couples into the
+floating ``y`` and leaves it about 0.22 V below VDD at typ for the rest of the high phase. The third-stage PMOS
+then conducts weakly against the NMOS stack that holds ``z`` low, and the cell draws 7.7 nW in that state at
+typ and 22 nW at fast, against about 0.15 nW in its other states. ixo_tspcdff_1 shows the same at slow (3 to
+4 nW). Q stays correct. With the clock stopped, the floating nodes decay until a stage conducts: signoff's
+operating point of ixo_div2_1 with CLK high draws 3 to 21 uW. The Liberty leakage of these states is the
+power with the floating nodes held where the last capture left them, which is what a running clock sees. The CLK pin's maximum transition is 140 ps for both cells.
 
 Corner sweep of the TSPC cells
 ------------------------------

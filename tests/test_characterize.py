@@ -14,12 +14,12 @@ from ixolap.characterize import cell as cells
 from ixolap.characterize import corners, liberty, search, tables, verilog
 from ixolap.characterize.benches import Drive, Dut, ramp, records
 from ixolap.characterize.cell import Cell, CellError, evaluate
-from ixolap.characterize.characterise import Grid
+from ixolap.characterize.characterise import CALIBRATION_PHASE, LEAKAGE_OHMS, TRANSIENT_OHMS, Grid, grid_for
 from ixolap.characterize.corners import TYPICAL
 from ixolap.characterize.measure import (GLITCH, HELD, MARGIN, WATCH, WRONG, Characteriser, Pace, Pool, Race, States, Trial, left_rail, physical,
                                          rail, works)
 from ixolap.characterize.ngspice import FINE, Simulator, solvable
-from ixolap.characterize.waveform import MeasurementError, crossing, crossings, transition
+from ixolap.characterize.waveform import MeasurementError, crossing, crossings, level_at, transition
 
 PS, FF = 1e-12, 1e-15
 CASES = Path(__file__).parent / "cases"
@@ -549,26 +549,75 @@ def tspc(tmp_path_factory):
     return work, work.states_run(Pace(200 * PS, 200 * PS)), netlist, folder
 
 
-def test_held_leakage_matches_a_free_transient_from_the_capture(tspc):
-    work, states, netlist, folder = tspc
-    watts, held = work.leakage_run(states, netlist)
-    print("held nodes:", held)
-    print("leakage:", {state: f"{value * 1e12:.1f} pW" for state, value in watts.items()})
-    assert held.get("CLK&D&Q") == ["y"] and "z" in held.get("!CLK&!D&Q", [])
-    assert all(value > 0 for value in watts.values())
+@pytest.fixture(scope="module")
+def div2(tmp_path_factory):
+    """The divider's schematic at typ, paced and toggled into its states as the characteriser does it."""
+    folder = tmp_path_factory.mktemp("div2")
+    cell = cells.read(CELLS / "ixo_div2_1" / "cell.toml")
+    netlist = CELLS / "ixo_div2_1" / "ixo_div2_1.spice"
+    simulator = Simulator(folder, TYPICAL, solvable(netlist, folder, TRANSIENT_OHMS), jobs=1)
+    work = Characteriser(simulator, cell, cell.ports, grid_for(cell))
+    pace = work.calibrate(CALIBRATION_PHASE)
+    print(f"ixo_div2_1 settles in {pace.light * 1e12:.0f} ps at the lightest load")
+    return work, work.states_run(pace), solvable(netlist, folder, LEAKAGE_OHMS), folder
 
-    # let y float where the capture left it, as a running clock does, and take the mean power of the supply and the drives
-    state = "CLK&D&Q"
+
+def free_power(work, states, state, nodes):
+    """Mean power over 1 ns to 2 ns of an instance started where the capture left state, its floating nodes free.
+
+    The supply and the drives count, as in the held figure; the output must still hold its level at the end.
+    """
     source, levels = states.names[state]
     bench = work.bench()
     dut = bench.add(Dut(source, {pin: Drive(level) for pin, level in levels.items() if pin != work.output}, work.light))
     dut.extra += states.lines(source, dut, work.cell.outputs)
-    record = records(work.simulator.transient("window", bench.body(), bench.probes(), 2e-9, 100 * PS, options=FINE), bench)[source]
+    inner = [f"v(x{dut.name}.{node})" for node in nodes]
+    waves = work.simulator.transient(f"free_{source}", bench.body(), bench.probes() + inner, 2e-9, 100 * PS, options=FINE)
+    record = records(waves, bench)[source]
     energy, seconds = record.energy(1e-9, 2e-9)
     drawn = energy / seconds + sum(drive.start * work.vdd * np.mean(record.pin_current(pin)[record.time >= 1e-9])
                                    for pin, drive in dut.drives.items())
-    print(f"{state}: {watts[state] * 1e12:.1f} pW at the operating point with y held, {drawn * 1e12:.1f} pW over 1 ns with y floating")
-    assert record.level(work.output, 2e-9) == 1
+    for node, probe in zip(nodes, inner):
+        print(f"{state}: {node} at {level_at(record.time, waves[probe], 0.0):.3f} V at the start, "
+              f"{level_at(record.time, waves[probe], 2e-9):.3f} V after 2 ns")
+    assert record.level(work.output, 2e-9) == levels[work.output]
+    return drawn
+
+
+@pytest.mark.parametrize("state, floats", [
+    ("CLK&D&Q", ["y"]),
+    pytest.param("!CLK&D&!Q", ["z"], marks=pytest.mark.xfail(strict=True, reason="listed as miss:leakage:ixo_tspcdff_1_clk_low_q0")),
+])
+def test_held_leakage_matches_a_free_transient_from_the_capture(tspc, state, floats):
+    work, states, netlist, folder = tspc
+    watts, held = work.leakage_run(states, netlist)
+    print("held nodes:", held)
+    print("leakage:", {name: f"{value * 1e12:.1f} pW" for name, value in watts.items()})
+    assert held.get("CLK&D&Q") == ["y"] and "z" in held.get("!CLK&!D&Q", [])
+    assert held.get(state) == floats
+    assert all(value > 0 for value in watts.values())
+
+    # let the floating node run free from the capture, as a running clock does
+    drawn = free_power(work, states, state, floats)
+    print(f"{state}: {watts[state] * 1e12:.1f} pW at the operating point with {', '.join(floats)} held, "
+          f"{drawn * 1e12:.1f} pW over 1 ns with {', '.join(floats)} floating")
+    assert drawn == pytest.approx(watts[state], rel=0.2)
+
+
+@pytest.mark.xfail(strict=True, reason="listed as miss:leakage:ixo_div2_1_clk_high_q1")
+def test_divider_held_leakage_matches_a_free_transient_from_the_capture(div2):
+    work, states, netlist, folder = div2
+    state, floats = "CLK&Q", ["x", "y"]
+    watts, held = work.leakage_run(states, netlist)
+    print("held nodes:", held)
+    print("leakage:", {name: f"{value * 1e12:.1f} pW" for name, value in watts.items()})
+    assert held.get(state) == floats
+    assert all(value > 0 for value in watts.values())
+
+    # let x and y run free from the capture, as a running clock does
+    drawn = free_power(work, states, state, floats)
+    print(f"{state}: {watts[state] * 1e12:.1f} pW at the operating point with {', '.join(floats)} held, "
+          f"{drawn * 1e12:.1f} pW over 1 ns with {', '.join(floats)} floating")
     assert drawn == pytest.approx(watts[state], rel=0.2)
 
 
