@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,8 +11,7 @@ from time import process_time
 
 import numpy as np
 
-from .characterize.corners import spiceinit_lines
-from .characterize.ngspice import FAILURE, SimulationError, read_waves
+from .characterize.ngspice import FAILURE, Pipe, SimulationError
 
 # Clock and counting
 SLEW = 18.6e-12
@@ -179,75 +177,18 @@ def search(probe, bracket, steps=STEPS, margin=MARGIN):
 
 # ngspice in pipe mode
 
-class Session:
+class Session(Pipe):
     """One ngspice process in pipe mode, fed one transient at a time."""
 
     def __init__(self, folder, deck):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
-        (self.folder / "toggle.cir").write_text(deck)
-        self.log = open(self.folder / "ngspice.log", "w")
-        self.marks, self.transients, self.seconds = 0, 0, 0.0
-        environment = os.environ | {"OMP_NUM_THREADS": "1"}
-        try:
-            self.process = subprocess.Popen(["ngspice", "-p", "toggle.cir"], cwd=self.folder, env=environment, text=True,
-                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise SimulationError(f"ngspice could not start: {error}") from None
-        try:
-            self.send(["set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"])
-        except SimulationError:
-            self.close(strict=False)
-            raise
+        super().__init__(folder, deck, "toggle.cir")
 
-    def send(self, commands):
-        """Output of commands, up to a mark echoed after them; an ngspice fault raises."""
-        self.marks += 1
-        mark = f"toggle-mark-{self.marks}"
-        try:
-            self.process.stdin.write("".join(f"{line}\n" for line in [*commands, f"echo {mark}"]))
-            self.process.stdin.flush()
-        except (BrokenPipeError, OSError):
-            raise SimulationError(f"ngspice has stopped; see {self.folder / 'ngspice.log'}") from None
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        else:
-            raise SimulationError(f"ngspice ended before {mark}; see {self.folder / 'ngspice.log'}")
-        self.log.flush()
-        return checked_output("".join(lines), self.folder / "ngspice.log")
+    def check(self, text):
+        return checked_output(text, self.folder / "ngspice.log")
 
     def transient(self, name, parameters, stop, maxstep, probes):
-        self.transients += 1
-        file = f"{name}.txt"
-        (self.folder / file).unlink(missing_ok=True)
-        self.send([*(f"alterparam {key}={value:.9g}" for key, value in parameters.items()), "reset",
-                   f"tran {maxstep / 2:.6g} {stop:.9g} 0 {maxstep:.6g}", f"wrdata {file} {' '.join(probes)}", "destroy all"])
-        return read_waves(self.folder / file, ["time", *probes])
-
-    def close(self, strict=True):
-        if self.log.closed:
-            return
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except (BrokenPipeError, OSError):
-            pass
-        rest = self.process.stdout.read()
-        self.log.write(rest)
-        self.log.close()
-        _, status, used = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.seconds = used.ru_utime + used.ru_stime
-        if not strict:
-            return
-        checked_output(rest, self.folder / "ngspice.log")
-        if self.process.returncode != 0:
-            raise SimulationError(f"ngspice exited with {self.process.returncode}; see {self.folder / 'ngspice.log'}")
+        commands = [*(f"alterparam {key}={value:.9g}" for key, value in parameters.items()), "reset"]
+        return self.waves(commands, f"tran {maxstep / 2:.6g} {stop:.9g} 0 {maxstep:.6g}", f"{name}.txt", probes)
 
 
 def checked_output(text, log):

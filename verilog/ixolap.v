@@ -2,6 +2,23 @@
 
 `timescale 1ns/1ps
 
+module ixo_div2_1 (CLK, Q);
+  input CLK;
+  output Q;
+  reg IQ;
+
+  initial IQ = 1'b0;
+
+  always @(posedge CLK)
+    IQ <= ~IQ;
+
+  assign Q = IQ;
+
+  specify
+    (posedge CLK => (Q : ~IQ)) = (0.160, 0.186);
+  endspecify
+endmodule
+
 module ixo_ovdff_1 (CLK, D, Q);
   input CLK;
   input D;
@@ -39,22 +56,5 @@ module ixo_tspcdff_1 (CLK, D, Q);
     (posedge CLK => (Q : D)) = (0.140, 0.168);
     $setup(D, posedge CLK, 0.090);
     $hold(posedge CLK, D, 0.023);
-  endspecify
-endmodule
-
-module ixo_div2_1 (CLK, Q);
-  input CLK;
-  output Q;
-  reg IQ;
-
-  initial IQ = 1'b0;
-
-  always @(posedge CLK)
-    IQ <= ~IQ;
-
-  assign Q = IQ;
-
-  specify
-    (posedge CLK => (Q : ~IQ)) = (0.160, 0.186);
   endspecify
 endmodule

@@ -130,35 +130,34 @@ class Simulator:
             return list(pool.map(function, items))
 
 
-class Session:
-    """One ngspice process in pipe mode: its circuit is read and expanded once, then altered for each transient.
+class Pipe:
+    """One ngspice process in pipe mode on a deck in its own folder, fed commands up to an echoed mark."""
 
-    Expanding the kit's device subcircuits costs about as much as a short transient of one instance, so a search
-    runs each trial alone in a session that stays open from step to step.
-    """
-
-    def __init__(self, simulator, name, body, options):
-        self.simulator, self.folder, self.transients, self.marks = simulator, simulator.folder / name, 0, 0
-        if self.folder.exists():
-            shutil.rmtree(self.folder)
-        self.folder.mkdir(parents=True)
+    def __init__(self, folder, deck, file="deck.cir"):
+        self.folder, self.marks, self.transients, self.seconds = Path(folder), 0, 0, 0.0
+        self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
-        lines = simulator.circuit(f"ixolap characterisation, {simulator.corner.name}, {name}", body, options)
-        (self.folder / "deck.cir").write_text("\n".join([*lines, ".end"]) + "\n")
+        (self.folder / file).write_text(deck)
         self.log = open(self.folder / "ngspice.log", "w")
         environment = os.environ | {"OMP_NUM_THREADS": "1"}
         try:
-            self.process = subprocess.Popen(["ngspice", "-p", "deck.cir"], cwd=self.folder, env=environment, text=True,
+            self.process = subprocess.Popen(["ngspice", "-p", file], cwd=self.folder, env=environment, text=True,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         except OSError as error:
             self.log.close()
             raise SimulationError(f"ngspice could not start in {self.folder}: {error}") from None
-        simulator.charge(0.0)
+        self.started()
         try:
             self.send(["set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"])
         except SimulationError:
             self.close(strict=False)
             raise
+
+    def started(self):
+        """Accounting once the process runs; none here."""
+
+    def finished(self, seconds):
+        """Accounting of the processor seconds of the exited process; none here."""
 
     def send(self, commands):
         """ngspice's output up to a mark echoed after commands; a fault raises."""
@@ -178,23 +177,21 @@ class Session:
         else:
             raise SimulationError(f"ngspice ended before {mark}; see {self.folder / 'ngspice.log'}")
         self.log.flush()
-        text = "".join(lines)
+        return self.check("".join(lines))
+
+    def check(self, text):
+        """text, unless it holds a fault."""
         if found := FAILURE.search(text):
             raise SimulationError(f"ngspice failed in {self.folder}: {found.group(0).strip()}")
         return text
 
-    def transient(self, commands, probes, stop, maxstep):
-        """Waves of one transient after commands (alter lines), from time zero to stop."""
+    def waves(self, commands, analysis, file, probes):
+        """Waves of probes written to file after commands and one analysis."""
         self.transients += 1
-        path = self.folder / "waves.txt"
+        path = self.folder / file
         path.unlink(missing_ok=True)
-        stop = float(f"{stop:.9g}")
-        self.send([*commands, f"tran {TSTEP:g} {stop:.9g} 0 {maxstep:.9g}", f"wrdata waves.txt {' '.join(probes)}", "destroy all"])
-        self.simulator.charge(0.0, runs=0, analyses=1)
-        waves = read_waves(path, ["time", *probes])
-        if waves.time[-1] < stop * (1 - 1e-9):
-            raise SimulationError(f"{self.folder}: transient {self.transients} stopped at {waves.time[-1]:.4g} s of {stop:.4g} s")
-        return waves
+        self.send([*commands, analysis, f"wrdata {file} {' '.join(probes)}", "destroy all"])
+        return read_waves(path, ["time", *probes])
 
     def close(self, strict=True):
         if self.log.closed:
@@ -208,11 +205,45 @@ class Session:
         self.log.write(rest)
         self.log.close()
         _, status, used = os.wait4(self.process.pid, 0)
-        seconds = used.ru_utime + used.ru_stime
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.seconds = used.ru_utime + used.ru_stime
+        self.finished(self.seconds)
+        if not strict:
+            return
+        self.check(rest)
+        if self.process.returncode != 0:
+            raise SimulationError(f"ngspice exited with {self.process.returncode} in {self.folder}; see {self.folder / 'ngspice.log'}")
+
+
+class Session(Pipe):
+    """A characterisation circuit read and expanded once, then altered for each transient.
+
+    Expanding the kit's device subcircuits costs about as much as a short transient of one instance, so a search
+    runs each trial alone in a session that stays open from step to step.
+    """
+
+    def __init__(self, simulator, name, body, options):
+        self.simulator, folder = simulator, simulator.folder / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        lines = simulator.circuit(f"ixolap characterisation, {simulator.corner.name}, {name}", body, options)
+        super().__init__(folder, "\n".join([*lines, ".end"]) + "\n")
+
+    def started(self):
+        self.simulator.charge(0.0)
+
+    def finished(self, seconds):
         (self.folder / "processor.txt").write_text(f"{seconds:.3f}\n")
         self.simulator.charge(seconds, runs=0)
-        if strict and (status := os.waitstatus_to_exitcode(status)) != 0:
-            raise SimulationError(f"ngspice exited with {status} in {self.folder}")
+
+    def transient(self, commands, probes, stop, maxstep):
+        """Waves of one transient after commands (alter lines), from time zero to stop."""
+        stop = float(f"{stop:.9g}")
+        waves = self.waves(commands, f"tran {TSTEP:g} {stop:.9g} 0 {maxstep:.9g}", "waves.txt", probes)
+        self.simulator.charge(0.0, runs=0, analyses=1)
+        if waves.time[-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"{self.folder}: transient {self.transients} stopped at {waves.time[-1]:.4g} s of {stop:.4g} s")
+        return waves
 
 
 def spice_number(text):
