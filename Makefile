@@ -11,7 +11,7 @@ CONFIG := signoff/ixolap.toml
 STEP = @echo "== $@ ($$(date +%T))"
 TIMED = @TIMEFORMAT="$@: %U s user and %S s system processor time, %R s wall"; time
 
-.PHONY: library test setup proof sweep layout lef extract characterise signoff pytest views clean
+.PHONY: library test setup proof sweep chirp layout lef extract characterise signoff pytest views clean
 
 library: setup layout lef extract proof characterise signoff
 test: library pytest
@@ -32,6 +32,12 @@ proof: extract
 sweep: setup
 	$(STEP)
 	$(TIMED) for cell in $(TSPC); do $(PYTHON) -m ixolap.sweep $$cell --jobs $(JOBS) --out build/sweep/schematic --table doc/sweep_$$cell.rst || exit 1; done
+
+# Check the toggle search against one chirped transient at typ and slow
+chirp: extract
+	$(STEP)
+	for corner in typ_1p20V_25C slow_1p08V_125C; do signoff sim signoff/chirp.toml toggle_div2_chirp --corner $$corner || exit 1; done
+	signoff sim signoff/chirp.toml toggle_kit_chirp --corner typ_1p20V_25C
 
 layout: setup
 	$(STEP)

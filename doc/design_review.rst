@@ -160,9 +160,13 @@ Corner sweep of the TSPC cells
 the two tables below from the schematics.
 
 For ixo_tspcdff_1, two copies run in a chain (Q of the first drives D of the second, 2 fF on the last Q) with
-a 1 ns clock period and D = 1, 1, 0, 1, 0, 0, 1, 1, 0, 1. D moves 20 ps after each clock ramp has ended, which
-is after the hold time at every point, so that the first-stage node floats for most of the high phase with
-the new D on its gate. A point passes when both copies hold the expected bit within 10% of VDD at the end of
+a 1 ns clock period and D = 1, 1, 0, 1, 0, 0, 1, 1, 0, 1 on 50 ps edges. D changes just after the hold time:
+it crosses mid-supply 30 ps after CLK with the 18.6 ps clock and 110 ps after it with the 140 ps clock. Those
+offsets are 10 ps past the latest D edge that lost a capture at any of the 45 points in a probe on the
+schematic (10 ps steps). With the sharp clock a D edge at 10 ps failed at 34 points and 20 ps passed at all.
+With the 140 ps clock 90 ps failed at ss, 1.08 V, -40 C and 25 C and 100 ps passed at all. A D edge just after
+the hold time leaves the first-stage node floating for most of the high phase with the new D on its gate,
+which is the state that leaks most (second review, case 4). A point passes when both copies hold the expected bit within 10% of VDD at the end of
 each clock phase and a Q that holds its bit moves less than 10% of VDD over the whole period.
 
 For ixo_div2_1, two copies run in a chain, the second clocked by Q of the first, for 16 input periods at 3 GHz
@@ -175,15 +179,20 @@ a floating ``z`` at the operating point leaves the second copy's clock at mid-su
 fails to converge on the extracted netlist.
 
 Both cells passed at all 90 points on the schematic. The slowest CLK to Q of ixo_tspcdff_1 was 237 ps (ss,
-1.08 V, -40 C, 140 ps clock). The same sweep on the netlists that ``signoff extract`` writes::
+1.08 V, -40 C, 140 ps clock).
+
+In the probe above, the hold time at ss, 1.08 V, -40 C and 25 C with the 140 ps clock lay between 90 and 100 ps
+(schematic, 50 ps data edge). The worst hold entry of the Liberty at the slow corner (ss, 1.08 V, 125 C) is
+73 ps. The sign-off corners don't cover a cold slow process, so a block that can run there needs that much more
+hold margin on ixo_tspcdff_1. The same sweep on the netlists that ``signoff extract`` writes::
 
     python3 -m ixolap.sweep ixo_tspcdff_1 --netlist build/extracted/ixo_tspcdff_1.spice
     python3 -m ixolap.sweep ixo_div2_1 --netlist build/extracted/ixo_div2_1.spice
 
 passed at all 90 points for both cells. The slowest CLK to Q of the extracted ixo_tspcdff_1 was 235 ps at the
-same point, a held Q moved at most 3.3% of VDD, and every start of the extracted ixo_div2_1 divided by its
-third period at all 45 points. CI does not run the sweep (it costs about 2 and 5 processor-minutes for the two
-cells). signoff's logic and arcs checks and the toggle bench simulate both cells again at the three sign-off
+same point, a held Q moved at most 3.3% of VDD (2.3% with the 140 ps clock), and every start of the extracted ixo_div2_1 divided by its
+third period at all 45 points. CI does not run the sweep (on 3 jobs it cost about 3 and 5 processor-minutes for the
+two cells). signoff's logic and arcs checks and the toggle bench simulate both cells again at the three sign-off
 corners on every change.
 
 ixo_tspcdff_1:

@@ -26,7 +26,10 @@ MAXSTEP = 5e-12
 # flip-flop chain
 PERIOD = 1e-9
 BITS = (1, 1, 0, 1, 0, 0, 1, 1, 0, 1)
-HOLD_GAP = 20e-12
+
+# D crosses mid-supply this long after CLK does, 10 ps past the latest D edge that lost a capture at any of the
+# 45 points on the schematic (20 ps with the sharp clock, 100 ps with the slow one at ss, 1.08 V, -40 C)
+DATA_AFTER = {SHARPEST: 30e-12, 140e-12: 110e-12}
 
 # divider chain and power-up starts
 SHARP_FREQUENCY = 3e9
@@ -78,10 +81,13 @@ def clock_source(name, node, vdd, period, slew, start_high=False):
 
 
 def data_source(name, node, bits, vdd, slew):
-    """Data that moves HOLD_GAP after each clock edge's ramp has ended."""
+    """Data that crosses mid-supply DATA_AFTER past each rising clock edge."""
+    after = next((value for key, value in DATA_AFTER.items() if abs(key - slew) < 1e-15), None)
+    if after is None:
+        raise MeasurementError(f"no data offset is set for a {slew * 1e12:.1f} ps clock")
     length, pairs, level = ramp(DATA_SLEW), [(0.0, 0.0)], 0
     for k, bit in enumerate(bits):
-        start = PERIOD / 4 if k == 0 else (k - 1) * PERIOD + PERIOD / 2 + ramp(slew) / 2 + HOLD_GAP
+        start = PERIOD / 4 if k == 0 else (k - 1) * PERIOD + PERIOD / 2 + after - length / 2
         pairs += [(start, level * vdd), (start + length, bit * vdd)]
         level = bit
     return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs) + ")"

@@ -5,7 +5,8 @@ proves them. The kit's DRC and LVS check geometry and connectivity; the decks fi
 overlap-clocked flip-flops, such as a missing precharge device or a clk' brought in from outside the cell. The
 library is generated from source, characterised from extracted netlists and signed off at three corners.
 
-This release holds one cell, ixo_ovdff_1. The other eight cells and the four decks are on the pending list.
+This release holds three cells: the overlap flip-flop ixo_ovdff_1, the TSPC flip-flop ixo_tspcdff_1 and the
+TSPC divide-by-2 ixo_div2_1. The other six cells and the four decks are on the pending list.
 
 ## Tools
 
@@ -24,6 +25,8 @@ pytest).
 |---|---|
 | `make library` | proves the overlap cells at 45 PVT points, generates the layouts and LEF, extracts, characterises into `build/`, and runs `signoff run signoff/ixolap.toml` |
 | `make test` | `make library`, then the unit tests; `.ci/run` calls this |
+| `make sweep` | sweeps the TSPC schematics at 45 PVT points and rewrites their tables in `doc/` (not part of `make library`) |
+| `make chirp` | checks the toggle-rate search against one chirped transient (not part of `make library`) |
 
 `make views` copies the built LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and
 `verilog/`. Run it after a change that moves them, and commit the result; signoff's rebuilt check compares
@@ -34,33 +37,65 @@ the committed views with the ones just built.
 | cell | function | sites | area (um2) | devices | CLK max transition |
 |---|---|---|---|---|---|
 | ixo_ovdff_1 | D flip-flop, rising CLK, overlap-clocked with its own clk' | 23 | 41.73 | 30 | 140 ps |
+| ixo_tspcdff_1 | D flip-flop, rising CLK, TSPC with a static output inverter | 10 | 18.14 | 11 | 140 ps |
+| ixo_div2_1 | divide-by-2, TSPC toggle cell with a static output inverter, no reset | 10 | 18.14 | 11 | 140 ps |
 
-The table compares ixo_ovdff_1 with the kit's smallest flip-flop at the typical corner (tt, 1.20 V, 25 C),
-with a 79.3 ps clock slew and 15 fF on Q. The ixo_ovdff_1 figures come from `make library` on the commit that
-added this table (`build/char/summary.json`, characterised from `signoff extract`'s netlist), and the area from
-`lef/ixolap.lef`. The kit figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, with the delays
-interpolated to the same point, and from its LEF.
+The tables below compare the cells with the kit's smallest flip-flop at the typical corner (tt, 1.20 V, 25 C),
+with a 79.3 ps clock slew and 15 fF on Q. The ixolap figures come from `make test` on a clean clone of the
+commit that added these tables (`build/char/summary.json`, characterised from `signoff extract`'s netlists),
+and the areas from `lef/ixolap.lef`. The kit figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, with
+the delays interpolated to the same point, and from its LEF. The kit's setup and hold tables mix D and RESET_B
+arcs and are not compared here.
 
-| figure | ixo_ovdff_1 | sg13g2_dfrbpq_1 |
-|---|---|---|
-| area | 41.73 um2 (23 sites) | 48.99 um2 (27 sites) |
-| devices | 30 | 28 |
-| CLK to Q, rising / falling | 315 / 351 ps | 227 / 218 ps |
-| setup of D, worst table entry | -107 ps | |
-| hold of D, worst table entry | 264 ps | |
-| minimum CLK pulse, high / low | 178 / 182 ps | |
-| CLK / D capacitance | 2.67 / 1.16 fF | 2.77 / 1.42 fF |
-| leakage, mean over states | 306 pW | 511 pW |
-| reset | none | RESET_B |
+| figure | ixo_ovdff_1 | ixo_tspcdff_1 | sg13g2_dfrbpq_1 |
+|---|---|---|---|
+| area | 41.73 um2 (23 sites) | 18.14 um2 (10 sites) | 48.99 um2 (27 sites) |
+| devices | 30 | 11 | 28 |
+| CLK to Q, rising / falling | 317 / 351 ps | 140 / 168 ps | 227 / 218 ps |
+| setup of D, worst table entry | -107 ps | 131 ps | |
+| hold of D, worst table entry | 264 ps | 54 ps | |
+| minimum CLK pulse, high / low | 178 / 182 ps | 153 / 156 ps | |
+| CLK / D capacitance | 2.67 / 1.16 fF | 3.37 / 1.64 fF | 2.77 / 1.42 fF |
+| leakage, mean over states | 306 pW | 147 pW | 511 pW |
+| minimum clock frequency | none (pseudostatic) | yes (dynamic) | none |
+| reset | none | none | RESET_B |
 
 The overlap cell trades clock-to-Q delay for a negative setup time: D may still change while the internal
 clock rises, and it must hold until the overlap ends. Its hold time is therefore long, and a block that uses it
-must repair hold at the slow and fast corners. The kit's setup and hold tables mix D and RESET_B arcs and are
-not compared here.
+must repair hold at the slow and fast corners. The TSPC flip-flop is the faster and smaller of the two, at 37%
+of the kit flip-flop's area, but it is dynamic: its internal nodes float for part of each clock phase, so it
+needs a running clock, and its leakage figures hold only while the clock runs (design review, section
+"ixo_tspcdff_1 and ixo_div2_1 as built").
 
 Don't let an overlap cell sample an asynchronous input. Its first stage regenerates only through minimum-size
 keepers, so a metastable capture can take several nanoseconds to resolve at ss, 1.08 V, -40 C (design review,
 finding V3).
+
+### Toggle rate
+
+The toggle-rate bench (`ixolap/toggle.py`, benches toggle_div2 and toggle_kit under `signoff run`) finds the
+highest input frequency that a divider divides by 2, with Q clocking a following copy of the same divider.
+Both dividers get the same clock, a pulse with 18.6 ps edges (20% to 80%). The search checks both ends of its
+bracket, takes eight bisection steps in log frequency, and refuses a result unless 2% below it divides and 2%
+above it does not. A point divides when, after 16 settling periods, both copies toggle once for each of 12
+counted periods. The kit divider is sg13g2_dfrbp_1 with sg13g2_inv_1 from Q to D and RESET_B tied high.
+ixo_div2_1 is simulated on the netlist from `signoff extract`, and the kit cells on the netlist that signoff
+extracts from the kit's GDS. The figures come from the same clean-clone run as the tables above
+(`build/signoff/ixolap/spec/values.csv`).
+
+| corner | ixo_div2_1 | sg13g2_dfrbp_1 with sg13g2_inv_1 | ratio |
+|---|---|---|---|
+| typ (tt, 1.20 V, 25 C) | 6.80 GHz | 2.68 GHz | 2.54 |
+| slow (ss, 1.08 V, 125 C) | 4.32 GHz | 1.63 GHz | 2.65 |
+| fast (ff, 1.32 V, -40 C) | 10.04 GHz | 4.22 GHz | 2.38 |
+
+div2_fmax (at least 3 GHz at every corner) is met. The stretch rows are missed: the kit divider stays below
+3 GHz at typ and slow, and ixo_div2_1 reaches 6 GHz only at typ and fast.
+
+`make chirp` checks the search with a second method: one transient whose clock frequency rises linearly from
+0.85 to 1.15 times the search's result over 240 periods, where the frequency at which division first breaks
+must lie within 5% of the result. On the extracted ixo_div2_1 it broke at 6.94 GHz at typ (search 6.80 GHz)
+and 4.38 GHz at slow (4.32 GHz), and on the kit divider at 2.72 GHz at typ (2.68 GHz).
 
 ## Run time
 
@@ -72,9 +107,9 @@ about 160 s, and `signoff run` took 34 s.
 
 | folder | contents |
 |---|---|
-| `ixolap/` | the package: the schematic proof (`proof.py`), the layout generator (`layout/`) and the characteriser (`characterize/`) |
+| `ixolap/` | the package: the overlap proof (`proof.py`), the TSPC sweep (`sweep.py`), the toggle-rate bench (`toggle.py`), the layout generator (`layout/`) and the characteriser (`characterize/`) |
 | `cells/NAME/` | one folder a cell: schematic, layout source and cell data |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases` for inputs the project writes, `tests/fixtures` for files from elsewhere |
-| `doc/` | the design review with the schematic proof |
+| `doc/` | the design review with the overlap proof and the TSPC sweep |
