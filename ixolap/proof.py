@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .characterize.corners import Corner
-from .characterize.ngspice import COARSE, Simulator
+from .characterize.ngspice import COARSE, SimulationError, Simulator
 from .characterize.waveform import MeasurementError, crossings
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -219,6 +219,30 @@ def table(results, command):
     return "\n".join(lines) + "\n"
 
 
+def run_points(todo, simulate, jobs, remark=lambda point: ""):
+    """Simulate every point on a thread of its own and print its verdict; a failed simulation fails its point."""
+    def one(point):
+        try:
+            done, runs = simulate(point)
+        except (MeasurementError, SimulationError) as error:
+            point.faults = [f"measurement failed: {error}"]
+            done, runs = point, 1
+        print(f"  {done.label}: {'pass' if done.passed else 'FAIL ' + done.faults[0]}{remark(done)}", flush=True)
+        return done, runs
+
+    with ThreadPoolExecutor(jobs) as pool:
+        finished = list(pool.map(one, todo))
+    return [point for point, _ in finished], sum(count for _, count in finished)
+
+
+def write_points(results, out, cell, table_file=None):
+    """Every point as JSON under out, and the table as (path, text) where one is asked for."""
+    Path(out).mkdir(parents=True, exist_ok=True)
+    Path(out, f"{cell}.json").write_text(json.dumps([asdict(point) for point in results], indent=1))
+    if table_file:
+        Path(table_file[0]).write_text(table_file[1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ixolap.proof")
     parser.add_argument("cell")
@@ -239,27 +263,10 @@ def main(argv=None):
     print(f"proof of {args.cell} on {netlist}: {len(todo)} points on {args.jobs} jobs", flush=True)
     began = time.time()
 
-    # Run every point, each on its own thread
-    def one(point):
-        try:
-            done, runs = simulate(args.cell, netlist, args.out, point)
-        except MeasurementError as error:
-            point.faults = [f"measurement failed: {error}"]
-            done, runs = point, 2
-        verdict = "pass" if done.passed else "FAIL " + done.faults[0]
-        print(f"  {done.label}: {verdict}" + ("" if done.holds else f", {done.coupling[0]}"), flush=True)
-        return done, runs
-
-    with ThreadPoolExecutor(args.jobs) as pool:
-        finished = list(pool.map(one, todo))
-    results = [point for point, _ in finished]
-    runs = sum(count for _, count in finished)
-
-    Path(args.out).mkdir(parents=True, exist_ok=True)
-    Path(args.out, f"{args.cell}.json").write_text(json.dumps([asdict(point) for point in results], indent=1))
-    if args.table:
-        command = " ".join(["python3 -m ixolap.proof", *(argv if argv is not None else sys.argv[1:])])
-        Path(args.table).write_text(table(results, command))
+    results, runs = run_points(todo, lambda point: simulate(args.cell, netlist, args.out, point), args.jobs,
+                               lambda point: "" if point.holds else f", {point.coupling[0]}")
+    command = " ".join(["python3 -m ixolap.proof", *(argv if argv is not None else sys.argv[1:])])
+    write_points(results, args.out, args.cell, args.table and (args.table, table(results, command)))
     failed = [point for point in results if not point.passed]
     coupled = [point for point in results if not point.holds]
     print(f"proof of {args.cell}: {len(results) - len(failed)} of {len(results)} points capture without flow-through, "

@@ -2,20 +2,18 @@
 
 import argparse
 import itertools
-import json
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from .characterize.corners import Corner
-from .characterize.ngspice import COARSE, SimulationError, Simulator
+from .characterize.ngspice import COARSE, Simulator
 from .characterize.waveform import MeasurementError, crossings
-from .proof import PROCESSES, SHARPEST, SUPPLIES, TEMPERATURES
+from .proof import PROCESSES, SHARPEST, SUPPLIES, TEMPERATURES, run_points, write_points
 
 LEVEL = 0.1
 SHARE = 0.6
@@ -286,26 +284,9 @@ def main(argv=None):
     print(f"sweep of {args.cell} on {netlist}: {len(todo)} points on {args.jobs} jobs", flush=True)
     began = time.time()
 
-    # Run every point, each on its own thread
-    def one(point):
-        try:
-            done, runs = simulate(args.cell, netlist, args.out, point)
-        except (MeasurementError, SimulationError) as error:
-            point.faults = [f"measurement failed: {error}"]
-            done, runs = point, 1
-        print(f"  {done.label}: {'pass' if done.passed else 'FAIL ' + done.faults[0]}", flush=True)
-        return done, runs
-
-    with ThreadPoolExecutor(args.jobs) as pool:
-        finished = list(pool.map(one, todo))
-    results = [point for point, _ in finished]
-    runs = sum(count for _, count in finished)
-
-    Path(args.out).mkdir(parents=True, exist_ok=True)
-    Path(args.out, f"{args.cell}.json").write_text(json.dumps([asdict(point) for point in results], indent=1))
-    if args.table:
-        command = " ".join(["python3 -m ixolap.sweep", *(argv if argv is not None else sys.argv[1:])])
-        Path(args.table).write_text(table(results, command))
+    results, runs = run_points(todo, lambda point: simulate(args.cell, netlist, args.out, point), args.jobs)
+    command = " ".join(["python3 -m ixolap.sweep", *(argv if argv is not None else sys.argv[1:])])
+    write_points(results, args.out, args.cell, args.table and (args.table, table(results, command)))
     failed = [point for point in results if not point.passed]
     print(f"sweep of {args.cell}: {len(results) - len(failed)} of {len(results)} points pass; "
           f"{runs} simulations, {time.time() - began:.0f} s", flush=True)
