@@ -161,17 +161,21 @@ def read(path):
     return cell
 
 
-def subckt_ports(netlist, name):
-    if not Path(netlist).is_file():
-        raise CellError(f"netlist {netlist} is missing; `signoff extract` writes it")
-    text = Path(netlist).read_text(errors="replace")
+def joined_lines(netlist):
+    """The netlist's lines with every + continuation joined to the line it continues."""
     lines = []
-    for line in text.splitlines():
+    for line in Path(netlist).read_text(errors="replace").splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    for line in lines:
+    return lines
+
+
+def subckt_ports(netlist, name):
+    if not Path(netlist).is_file():
+        raise CellError(f"netlist {netlist} is missing; `signoff extract` writes it")
+    for line in joined_lines(netlist):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             return [word for word in words[2:] if "=" not in word]
@@ -197,13 +201,8 @@ class Device:
 
 def devices(netlist, name):
     """The MOS devices, resistors and other elements of subckt name, capacitors left out."""
-    lines, inside, found = [], False, []
-    for line in Path(netlist).read_text(errors="replace").splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    inside, found = False, []
+    for line in joined_lines(netlist):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
