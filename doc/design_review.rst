@@ -142,15 +142,17 @@ In the third stage the CLK NMOS sits next to ``z``, so the stack node is held lo
 CLK is low and ``z`` is not shared with it in that phase. The precharge PMOS is the smallest device of the
 second stage, which keeps the rise of ``y`` slow while the third stage's CLK NMOS is still on after the
 falling clock edge. In the sweep below a held Q moved at most 3.3% of VDD with the 140 ps clock slew, where
-this falling-edge race is longest, and 4.8% with the 18.6 ps slew.
+this falling-edge race is longest, and 4.8% with the 18.6 ps slew. The CLK pin's maximum transition is 140 ps
+for both cells.
 
 The floating nodes cost power in two states. When Q of ixo_div2_1 rises, the fall of ``z`` couples into the
 floating ``y`` and leaves it about 0.22 V below VDD at typ for the rest of the high phase. The third-stage PMOS
 then conducts weakly against the NMOS stack that holds ``z`` low, and the cell draws 7.7 nW in that state at
 typ and 22 nW at fast, against about 0.15 nW in its other states. ixo_tspcdff_1 shows the same at slow (3 to
 4 nW). Q stays correct. With the clock stopped, the floating nodes decay until a stage conducts: signoff's
-operating point of ixo_div2_1 with CLK high draws 3 to 21 uW. The Liberty leakage of these states is the
-power with the floating nodes held where the last capture left them, which is what a running clock sees. The CLK pin's maximum transition is 140 ps for both cells.
+operating point of ixo_div2_1 with CLK high draws 3 to 21 uW. The Liberty leakage of a dynamic state is the
+power with its floating gate nets held where the last capture left them. In two states this figure and the
+mean power of a free transient after the capture differ by more than 20%, and both are listed as misses.
 
 Corner sweep of the TSPC cells
 ------------------------------
@@ -166,8 +168,9 @@ offsets are 10 ps past the latest D edge that lost a capture at any of the 45 po
 schematic (10 ps steps). With the sharp clock a D edge at 10 ps failed at 34 points and 20 ps passed at all.
 With the 140 ps clock 90 ps failed at ss, 1.08 V, -40 C and 25 C and 100 ps passed at all. A D edge just after
 the hold time leaves the first-stage node floating for most of the high phase with the new D on its gate,
-which is the state that leaks most (second review, case 4). A point passes when both copies hold the expected bit within 10% of VDD at the end of
-each clock phase and a Q that holds its bit moves less than 10% of VDD over the whole period.
+which is the state that leaks most (second review, case 4). A point passes when both copies hold the expected
+bit within 10% of VDD at the end of each clock phase and a Q that holds its bit moves less than 10% of VDD over
+the whole period.
 
 For ixo_div2_1, two copies run in a chain, the second clocked by Q of the first, for 16 input periods at 3 GHz
 with the 18.6 ps slew and at 1 GHz with the 140 ps slew (a 233 ps ramp does not fit in a 3 GHz half period).
@@ -179,21 +182,21 @@ a floating ``z`` at the operating point leaves the second copy's clock at mid-su
 fails to converge on the extracted netlist.
 
 Both cells passed at all 90 points on the schematic. The slowest CLK to Q of ixo_tspcdff_1 was 237 ps (ss,
-1.08 V, -40 C, 140 ps clock).
-
-In the probe above, the hold time at ss, 1.08 V, -40 C and 25 C with the 140 ps clock lay between 90 and 100 ps
-(schematic, 50 ps data edge). The worst hold entry of the Liberty at the slow corner (ss, 1.08 V, 125 C) is
-73 ps. The sign-off corners don't cover a cold slow process, so a block that can run there needs that much more
-hold margin on ixo_tspcdff_1. The same sweep on the netlists that ``signoff extract`` writes::
+1.08 V, -40 C, 140 ps clock). The same sweep on the netlists that ``signoff extract`` writes::
 
     python3 -m ixolap.sweep ixo_tspcdff_1 --netlist build/extracted/ixo_tspcdff_1.spice
     python3 -m ixolap.sweep ixo_div2_1 --netlist build/extracted/ixo_div2_1.spice
 
 passed at all 90 points for both cells. The slowest CLK to Q of the extracted ixo_tspcdff_1 was 235 ps at the
-same point, a held Q moved at most 3.3% of VDD (2.3% with the 140 ps clock), and every start of the extracted ixo_div2_1 divided by its
-third period at all 45 points. CI does not run the sweep (on 3 jobs it cost about 3 and 5 processor-minutes for the
-two cells). signoff's logic and arcs checks and the toggle bench simulate both cells again at the three sign-off
-corners on every change.
+same point, a held Q moved at most 3.3% of VDD (2.3% with the 140 ps clock), and every start of the extracted
+ixo_div2_1 divided by its third period at all 45 points. CI does not run the sweep, which cost about 3 and 5
+processor-minutes for the two cells on 3 jobs. signoff's logic and arcs checks and the toggle bench simulate
+both cells again at the three sign-off corners on every change.
+
+In the hold probe above, the hold time at ss, 1.08 V, -40 C and 25 C with the 140 ps clock lay between 90 and
+100 ps (schematic, 50 ps data edge). The worst hold entry of the Liberty at the slow corner (ss, 1.08 V,
+125 C) is 73 ps. The sign-off corners don't cover a cold slow process, so a block that can run there needs that
+much more hold margin on ixo_tspcdff_1.
 
 ixo_tspcdff_1:
 
