@@ -267,9 +267,11 @@ Findings of the first review
      - high
      - the first plan needed about 38 core-hours
      - 3 by 3 constraint tables, six-step searches, several instances a transient, one thread a run
-     - Every CI step prints its simulation count and time. With ixo_ovdff_1 alone, ``.ci/run`` took 351 s on
-       8 cores and 945 s on 2 cores (the run restricted to two cores with taskset). At that cost nine cells
-       would not fit the budget (row ``review:R9``).
+     - Every CI step prints its simulation count and its processor time. With ixo_ovdff_1, ixo_tspcdff_1 and
+       ixo_div2_1, ``.ci/run`` on a clean clone took 355 s on 8 cores and 710 s on 2 cores (held with
+       taskset), 21.9 processor-minutes. The overlap proof of one cell costs 10.6 of them, over the share that
+       three overlap cells with their pairs may take, so it must shrink to deck 4's binding corners (row
+       ``review:R9``). Characterisation costs 6.5 processor-minutes for the three cells.
    * - R10
      - medium
      - an overlap divide-by-2 misses div2_fmax

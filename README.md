@@ -41,8 +41,8 @@ the committed views with the ones just built.
 | ixo_div2_1 | divide-by-2, TSPC toggle cell with a static output inverter, no reset | 10 | 18.14 | 11 | 140 ps |
 
 The tables below compare the cells with the kit's smallest flip-flop at the typical corner (tt, 1.20 V, 25 C),
-with a 79.3 ps clock slew and 15 fF on Q. The ixolap figures come from `make test` on a clean clone of the
-commit that added these tables (`build/char/summary.json`, characterised from `signoff extract`'s netlists),
+with a 79.3 ps clock slew and 15 fF on Q. The ixolap figures come from the clean-clone `.ci/run` on 8 cores
+named under Run time (`build/char/summary.json`, characterised from `signoff extract`'s netlists),
 and the areas from `lef/ixolap.lef`. The kit figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, with
 the delays interpolated to the same point, and from its LEF. The kit's setup and hold tables mix D and RESET_B
 arcs and are not compared here.
@@ -94,14 +94,33 @@ div2_fmax (at least 3 GHz at every corner) is met. The stretch rows are missed: 
 
 `make chirp` checks the search with a second method: one transient whose clock frequency rises linearly from
 0.85 to 1.15 times the search's result over 240 periods, where the frequency at which division first breaks
-must lie within 5% of the result. On the extracted ixo_div2_1 it broke at 6.94 GHz at typ (search 6.80 GHz)
-and 4.38 GHz at slow (4.32 GHz), and on the kit divider at 2.72 GHz at typ (2.68 GHz).
+must lie within 5% of the result. In `make chirp` on the commit that added this table, the extracted
+ixo_div2_1 broke at 6.94 GHz at typ (search 6.80 GHz) and 4.38 GHz at slow (4.32 GHz), and the kit divider at
+2.72 GHz at typ (2.68 GHz).
 
 ## Run time
 
-`.ci/run` on a clean clone with only ixo_ovdff_1 took 351 s on 8 cores and 945 s with the same run held to two
-cores. On 8 cores, the proof made 180 simulations in 117 s, characterisation made 165 runs at three corners in
-about 160 s, and `signoff run` took 34 s.
+Every step of `make test` prints its processor time (user and system time of the step and its children). The
+figures below come from `.ci/run` on clean clones with an empty HOME, once on all 8 cores of the machine
+(commit f1c57d3) and once held to two cores with `taskset -c 0,1` (commit 8de8d6b, which differs from the first
+only in documents and in the sweep, which CI does not run). The budget is the
+architecture's share of 110 processor-minutes for the finished library of nine cells.
+
+| step | processor time, 8 cores | processor time, 2 cores | budget for nine cells |
+|---|---|---|---|
+| set-up, layout, LEF, extraction | 21 s | 18 s | 3 min |
+| overlap proof, ixo_ovdff_1 at 90 points | 652 s | 637 s | 12 min for the deck 4 sweep, 6 min for its direct runs |
+| characterisation, three cells at three corners | 351 s | 389 s | 36 min |
+| `signoff run` | 258 s | 244 s | 10 min for the specification benches, 15 min for the rest |
+| pytest | 25 s | 27 s | 2 min |
+| whole `make test` | 1307 s (21.8 min), 355 s wall | 1314 s (21.9 min), 710 s wall | 110 min |
+
+Characterisation runs one ngspice process for each start state of a cell and feeds it every transient of
+that state, so a trial costs no ngspice start. On two cores a cell at one corner took 17 ngspice processes for
+477 transients and 84 s for ixo_ovdff_1 (0.18 s a transient), 17 for 497 and 29 s for ixo_tspcdff_1 (0.06 s),
+and 9 for 137 and 13 s for ixo_div2_1 (0.10 s). One overlap cell with one constrained pin thus costs about
+4.2 processor-minutes over three corners, a TSPC flip-flop 1.5 and the divider 0.7. The overlap proof is the
+step over its share: it must shrink to deck 4's binding corners before more overlap cells are added.
 
 ## Layout of the repository
 
