@@ -188,8 +188,10 @@ Both cells passed at all 90 points on the schematic. The slowest CLK to Q of ixo
     python3 -m ixolap.sweep ixo_div2_1 --netlist build/extracted/ixo_div2_1.spice
 
 passed at all 90 points for both cells. The slowest CLK to Q of the extracted ixo_tspcdff_1 was 235 ps at the
-same point, a held Q moved at most 3.3% of VDD (2.3% with the 140 ps clock), and every start of the extracted
-ixo_div2_1 divided by its third period at all 45 points. CI does not run the sweep, which cost about 3 and 5
+same point, and a held Q moved at most 3.3% of VDD (2.3% with the 140 ps clock). Every start of ixo_div2_1,
+on the schematic and extracted, divided from the first clock edge at all 45 points: with the clock low the
+first two stages follow ``z`` at once, and with it high the third stage follows ``y``. No start is worse than
+another, so the toggle-rate bench starts from ``z`` low. CI does not run the sweep, which cost about 3 and 5
 processor-minutes for the two cells on 3 jobs. signoff's logic and arcs checks and the toggle bench simulate
 both cells again at the three sign-off corners on every change.
 

@@ -50,11 +50,17 @@ class Point:
     held_dip: float = float("nan")
     starts: int = 0
     starts_recovered: int = 0
+    start_edges: dict = field(default_factory=dict)
     faults: list = field(default_factory=list)
 
     @property
     def passed(self):
         return not self.faults
+
+    @property
+    def slowest_start(self):
+        """The start that divides last, and the clock edge from which it does."""
+        return max(self.start_edges.items(), key=lambda item: (item[1], item[0]), default=("", 0))
 
     @property
     def label(self):
@@ -155,6 +161,12 @@ def divides(time, clock, q, vdd, settle, name):
     return faults
 
 
+def first_dividing_edge(time, clock, q, vdd, name):
+    """The earliest settle for which divides finds no fault, or None."""
+    rises = crossings(time, clock, vdd / 2, 1)
+    return next((settle for settle in range(1, len(rises) - 2) if not divides(time, clock, q, vdd, settle, name)), None)
+
+
 def judge_divider(point, time, waves):
     """Both copies of the chain divide, the second clocked by the first."""
     point.faults = divides(time, waves["clk"], waves["q1"], point.vdd, SETTLE_PERIODS, "first copy")
@@ -163,12 +175,15 @@ def judge_divider(point, time, waves):
 
 
 def judge_starts(point, time, waves, starts):
-    """Every power-up start divides from its third input period on."""
+    """Every power-up start divides from its third input period on; the edge each divides from is kept."""
     recovered = 0
     for name, high in starts:
-        found = divides(time, waves["clkhigh" if high else "clk"], waves[name], point.vdd, SETTLE_PERIODS, f"start {name}")
+        clock = waves["clkhigh" if high else "clk"]
+        found = divides(time, clock, waves[name], point.vdd, SETTLE_PERIODS, f"start {name}")
         recovered += not found
         point.faults += found
+        edge = first_dividing_edge(time, clock, waves[name], point.vdd, f"start {name}")
+        point.start_edges[name] = len(crossings(time, clock, point.vdd / 2, 1)) if edge is None else edge
     point.starts, point.starts_recovered = len(starts), recovered
     return point
 
@@ -250,14 +265,16 @@ def table(results, command):
         "     - CLK slew (ps)",
     ]
     if divider:
-        lines += ["     - CLK frequency (GHz)", "     - power-up starts dividing by the third period (18.6 ps only)"]
+        lines += ["     - CLK frequency (GHz)", "     - power-up starts dividing by the third period (18.6 ps only)",
+                  "     - clock edge from which the slowest start divides"]
     else:
         lines += ["     - CLK to Q, slowest (ps)", "     - held Q, largest move (% VDD)"]
     lines.append("     - result")
     for point in results:
         lines += [f"   * - {point.process}", f"     - {point.vdd:.2f}", f"     - {point.temp:g}", f"     - {point.slew * 1e12:.1f}"]
         if divider:
-            lines += [f"     - {point.frequency / 1e9:g}", f"     - {point.starts_recovered} of {point.starts}" if point.starts else "     - not run"]
+            lines += [f"     - {point.frequency / 1e9:g}"]
+            lines += [f"     - {point.starts_recovered} of {point.starts}", f"     - {point.slowest_start[1]}"] if point.starts else ["     - not run"] * 2
         else:
             lines += [f"     - {point.delay_max * 1e12:.0f}", f"     - {point.held_dip * 100:.1f}"]
         lines.append("     - pass" if point.passed else f"     - FAIL: {'; '.join(point.faults[:2])}")

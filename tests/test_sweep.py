@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from ixolap.characterize.waveform import MeasurementError
-from ixolap.sweep import BITS, PERIOD, SETTLE_PERIODS, Point, divides, judge_divider, judge_flipflop, judge_starts
+from ixolap.sweep import (BITS, PERIOD, SETTLE_PERIODS, Point, divides, first_dividing_edge, judge_divider, judge_flipflop,
+                          judge_starts)
 
 VDD = 1.2
 STEP = 1e-12
@@ -126,6 +127,20 @@ def test_start_that_divides_from_the_limit_passes_and_one_edge_later_fails():
     point = judge_starts(Point("ixo_div2_1", "tt", VDD, 25, 18.6e-12), time, waves, [("on_time", False), ("late", True)])
     assert point.starts == 2 and point.starts_recovered == 1
     assert point.faults and all(fault.startswith("start late") for fault in point.faults)
+    assert point.start_edges == {"on_time": 3, "late": 4}
+
+
+def test_slowest_start_is_picked_in_either_order():
+    print("the slowest of two starts, listed both ways")
+    for edges in ({"a": 2, "b": 5}, {"b": 5, "a": 2}):
+        point = Point("ixo_div2_1", "tt", VDD, 25, 18.6e-12, start_edges=edges)
+        assert point.slowest_start == ("b", 5)
+
+
+def test_start_that_never_divides_has_no_first_edge():
+    print("a start stuck at 1")
+    time, clk, _ = divider_waves([1, 0])
+    assert first_dividing_edge(time, clk, np.full(time.shape, VDD), VDD, "stuck") is None
 
 
 def test_second_copy_is_judged_on_the_first_copy_as_its_clock():

@@ -78,7 +78,9 @@ highest input frequency that a divider divides by 2, with Q clocking a following
 Both dividers get the same clock, a pulse with 18.6 ps edges (20% to 80%). The search checks both ends of its
 bracket, takes eight bisection steps in log frequency, and refuses a result unless 2% below it divides and 2%
 above it does not. A point divides when, after 16 settling periods, both copies toggle once for each of 12
-counted periods. The kit divider is sg13g2_dfrbp_1 with sg13g2_inv_1 from Q to D and RESET_B tied high.
+counted periods. Both copies start with their stored node low; every power-up start of ixo_div2_1 divides from
+the first clock edge in the TSPC sweep (design review, section "Corner sweep of the TSPC cells"), so no start
+is worse. The kit divider is sg13g2_dfrbp_1 with sg13g2_inv_1 from Q to D and RESET_B tied high.
 ixo_div2_1 is simulated on the netlist from `signoff extract`, and the kit cells on the netlist that signoff
 extracts from the kit's GDS. The figures come from the same clean-clone run as the tables above
 (`build/signoff/ixolap/spec/values.csv`).
