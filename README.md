@@ -57,7 +57,7 @@ arcs and are not compared here.
 | minimum CLK pulse, high / low | 178 / 182 ps | 153 / 156 ps | |
 | CLK / D capacitance | 2.67 / 1.16 fF | 3.37 / 1.64 fF | 2.77 / 1.42 fF |
 | leakage, mean over states | 306 pW | 147 pW | 511 pW |
-| minimum clock frequency | none (pseudostatic) | yes (dynamic) | none |
+| minimum clock frequency | none (pseudostatic) | yes, dynamic (the hold bench is not built yet) | none |
 | reset | none | none | RESET_B |
 
 The overlap cell trades clock-to-Q delay for a negative setup time: D may still change while the internal
