@@ -589,36 +589,31 @@ def free_power(work, states, state, nodes):
     pytest.param("!CLK&D&!Q", ["z"], marks=pytest.mark.xfail(strict=True, reason="listed as miss:leakage:ixo_tspcdff_1_clk_low_q0")),
 ])
 def test_held_leakage_matches_a_free_transient_from_the_capture(tspc, state, floats):
-    work, states, netlist, folder = tspc
-    watts, held = work.leakage_run(states, netlist)
-    print("held nodes:", held)
-    print("leakage:", {name: f"{value * 1e12:.1f} pW" for name, value in watts.items()})
+    work, states, netlist, _ = tspc
+    held = compare_leakage(work, states, netlist, state, floats)
     assert held.get("CLK&D&Q") == ["y"] and "z" in held.get("!CLK&!D&Q", [])
-    assert held.get(state) == floats
-    assert all(value > 0 for value in watts.values())
-
-    # let the floating node run free from the capture, as a running clock does
-    drawn = free_power(work, states, state, floats)
-    print(f"{state}: {watts[state] * 1e12:.1f} pW at the operating point with {', '.join(floats)} held, "
-          f"{drawn * 1e12:.1f} pW over 1 ns with {', '.join(floats)} floating")
-    assert drawn == pytest.approx(watts[state], rel=0.2)
 
 
 @pytest.mark.xfail(strict=True, reason="listed as miss:leakage:ixo_div2_1_clk_high_q1")
 def test_divider_held_leakage_matches_a_free_transient_from_the_capture(div2):
-    work, states, netlist, folder = div2
-    state, floats = "CLK&Q", ["x", "y"]
+    work, states, netlist, _ = div2
+    compare_leakage(work, states, netlist, "CLK&Q", ["x", "y"])
+
+
+def compare_leakage(work, states, netlist, state, floats):
+    """Held leakage of state against the mean power of a free run from its capture, within 20%; the held nodes."""
     watts, held = work.leakage_run(states, netlist)
     print("held nodes:", held)
     print("leakage:", {name: f"{value * 1e12:.1f} pW" for name, value in watts.items()})
     assert held.get(state) == floats
     assert all(value > 0 for value in watts.values())
 
-    # let x and y run free from the capture, as a running clock does
+    # let the floating nodes run free from the capture, as a running clock does
     drawn = free_power(work, states, state, floats)
     print(f"{state}: {watts[state] * 1e12:.1f} pW at the operating point with {', '.join(floats)} held, "
           f"{drawn * 1e12:.1f} pW over 1 ns with {', '.join(floats)} floating")
     assert drawn == pytest.approx(watts[state], rel=0.2)
+    return held
 
 
 def test_a_state_whose_nodes_say_otherwise_is_refused(tspc):
