@@ -20,12 +20,22 @@ OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-13"
 FINE = "trtol=1"
 COARSE = "trtol=7"
 GMINS = (None, 1e-15)
+
+# An operating point that meets a singular matrix and then finishes by gmin or source stepping has recovered,
+# though earlier stepping methods may have failed on the way
+RECOVERED = re.compile(r"singular matrix[^\n]*\n(?:\s*\n|\s*Note: Starting [\w ]*stepping\s*\n|\s*Warning: [\w ]*stepping failed\s*\n)*"
+                       r"\s*Note: [\w ]*stepping completed", re.I)
 FAILURE = re.compile(r"^\s*error|timestep too small|singular matrix|no such vector|simulation\(s\) aborted|"
                      r"could not find|unknown subckt|cannot open|not found", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def failure(text):
+    """The first line of an ngspice log that shows a failed run, or None."""
+    return FAILURE.search(RECOVERED.sub("operating point recovered", text))
 
 
 @dataclass
@@ -105,8 +115,8 @@ class Simulator:
         (folder / "processor.txt").write_text(f"{seconds:.3f}\n")
         self.charge(seconds, analyses=1)
         text = (folder / "ngspice.log").read_text(errors="replace")
-        if process.returncode != 0 or FAILURE.search(text):
-            found = FAILURE.search(text)
+        if process.returncode != 0 or failure(text):
+            found = failure(text)
             raise SimulationError(f"ngspice failed in {folder}: " + (found.group(0).strip() if found else f"exit {process.returncode}"))
         if outputs is None:
             return read_waves(folder / "waves.txt", names)
@@ -181,7 +191,7 @@ class Pipe:
 
     def check(self, text):
         """text, unless it holds a fault."""
-        if found := FAILURE.search(text):
+        if found := failure(text):
             raise SimulationError(f"ngspice failed in {self.folder}: {found.group(0).strip()}")
         return text
 
