@@ -11,7 +11,7 @@ CONFIG := signoff/ixolap.toml
 STEP = @echo "== $@ ($$(date +%T))"
 TIMED = @TIMEFORMAT="$@: %U s user and %S s system processor time, %R s wall"; time
 
-.PHONY: library test setup proof sweep chirp layout lef extract characterise signoff pytest views clean
+.PHONY: library test setup proof study sweep chirp layout lef extract characterise signoff pytest views clean
 
 library: setup layout lef extract proof characterise signoff
 test: library pytest
@@ -23,10 +23,17 @@ $(VENV)/ready: pyproject.toml
 	  $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'; }
 	touch $@
 
-# Prove the overlap cells again on their extracted netlists
+# Prove the overlap cells together on their extracted netlists: the sweep of terms, then direct runs at the
+# binding corners
 proof: extract
 	$(STEP)
-	$(TIMED) for cell in $(OVERLAP); do $(PYTHON) -m ixolap.proof $$cell --jobs $(JOBS) --out build/proof --netlist build/extracted/$$cell.spice || exit 1; done
+	$(TIMED) $(PYTHON) -m ixolap.proof $(OVERLAP) --jobs $(JOBS) --out build/proof --netlist 'build/extracted/{cell}.spice'
+
+# Run the direct benches at every point as well, and write both tables for the design review
+study: extract
+	$(STEP)
+	$(TIMED) $(PYTHON) -m ixolap.proof $(OVERLAP) --jobs $(JOBS) --out build/study --netlist 'build/extracted/{cell}.spice' \
+	  --table doc/overlap_terms.rst --study doc/overlap_study.rst
 
 # Sweep the TSPC schematics at 45 PVT points and write their tables for the design review
 sweep: setup
