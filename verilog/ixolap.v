@@ -39,6 +39,32 @@ module ixo_ovdff_1 (CLK, D, Q);
   endspecify
 endmodule
 
+module ixo_ovdffmux2_1 (CLK, D0, D1, S, Q);
+  input CLK;
+  input D0;
+  input D1;
+  input S;
+  output Q;
+  reg IQ;
+
+  initial IQ = 1'b0;
+
+  always @(posedge CLK)
+    IQ <= (S & D1) | (~S & D0);
+
+  assign Q = IQ;
+
+  specify
+    (posedge CLK => (Q : (S & D1) | (~S & D0))) = (0.368, 0.365);
+    $setup(D0, posedge CLK, -0.159);
+    $hold(posedge CLK, D0, 0.216);
+    $setup(D1, posedge CLK, -0.159);
+    $hold(posedge CLK, D1, 0.216);
+    $setup(S, posedge CLK, -0.108);
+    $hold(posedge CLK, S, 0.203);
+  endspecify
+endmodule
+
 module ixo_tspcdff_1 (CLK, D, Q);
   input CLK;
   input D;

@@ -52,9 +52,12 @@ class Cell:
     def vectors(self):
         return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
 
-    def setting(self, level):
-        """Input levels after which a clock edge stores level whatever was stored, or None."""
-        return next((vector for vector in self.vectors() if self.state(vector, 0) == self.state(vector, 1) == level), None)
+    def setting(self, level, near=None):
+        """Input levels after which a clock edge stores level whatever was stored, or None; with near, those closest to near."""
+        found = [vector for vector in self.vectors() if self.state(vector, 0) == self.state(vector, 1) == level]
+        if near is not None:
+            found.sort(key=lambda vector: sum(vector[pin] != near[pin] for pin in vector))
+        return found[0] if found else None
 
     def toggling(self):
         """Input levels under which every clock edge inverts the stored level, or None."""
@@ -62,21 +65,45 @@ class Cell:
 
     def capture(self, stored, level):
         """Input levels under which a clock edge takes the stored level to level."""
-        for vector in self.vectors():
-            if self.state(vector, stored) == level:
-                return vector
-        raise CellError(f"{self.name}: no input levels take a stored {stored} to {level} under {self.next_state!r}")
+        found = self.captures(stored, level)
+        if not found:
+            raise CellError(f"{self.name}: no input levels take a stored {stored} to {level} under {self.next_state!r}")
+        return found[0]
+
+    def captures(self, stored, level):
+        """Every set of input levels under which a clock edge takes the stored level to level."""
+        return [vector for vector in self.vectors() if self.state(vector, stored) == level]
 
     def keeping(self, stored):
         """Input levels under which a clock edge leaves the stored level as it is, or None."""
         return next((vector for vector in self.vectors() if self.state(vector, stored) == stored), None)
 
-    def sensitising(self, pin, stored=0):
-        """Levels of the other inputs under which pin alone sets the next state, with pin low."""
+    def sensitising(self, pin, stored=0, sense=None):
+        """Levels of the other inputs under which pin alone sets the next state, with pin low.
+
+        With sense 1 the next state must follow pin, with sense 0 its inverse, and with None either.
+        """
+        found = self.sensitisings(pin, stored, sense)
+        if not found:
+            way = "" if sense is None else " as it is" if sense else " inverted"
+            raise CellError(f"{self.name}: no input levels let {pin} set the next state of {self.next_state!r}{way}")
+        return found[0]
+
+    def sensitisings(self, pin, stored=0, sense=None):
+        """Every set of levels that sensitising could give, in order."""
+        found = []
         for vector in self.vectors():
-            if vector[pin] == 0 and self.state(vector, stored) != self.state(vector | {pin: 1}, stored):
-                return vector
-        raise CellError(f"{self.name}: no input levels let {pin} set the next state of {self.next_state!r}")
+            low, high = self.state(vector, stored), self.state(vector | {pin: 1}, stored)
+            if vector[pin] == 0 and low != high and sense in (None, high):
+                found.append(vector)
+        return found
+
+    def senses(self, pin, stored=0):
+        """The senses in which pin can set the next state: [1] for a data pin, [0] for an inverting one, [1, 0] for a select pin."""
+        found = [sense for sense in (1, 0) if self.sensitisings(pin, stored, sense)]
+        if not found:
+            raise CellError(f"{self.name}: no input levels let {pin} set the next state of {self.next_state!r}")
+        return found
 
 
 def evaluate(expression, levels):
@@ -158,6 +185,12 @@ def read(path):
     found = {cell.state(vector, stored) for vector in cell.vectors() for stored in (0, 1)}
     if found != {0, 1}:
         raise CellError(f"{path}: next_state {cell.next_state!r} never takes both levels")
+
+    # every input must be able to set the next state, or it has no setup and hold to measure
+    idle = [pin for pin in cell.inputs if not any(cell.state(vector, stored) != cell.state(vector | {pin: 1 - vector[pin]}, stored)
+                                                  for vector in cell.vectors() for stored in (0, 1))]
+    if idle:
+        raise CellError(f"{path}: next_state {cell.next_state!r} does not depend on {', '.join(idle)}")
     return cell
 
 

@@ -94,37 +94,28 @@ def measured(cell, corner, netlist, folder, simulator, grid, work, pace, states,
     # search setup, hold and pulse widths
     light = {slew: max(np.interp(slew, grid.clock_slews, figures[kind].values[:, 0]) for kind in ("cell_rise", "cell_fall"))
              for slew in grid.constraint_clock_slews}
-    races, brackets = [], {}
-    for pin in cell.inputs:
-        for kind in ("setup", "hold"):
-            for edge in (1, 0):
-                for clock_slew in grid.constraint_clock_slews:
-                    for data_slew in grid.data_slews:
-                        for prior in (0, 1):
-                            race = Race(kind, pin, edge, clock_slew, data_slew, prior)
-                            reach = light[clock_slew] + ramp(data_slew) / 2
-                            races.append(race)
-                            brackets[race] = (-reach, reach)
-    for kind in ("high", "low"):
-        for clock_slew in grid.constraint_clock_slews:
-            for prior in (0, 1):
-                race = Race(kind, cell.clock, 1 if kind == "high" else 0, clock_slew, QUICK, prior)
-                races.append(race)
-                brackets[race] = (2e-12, light[clock_slew] + ramp(clock_slew))
-    found = work.constraints(races, brackets, pace, pool)
+    first = races_for(cell, grid, light)
+    found = work.constraints(list(first), first, pace, pool)
 
-    # keep the worst stored level for each entry
+    # race the rest in the side states that were worst at the probe point
+    later = races_for(cell, grid, light, found)
+    if later:
+        found |= work.constraints(list(later), later, pace, pool)
+
+    # keep the worst stored level, sense and side state for each entry
     constraints = {}
     for pin in cell.inputs:
         for kind in ("setup", "hold"):
             for edge in (1, 0):
-                points = {(data_slew, clock_slew): search.worst(found[Race(kind, pin, edge, clock_slew, data_slew, prior)] for prior in (0, 1))
+                points = {(data_slew, clock_slew): search.worst(value for race, value in found.items()
+                                                                if (race.kind, race.pin, race.edge, race.clock_slew, race.data_slew)
+                                                                == (kind, pin, edge, clock_slew, data_slew))
                           for clock_slew in grid.constraint_clock_slews for data_slew in grid.data_slews}
                 constraints.setdefault(pin, {}).setdefault(kind, {})[EDGE_NAMES[edge]] = tables.assemble(
                     points, grid.data_slews, grid.constraint_clock_slews, f"{cell.name} {kind} {pin} {EDGE_NAMES[edge]}")
     pulses = {}
     for kind in ("high", "low"):
-        points = {slew: search.worst(found[Race(kind, cell.clock, 1 if kind == "high" else 0, slew, QUICK, prior)] for prior in (0, 1))
+        points = {slew: search.worst(value for race, value in found.items() if (race.kind, race.clock_slew) == (kind, slew))
                   for slew in grid.constraint_clock_slews}
         pulses[kind] = tables.assemble(points, grid.constraint_clock_slews, name=f"{cell.name} {kind} pulse")
 
@@ -139,6 +130,75 @@ def measured(cell, corner, netlist, folder, simulator, grid, work, pace, states,
         "leakage_held": held,
         "pace": pace,
     }
+
+
+def races_for(cell, grid, light, found=None):
+    """{race: bracket} for each race to search, from the delay at the lightest load at each constraint clock slew.
+
+    A data pin races from either stored level; a select pin also in both of its senses, with the data inputs
+    swapped, so that its limits serve for storing either level. Where several levels of the other inputs allow a
+    race, each joins other inner nodes to the first stage. Each of them then races at a probe point (the middle
+    slews, or a pulse's first clock slew), and the worst there races at the other slews. Without found, this gives
+    the first round; with found, that round's results, the second.
+    """
+    clock_slews = grid.constraint_clock_slews
+    middle = (clock_slews[len(clock_slews) // 2], grid.data_slews[len(grid.data_slews) // 2])
+    every = [(clock_slew, data_slew) for clock_slew in clock_slews for data_slew in grid.data_slews]
+    races = {}
+
+    def staged(sides, points, probe, race_at, decisive):
+        """Races at every point in a lone side state, else in each at the probe and then in the worst elsewhere."""
+        if len(sides) == 1:
+            chosen = [(sides[0], point) for point in points] if found is None else []
+        elif found is None:
+            chosen = [(side, probe) for side in sides]
+        else:
+            worst = max(sides, key=lambda side: found[decisive(side)])
+            chosen = [(worst, point) for point in points if point != probe]
+        for side, point in chosen:
+            races.update(race_at(side, point))
+
+    for pin in cell.inputs:
+        for edge in (1, 0):
+            for prior in (0, 1):
+                for sense in cell.senses(pin, prior):
+                    staged(data_sides(cell, pin, prior, sense), every, middle,
+                           lambda side, point: data_races(cell, light, pin, edge, prior, sense, side, point),
+                           lambda side: Race(switching(cell, pin, edge, prior, side), pin, edge, *middle, prior, sense, side))
+    for kind in ("high", "low"):
+        for prior in (0, 1):
+            staged(pulse_sides(cell, prior), clock_slews, clock_slews[0],
+                   lambda side, clock_slew: pulse_races(cell, light, kind, clock_slew, prior, side),
+                   lambda side: next(iter(pulse_races(cell, light, kind, clock_slews[0], prior, side))))
+    return races
+
+
+def data_sides(cell, pin, prior, sense):
+    """The levels of the other inputs to race pin in: nothing where the function allows one set, else each set."""
+    found = cell.sensitisings(pin, prior, sense)
+    return [()] if len(found) < 2 else [tuple((other, level) for other, level in vector.items() if other != pin) for vector in found]
+
+
+def switching(cell, pin, edge, prior, side):
+    """The kind of race, setup or hold, that changes the stored level in these side levels; it sets the table."""
+    return "setup" if cell.state(dict(side) | {pin: edge}, prior) != prior else "hold"
+
+
+def data_races(cell, light, pin, edge, prior, sense, side, point):
+    clock_slew, data_slew = point
+    reach = light[clock_slew] + ramp(data_slew) / 2
+    return {Race(kind, pin, edge, clock_slew, data_slew, prior, sense, side): (-reach, reach) for kind in ("setup", "hold")}
+
+
+def pulse_sides(cell, prior):
+    """The data inputs to race a clock pulse in from a stored level: nothing where one capture is possible, else each one."""
+    found = cell.captures(prior, 1 - prior)
+    return [()] if len(found) < 2 else [tuple(vector.items()) for vector in found]
+
+
+def pulse_races(cell, light, kind, clock_slew, prior, side):
+    race = Race(kind, cell.clock, 1 if kind == "high" else 0, clock_slew, QUICK, prior, side=side)
+    return {race: (2e-12, light[clock_slew] + ramp(clock_slew))}
 
 
 # Results on disk

@@ -21,6 +21,8 @@ HELD = 0.1
 WATCH = 2e-9
 WATCH_STEP = 100e-12
 DRIVEN = 10
+# Instances in one bench of states or operating points; more took gmin stepping, which is slower than separate runs
+CROWD = 8
 
 
 @dataclass
@@ -33,7 +35,12 @@ class Pace:
 
 @dataclass(frozen=True)
 class Race:
-    """One trial of a search: a data edge against a clock edge, or a clock pulse, from a stored level."""
+    """One trial of a search: a data edge against a clock edge, or a clock pulse, from a stored level.
+
+    sense is 1 where the next state follows the pin and 0 where it follows the pin's inverse, as it does for a
+    select pin with the other data inputs swapped. side gives the levels of the other data inputs as (pin, level)
+    pairs, or nothing for the first that the cell's function allows.
+    """
 
     kind: str
     pin: str
@@ -41,11 +48,13 @@ class Race:
     clock_slew: float
     data_slew: float
     prior: int
+    sense: int = 1
+    side: tuple = ()
 
     @property
     def label(self):
-        return (f"{self.kind} {self.pin} {EDGE_NAMES[self.edge]}, clock {self.clock_slew * 1e12:.4g} ps, "
-                f"data {self.data_slew * 1e12:.4g} ps, storing {self.prior}")
+        return (f"{self.kind} {self.pin}{'' if self.sense else ' inverted'} {EDGE_NAMES[self.edge]}, clock {self.clock_slew * 1e12:.4g} ps, "
+                f"data {self.data_slew * 1e12:.4g} ps, storing {self.prior}" + "".join(f", {pin}={level}" for pin, level in self.side))
 
 
 def when(cell, levels):
@@ -121,13 +130,48 @@ class Characteriser:
     # Delay, transition and energy
 
     def delay_runs(self, pace, pool):
-        """Delay, transition and energy at each clock slew and load."""
-        plans = [self.delay_plan(slew, pace) for slew in self.grid.clock_slews]
+        """Delay, transition and energy at each clock slew and load, in the slowest side states."""
+        sides = self.slowest(pace, pool)
+        plans = [self.delay_plan(slew, pace, sides) for slew in self.grid.clock_slews]
         found = iter(pool.run([trial for plan in plans for trial in plan["trials"].values()]))
         return [self.delay_measure(plan, {name: next(found) for name in plan["trials"]}) for plan in plans]
 
-    def delay_plan(self, slew, pace):
-        """A trial a load, and two that hold their level through the clock edges for the clock's own energy."""
+    def slowest(self, pace, pool):
+        """The input levels (rising, falling) of the slowest capture of each level, at the middle clock slew and load.
+
+        The data inputs that do not decide the next state still charge or share the inner nodes of the first
+        stage, so a clock-to-output delay hangs on them. A retest takes the slowest side state, so the tables are
+        measured in it. Each trial pairs one rising side state with one falling one.
+        """
+        rising = [vector for vector in self.cell.vectors() if self.cell.state(vector, 0) == 1]
+        falling = [vector for vector in self.cell.vectors() if self.cell.state(vector, 1) == 0]
+        if len(rising) < 2 and len(falling) < 2:
+            return self.rising, self.falling
+
+        # time each side state's capture
+        slew, load = self.grid.clock_slews[len(self.grid.clock_slews) // 2], self.grid.loads[len(self.grid.loads) // 2]
+        pairs = [(rising[k % len(rising)], falling[k % len(falling)]) for k in range(max(len(rising), len(falling)))]
+        plans = [self.delay_plan(slew, pace, pair, (load,)) for pair in pairs]
+        found = pool.run([plan["trials"]["load0"] for plan in plans])
+        delays = [self.delay_measure(plan, {"load0": record})["loads"][load] for plan, record in zip(plans, found)]
+
+        # keep the slowest of each
+        times = {"rise": {}, "fall": {}}
+        for (up, down), delay in zip(pairs, delays):
+            times["rise"].setdefault(when(self.cell, up), (delay["cell_rise"], up))
+            times["fall"].setdefault(when(self.cell, down), (delay["cell_fall"], down))
+        for edge, table in times.items():
+            self.report(f"    {self.corner.name} {self.cell.name}: clock to {self.output} {edge} at {slew * 1e12:.4g} ps and {load * 1e15:g} fF: "
+                        + ", ".join(f"{delay * 1e12:.2f} ps from {state}" for state, (delay, _) in table.items()))
+        return tuple(max(times[edge].values(), key=lambda item: item[0])[1] for edge in ("rise", "fall"))
+
+    def delay_plan(self, slew, pace, sides=None, loads=None):
+        """A trial a load, and two that hold their level through the clock edges for the clock's own energy.
+
+        sides gives the input levels (rising, falling) of the two captures. With loads given, the plan takes only
+        those loads and leaves the quiet trials out.
+        """
+        rising, falling = sides or (self.rising, self.falling)
         length = ramp(slew)
         high = low = phase(pace.heavy, slew)
 
@@ -140,38 +184,40 @@ class Characteriser:
         stop = f3 + low
         edges = ((f1, 0), (t2, 1), (f2, 0), (t3, 1), (f3, 0))
         trials = {}
-        for k, load in enumerate(self.grid.loads):
+        for k, load in enumerate(loads or self.grid.loads):
             clock = self.clocked(edges, slew)
-            drives = self.drives(self.falling, clock)
-            self.move(drives, self.rising, f1 + low / 2)
-            self.move(drives, self.falling, f2 + low / 2)
-            levels = {self.cell.clock: 1} | self.falling | {self.output: 0}
+            drives = self.drives(falling, clock)
+            self.move(drives, rising, f1 + low / 2)
+            self.move(drives, falling, f2 + low / 2)
+            levels = {self.cell.clock: 1} | falling | {self.output: 0}
             trials[f"load{k}"] = Trial(levels, Dut(SLOT, drives, load), stop, MAXSTEP, FINE)
-        for stored, held, other in self.quiet():
+        quiet = self.quiet() if loads is None else None
+        for stored, held, other in quiet or []:
             drives = self.drives(held, self.clocked(edges, slew))
             self.move(drives, other, t2 + high / 2)
             self.move(drives, held, f2 + low / 2)
             levels = {self.cell.clock: 1} | held | {self.output: stored}
             trials[f"hold{stored}"] = Trial(levels, Dut(SLOT, drives, self.light), stop, MAXSTEP, FINE)
-        return {"slew": slew, "length": length, "high": high, "low": low, "times": (t2, f2, t3, f3), "stop": stop, "trials": trials}
+        return {"slew": slew, "length": length, "high": high, "low": low, "times": (t2, f2, t3, f3), "stop": stop, "trials": trials,
+                "sides": (rising, falling), "loads": loads or self.grid.loads, "quiet": quiet}
 
     def delay_measure(self, plan, found):
         length, high, low, stop = plan["length"], plan["high"], plan["low"], plan["stop"]
         t2, f2, t3, f3 = plan["times"]
-        quiet = self.quiet()
+        rising, falling = plan["sides"]
 
         # measure each load's arcs
         start = lambda time: time - length / 2 - MARGIN
         before_data = ramp(QUICK) / 2 + MARGIN
         result = {"loads": {}, "clock": {}}
-        for k, load in enumerate(self.grid.loads):
+        for k, load in enumerate(plan["loads"]):
             record = found[f"load{k}"]
             record.settled(self.output, 0, start(t2), "the rising capture")
             record.settled(self.output, 1, start(f2), "the clock falls")
             record.settled(self.output, 1, start(t3), "the falling capture")
             record.settled(self.output, 0, start(f3), "the clock falls again")
-            one = self.rising | {self.cell.clock: 1, self.output: 1}
-            zero = self.falling | {self.cell.clock: 1, self.output: 0}
+            one = rising | {self.cell.clock: 1, self.output: 1}
+            zero = falling | {self.cell.clock: 1, self.output: 0}
             result["loads"][load] = {
                 "cell_rise": record.delay(self.output, 1, t2, start(f2)),
                 "rise_transition": record.transition(self.output, 1, t2, start(f2)),
@@ -183,7 +229,8 @@ class Characteriser:
 
         # measure quiet clock edges, the data equal to the output and then not
         after = lambda vector, clock: when(self.cell, vector | {self.cell.clock: clock})
-        for level, held, other in quiet:
+        quiet = plan["quiet"]
+        for level, held, other in quiet or []:
             record = found[f"hold{level}"]
             record.settled(self.output, level, start(t2), "the quiet capture")
             record.settled(self.output, level, stop, "the end")
@@ -198,10 +245,10 @@ class Characteriser:
             }
 
         # take a divider's falling clock edges from the lightest load, since each rising edge moves its output
-        if not quiet:
+        if quiet == []:
             record = found["load0"]
             for level, begin, end in ((1, start(f2), start(t3)), (0, start(f3), stop - MARGIN)):
-                vector = (self.rising if level else self.falling) | {self.output: level}
+                vector = (rising if level else falling) | {self.output: level}
                 result["clock"][when(self.cell, vector)] = {"fall": [(*record.energy(begin, end), after(vector, 0))]}
         return result
 
@@ -256,20 +303,25 @@ class Characteriser:
     def states_run(self, pace):
         """Each clock, data and stored level, reached by a capture; its node voltages start later runs.
 
+        Each instance captures with the input levels closest to its own that store its level, so that as few
+        inputs as possible move after the capture. An input that moves in the clock phase of the capture leaves
+        the stack nodes that it joins or cuts off away from the levels that a steady input gives them, and the
+        races start from those levels.
+
         Where no input sets the stored level, as in a divider, two instances see TOGGLES and TOGGLES + 1 rising
         edges from power-up, and each is named after the level that it is seen to store at the end.
         """
         high = phase(pace.light, QUICK)
         t1 = START + ramp(QUICK) / 2
-        bench, planned = self.bench(), []
+        planned = []
         for clock_level in (0, 1):
             for vector in self.cell.vectors():
                 if all(self.cell.setting(stored) is not None for stored in (0, 1)):
                     for stored in (0, 1):
                         edges = [(t1, 1)] + [(t1 + high, 0)] * (1 - clock_level)
-                        drives = self.drives(self.cell.setting(stored), self.clocked(edges, QUICK))
+                        drives = self.drives(self.cell.setting(stored, vector), self.clocked(edges, QUICK))
                         self.move(drives, vector, t1 + high / 2)
-                        planned.append((bench.add(Dut(f"state{len(planned)}", drives, self.light)), clock_level, vector, stored))
+                        planned.append((Dut(f"state{len(planned)}", drives, self.light), clock_level, vector, stored))
                     continue
                 toggling = self.cell.toggling()
                 if toggling is None:
@@ -280,10 +332,25 @@ class Characteriser:
                     edges = edges[:-1] if clock_level else edges
                     drives = self.drives(toggling, self.clocked(edges, QUICK))
                     self.move(drives, vector, rises[-1] + high / 2)
-                    planned.append((bench.add(Dut(f"state{len(planned)}", drives, self.light)), clock_level, vector, None))
+                    planned.append((Dut(f"state{len(planned)}", drives, self.light), clock_level, vector, None))
         stop = max(edge[0] for dut, *_ in planned for edge in dut.drives[self.cell.clock].edges) + high
-        waves = self.simulator.transient("states", bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP, after=["wrnodev nodes.txt"])
-        found = records(waves, bench)
+
+        # simulate the instances in benches of at most CROWD
+        groups = [[dut for dut, *_ in planned[k:k + CROWD]] for k in range(0, len(planned), CROWD)]
+        names = ["states"] if len(groups) == 1 else [f"states{k}" for k in range(len(groups))]
+
+        def run(item):
+            name, duts = item
+            bench = self.bench()
+            for dut in duts:
+                bench.add(dut)
+            waves = self.simulator.transient(name, bench.body(), bench.probes(currents=False), stop, 5 * MAXSTEP, after=["wrnodev nodes.txt"])
+            return records(waves, bench), (self.simulator.folder / name / "nodes.txt").read_text()
+
+        found, text = {}, ""
+        for shown, nodes in self.simulator.map(run, list(zip(names, groups))):
+            found |= shown
+            text += nodes
 
         # name each instance after the state that it holds
         states = {}
@@ -299,7 +366,7 @@ class Characteriser:
         missing = [state for state in missing if state not in states]
         if missing:
             raise MeasurementError(f"the states run reached no instance in {', '.join(missing)}: the cell does not toggle")
-        return States(states, (self.simulator.folder / "states/nodes.txt").read_text())
+        return States(states, text)
 
     def start_in(self, states, levels, dut):
         return states.lines(states.names[when(self.cell, levels)][0], dut, self.cell.outputs)
@@ -314,6 +381,10 @@ class Characteriser:
         otherwise. The figure is the power that every source delivers, the holds too, because the charge that a
         held node loses is given back from the supply when the clock next drives it. A state whose stored nodes
         still leave their rails is lost, and fails.
+
+        A floating node that is not a gate, such as one inside a stack, is guided to where the last clock edge left
+        it, and once released it can send Newton into the other state of a latch. So a state that the whole bench
+        loses is solved once more with only its gate nets and outputs guided, and fails if it is lost again.
         """
         parts = devices(netlist, self.cell.name)
         sources = [port.lower() for port in [*self.cell.supplies, *self.cell.grounds, self.cell.clock, *self.cell.inputs]]
@@ -327,8 +398,15 @@ class Characteriser:
             self.report(f"    {self.corner.name} {self.cell.name}: leakage with floating nodes held: "
                         + "; ".join(f"{', '.join(nodes)} in {state}" for state, nodes in held.items()))
         gates = {device.gate for device in parts if device.gate}
+        points = self.operating_points("leakage", states, holds, gates, netlist)
+
+        # solve lost states again, guided at their gate nets only
+        lost = [state for state, (_, moved, _) in points.items() if moved]
+        if lost:
+            self.report(f"    {self.corner.name} {self.cell.name}: leakage states solved again with their gate nets guided: {', '.join(lost)}")
+            points |= self.operating_points("leakage_gates", states, holds, gates, netlist, lost, gates)
         found = {}
-        for state, (watts, moved, holding) in self.operating_points("leakage", states, holds, gates, netlist).items():
+        for state, (watts, moved, holding) in points.items():
             if moved:
                 raise MeasurementError(f"the operating point lost state {state}: {', '.join(moved)} left the rail that the capture left them at"
                                        + (f", with {', '.join(held[state])} held" if state in held else ""))
@@ -344,17 +422,30 @@ class Characteriser:
         found = {port.lower(): self.vdd for port in self.cell.supplies} | {port.lower(): 0.0 for port in self.cell.grounds}
         return found | {pin.lower(): level * self.vdd for pin, level in levels.items()}
 
-    def operating_points(self, name, states, holds, gates, netlist):
-        """{state: (DC power from every source, stored nodes that left their rail at either gmin, the holds' currents at the supply)}."""
+    def operating_points(self, name, states, holds, gates, netlist, chosen=None, guided=None):
+        """{state: (DC power from every source, stored nodes that left their rail at either gmin, the holds' currents at the supply)}.
+
+        chosen limits the states, and guided the inner nodes that a .nodeset guides. The states are solved in
+        benches of at most CROWD, one after another.
+        """
+        names = [(state, found) for state, found in states.names.items() if chosen is None or state in chosen]
+        groups = [dict(names[k:k + CROWD]) for k in range(0, len(names), CROWD)]
+        found = {}
+        for k, group in enumerate(groups):
+            found |= self.operating_group(name if len(groups) == 1 else f"{name}{k}", states, group, holds, gates, netlist, guided)
+        return found
+
+    def operating_group(self, name, states, names, holds, gates, netlist, guided):
+        """The operating points of the states in names, {state: (instance, levels)}, in one bench."""
         bench = self.bench()
-        for state, (source, levels) in states.names.items():
+        for state, (source, levels) in names.items():
             dut = bench.add(Dut(source, {pin: Drive(level) for pin, level in levels.items() if pin != self.output}, self.light))
-            dut.extra += states.lines(source, dut, self.cell.outputs, ".nodeset")
+            dut.extra += states.lines(source, dut, self.cell.outputs, ".nodeset", guided)
             dut.extra += [f"vhold_{node}_{dut.name} x{dut.name}.{node} 0 {volts:.9g}" for node, volts in holds.get(state, {}).items()]
-        probes = bench.probes() + [f"i(vhold_{node}_{source})" for state, (source, _) in states.names.items() for node in holds.get(state, {})]
+        probes = bench.probes() + [f"i(vhold_{node}_{source})" for state, (source, _) in names.items() for node in holds.get(state, {})]
         points = self.simulator.operating_points(name, bench.body(), probes, netlist)
         found = {}
-        for dut, (state, (source, levels)) in zip(bench.duts, states.names.items()):
+        for dut, (state, (source, levels)) in zip(bench.duts, names.items()):
             reference = states.nodes(source) | {self.output.lower(): levels[self.output] * self.vdd}
             moved = []
             for waves, text in points:
@@ -377,8 +468,10 @@ class Characteriser:
     def race_dut(self, race, offset, start_race):
         """An instance that starts holding race.prior and meets the race: its levels at time zero, first and last edge and the level it must end at."""
         if race.kind in ("setup", "hold"):
-            side = self.cell.sensitising(race.pin, race.prior)
+            side = dict(race.side) | {race.pin: 0} if race.side else self.cell.sensitising(race.pin, race.prior, race.sense)
             value = lambda level: self.cell.state(side | {race.pin: level}, race.prior)
+            if value(1) != race.sense or value(0) == value(1):
+                raise MeasurementError(f"{race.label}: {race.pin} does not set the next state in these input levels")
             before = 1 - race.edge
             levels = {self.cell.clock: 0} | side | {race.pin: before, self.output: race.prior}
             drives = self.drives(side | {race.pin: before}, self.clocked([(start_race, 1)], race.clock_slew))
@@ -389,7 +482,9 @@ class Characteriser:
             last = max(start_race + ramp(race.clock_slew) / 2, moved + ramp(race.data_slew) / 2)
         else:
             target = 1 - race.prior
-            vector = self.cell.capture(race.prior, target)
+            vector = dict(race.side) if race.side else self.cell.capture(race.prior, target)
+            if self.cell.state(vector, race.prior) != target:
+                raise MeasurementError(f"{race.label}: these input levels do not store {target}")
             level = 0 if race.kind == "high" else 1
             levels = {self.cell.clock: level} | vector | {self.output: race.prior}
             drives = self.drives(vector, Drive(level).pulse(start_race, offset, race.clock_slew))
@@ -451,8 +546,8 @@ def physical(race, offset):
     """What is simulated: a setup trial at x and a hold trial at -x move the data at the same time."""
     if race.kind in ("setup", "hold"):
         moved = -offset if race.kind == "setup" else offset
-        return ("data", race.pin, race.edge, race.clock_slew, race.data_slew, race.prior, round(moved * 1e15))
-    return (race.kind, race.pin, race.clock_slew, race.prior, round(offset * 1e15))
+        return ("data", race.pin, race.sense, race.side, race.edge, race.clock_slew, race.data_slew, race.prior, round(moved * 1e15))
+    return (race.kind, race.pin, race.clock_slew, race.prior, race.side, round(offset * 1e15))
 
 
 def works(time, volts, first, prior, target, vdd):
@@ -477,8 +572,9 @@ class Pool:
     """Sessions that each hold one instance, started in one state, open until closed.
 
     Each trial runs alone, so its result does not hang on what else is simulated or on the number of jobs.
-    A state's trials are split evenly over sessions of at most LANE trials a call, in order, so that two jobs
-    can share them.
+    A state's trials are split evenly over sessions, in order, only where they are more than LANE and more than
+    one job's share of the call. Two jobs can then share a state that holds most of the trials, and a call of
+    many states starts no session for a handful of trials.
     """
 
     def __init__(self, work, states):
@@ -501,9 +597,9 @@ class Pool:
             if trial.dut.name != SLOT or any(drive.start != trial.levels[pin] for pin, drive in trial.dut.drives.items()):
                 raise MeasurementError(f"trial {k} does not start in the levels {trial.levels} of its session")
             groups.setdefault(when(self.work.cell, trial.levels), []).append(k)
-        work = []
+        work, most = [], max(LANE, -(-len(trials) // self.work.simulator.jobs))
         for state, members in groups.items():
-            lanes = -(-len(members) // LANE)
+            lanes = -(-len(members) // most)
             size = -(-len(members) // lanes)
             work += [(state, j // size, members[j:j + size]) for j in range(0, len(members), size)]
 
@@ -549,9 +645,12 @@ class States:
         inner = f"x{source}."
         return {node[len(inner):]: volts for node, volts in self.volts.items() if node.startswith(inner)}
 
-    def lines(self, source, dut, outputs, directive=".ic"):
-        """Lines that start dut where instance source was left: .ic holds a floating node at t = 0, .nodeset only guides."""
-        lines = [f"{directive} v(x{dut.name}.{node})={volts:.9g}" for node, volts in self.nodes(source).items()]
+    def lines(self, source, dut, outputs, directive=".ic", nodes=None):
+        """Lines that start dut where instance source was left: .ic holds a floating node at t = 0, .nodeset only guides.
+
+        nodes, if given, limits the inner nodes that are set; the outputs are always set.
+        """
+        lines = [f"{directive} v(x{dut.name}.{node})={volts:.9g}" for node, volts in self.nodes(source).items() if nodes is None or node in nodes]
         lines += [f"{directive} v({dut.node(pin)})={self.volts[node]:.9g}" for pin in outputs if (node := f"{pin.lower()}_{source}") in self.volts]
         if not lines:
             raise MeasurementError(f"no node voltages were kept for instance {source}")
