@@ -54,64 +54,161 @@ inequality (6) of "A Novel Overlap-Based Logic Cell" (Section II-C) asks.
 The CLK pin's maximum transition is 140 ps. Capture and no flow-through were shown at 18.6 ps and at 140 ps at
 every point below.
 
-Schematic proof
----------------
+ixo_ovdffmux2_1 as built
+------------------------
 
-The proof (``ixolap/proof.py``) simulates the hand-written schematic at 45 PVT points (mos_tt, mos_ss, mos_ff,
-mos_sf and mos_fs, at -40 C, 25 C and 125 C, at 1.08 V, 1.20 V and 1.32 V) and at two CLK slews (18.6 ps and
-140 ps, 20% to 80%). Each point is two ngspice runs:
+The mux variant keeps every part of ixo_ovdff_1 and changes three. The pull-down network between the clk'
+switch and the footer is D1 over S in parallel with D0 over ``sn``, where ``sn`` comes from a select inverter
+inside the cell (0.3 um PMOS, 0.2 um NMOS), so Q takes D1 when S is 1. The data devices sit next to the switch
+and the select devices next to the footer, all 0.74 um. The schematic is
+``cells/ixo_ovdffmux2_1/ixo_ovdffmux2_1.spice``, with 36 devices, and the layout is 27 sites wide (48.99 um2,
+the area of sg13g2_dfrbpq_1 alone).
 
-* The trip point of the second stage. CLK is held high and ``v1`` is forced from VDD to 0 V in 10 ns. The trip
-  point is ``v1`` where ``x`` rises through VDD/2. The keepers are part of the cell, so they are included.
-* A chain of two copies with a third, coupled copy, at a 2 ns period. The first copy takes D = 1, 1, 0, 1, 0,
-  0, 1, 1, 0, 1 and drives D of the second copy, which has 1 fF on Q. D changes 150 ps after each falling edge.
-  The third copy holds five 0s and then five 1s, with 8 fF from CLK and 3 fF from its own ``ckb`` to its Q and
-  no other load on Q.
+.. list-table::
+   :header-rows: 1
 
-A point passes when, at every edge, each copy's Q is within 10% of VDD of the bit it should hold at the end of
-the high phase and at the end of the low phase, ``v1`` falls below the trip point where a 1 is captured, and
-``v1`` stays above the trip point while a 0 is captured. The second copy's check is the flow-through check:
-it must hold the first copy's previous bit while the first copy's Q moves. The 1, 1, 0 sequence is the
-lost-1 case of finding R5. T_OV is ``ck`` rising at 50% to ``ckb`` falling at 50%, and T_C1 is ``ck`` rising at
-50% to ``v1`` crossing the trip point, both over all ten edges. The first edge starts from the DC operating
-point, where leakage has charged the pull-down node ``n1`` close to VDD, so it gives the slowest T_C1. The
-table also gives the smallest distance between ``v1`` and the trip point while a 0 is captured. The coupled
-copy's Q extremes are reported apart and don't decide the point.
+   * - part
+     - as built
+     - run that forced it
+   * - clk' generator
+     - the stacked pull-down of ``ckx`` is 3 high (0.3 um each), one device deeper than in ixo_ovdff_1, as the
+       pull-down network is
+     - On the schematic with the 2-high stack of ixo_ovdff_1, T_OV over T_C1 was 1.25 at tt, 1.20 V, 25 C and
+       1.16 at sf, 1.08 V, -40 C, against about 2 for ixo_ovdff_1, because the 4-high discharge path of
+       ``v1`` is slower. The 3-high stack raised it to 1.55 at tt on the first schematic probe.
+   * - ``ckd`` inverter
+     - PMOS 0.9 um instead of 0.3 um
+     - The drawn cell's ``ckd`` line to the ``v1`` keeper carries 3.7 fF of wiring, and its slow rise made
+       T_OV 245 ps at tt on the extracted netlist (143 ps on the schematic). With that overlap, the rising
+       Q of ixo_ovdff_1 flowed through D0 and D1 of the mux cell: ``v1`` of the receiver dipped 118 mV under
+       the trip point at tt and 711 mV at fs, 1.32 V, 125 C, in the direct runs. A 2-high stack instead
+       passed on the extracted netlist but lost every capture on the schematic at sf and ss, 1.08 V, -40 C,
+       so the cell's timing would have rested on its wiring. The wider PMOS drives the line and brings the
+       extracted T_OV to 190 ps at tt, with schematic and extracted proofs both passing.
+   * - ``ckd`` and ``ckb`` routing
+     - ``ckd`` runs on Metal2 under the mux, away from ``ckb``
+     - ``ckb`` switches against ``ckd``, so their coupling (1.18 fF in the first layout, 0.44 fF now)
+       lengthens the overlap. ``ckb`` still couples 0.68 fF to S.
 
-The run that made the table::
+Overlap proof
+-------------
 
-    python3 -m ixolap.proof ixo_ovdff_1 --jobs 8 --table doc/proof_ixo_ovdff_1.rst
+The proof (``ixolap/proof.py`` with the terms of ``ixolap/window.py``) takes every overlap cell of the
+library together. It runs at 45 PVT points (mos_tt, mos_ss, mos_ff, mos_sf and mos_fs, at -40 C, 25 C and
+125 C, at 1.08 V, 1.20 V and 1.32 V) and at two CLK slews (18.6 ps and each cell's maximum transition,
+140 ps, 20% to 80%), in three parts.
 
-It made 180 simulations in 109 s on 8 jobs (13.9 processor minutes). All 90 points capture without
-flow-through. Over all points T_OV runs from 71 ps (ff, 1.32 V, -40 C) to 201 ps (ss, 1.08 V, -40 C), and
-T_C1 reaches 96 ps (ss, 1.08 V, -40 C, first edge). The ratio of T_OV to T_C1 stays between 1.81 (sf, 1.08 V,
--40 C) and 2.12 (fs, 1.32 V, 125 C), so the stacked clk' generator tracks the discharge of ``v1`` over
-process, supply and temperature. The smallest distance of ``v1`` above the trip point while a 0 is captured
-after a 1 is 129 mV (ff, 1.08 V, 125 C, 140 ps clock). The largest overlap that avoids flow-through is not
-searched by this proof; that is the second bench of deck 4 (finding R7).
+* Trip points. One DC run at each PVT point holds CLK high and sweeps a source on ``v1`` of every cell from
+  VDD to 0 V in 10 mV steps. The trip point is ``v1`` where ``x`` rises through VDD/2, with the keepers in
+  place. A forced ramp inside a transient reads about 80 mV low at tt, since ``x`` lags a ramp near its
+  switching point (0.576 V over 2.4 ns against 0.657 V from the DC sweep).
+* Sweep of terms. One transient of two clock edges at a 1.4 ns period for each point and slew. For every cell
+  and every input vector that discharges ``v1``, an instance captures that 1 on the first edge, from the DC
+  operating point, where the stack under ``v1`` has charged fully and the discharge is slowest, and then a 0
+  on the second edge, with one of the vectors that keep ``v1`` high. The run gives T_OV (``ck`` rising at
+  50% to ``ckb`` falling at 50%), T_C1 (``ck`` rising to ``v1`` at the trip point), the smallest distance of
+  ``v1`` above the trip point while the 0 follows the 1, and CLK to Q. A point fails where T_C1 is infinite,
+  where the smallest T_OV is not above the largest T_C1, or where ``v1`` crosses the trip point on the 0.
+* Direct runs. For every ordered pair of cells and every path into the receiver, a sender on a data source
+  drives that path of the receiver, with the receiver's other inputs set so that the path decides its next
+  state: 14 pairs for the two cells, with both settings of each mux input and the inverting path through
+  ``sn`` when S falls. The senders are driven through their own paths in turn, so every input is also driven
+  from a source. The sender takes D = 1, 1, 0, 1 at a 1.4 ns period, so each receiver takes a 0 while its
+  input rises, a held 1 while its sender's Q dips, a 1 while its input falls (the lost-1 case of D = 1, 1, 0)
+  and a 0 after a 1 while its input rises. A point passes when every Q is within 10% of VDD of its bit at the
+  end of both phases, ``v1`` crosses the trip point on every 1 and stays above it on every 0. Two pairs share
+  a transient. A copy of each cell with 8 fF from CLK and 3 fF from its ``ckb`` to Q holds 0s and then 1s;
+  its Q extremes are reported and decide nothing.
 
-Under coupling, Q holds within 10% at every point with the 140 ps clock (worst 6.1% while holding 0 at ff,
-1.32 V, 125 C, and 90.6% while holding 1 at ss, 1.08 V, 125 C). With the 18.6 ps clock it does not: Q rises to
-41% of VDD and falls to 53% at ss, 1.08 V, 125 C. For comparison, the kit's sg13g2_dfrbpq_1 in the same
-stress at tt, 1.20 V, 25 C (one ngspice run, kit netlist, 8 fF from CLK to Q) rose to 35% and fell to 53%,
-against 30% and 59% for ixo_ovdff_1 at that point. A _1 output can't hold 8 fF from an 18.6 ps edge to 10%.
-This stays open as ``miss:coupling:ixo_ovdff_1_sharp_clock`` until the coupling bench fixes its clock edge.
+CI runs the direct benches at the point that binds each of five figures of each cell (largest T_C1, smallest
+T_OV over T_C1, smallest T_OV less T_C1, largest T_OV, smallest ``v1`` margin), and at typ (tt, 1.20 V, 25 C)
+and slow (ss, 1.08 V, 125 C) at both slews. A tie goes to the first point in sweep order. ``make study`` runs
+them at all 90 points. The proof does not yet compute the maximum side of the window from T_CL, T_D and
+T̂_C1; the direct runs at the largest T_OV and at typ and slow stand in for it until deck 4 exists.
 
-The same proof on the netlist that ``signoff extract`` writes from the layout, which CI runs on every change::
+Each reported figure has a second method in ``tests/test_proof_overlap.py``: a lone ixo_ovdff_1 on another
+clock period and time step with ``.meas`` gives T_OV and T_C1 within 3% and 5% of the terms run at tt, 1.20 V,
+25 C, and its own ``.dc`` gives the trip point within 10 mV.
 
-    python3 -m ixolap.proof ixo_ovdff_1 --netlist build/extracted/ixo_ovdff_1.spice
+The proof of the schematics with the cell as built::
 
-also passed at all 90 points (167 s on 6 jobs). Extraction loads the clk' generator more than the first stage,
-so T_OV grows to 106 to 306 ps while T_C1 reaches 107 ps (ss, 1.08 V, -40 C, first edge), and the ratio of T_OV
-to T_C1 rises to between 2.60 and 3.15. The drain and wiring capacitance on ``v1`` also damps the dip while a 0
-is captured after a 1: the smallest distance above the trip point is 236 mV (ff, 1.08 V, 125 C). To see how much of the maximum side is left, the extracted cell was run at ff, 1.32 V, 125 C and at fs,
-1.32 V, 125 C with extra capacitance on ``ckx`` (a probe, not part of the proof; ``ckx`` drives the two
-sharpening inverters). At ff, T_OV of 118 to 123 ps passes, 146 to 152 ps (2 fF more) still passes, and 172 to
-178 ps (4 fF more) lets the rising Q of the first copy through the second copy at edge 3. At fs, 147 to 154 ps
-passes and 209 to 217 ps flows through. The flow-through margin at ff, 1.32 V, 125 C is therefore between 29
-and 49 ps, which is the budget for clock skew between overlap cells until deck 4 computes it (finding R12).
+    python3 -m ixolap.proof ixo_ovdff_1 ixo_ovdffmux2_1 --jobs 3 --out build/scratch/proof_sch3
 
-.. include:: proof_ixo_ovdff_1.rst
+passed all 90 points of the sweep and all 9 direct runs. The mux cell's T_OV over T_C1 runs from 1.24 to 1.37
+and the smallest capture slack in the direct runs is 23 ps; ixo_ovdff_1 stays between 1.86 and 2.15. The
+smallest ``v1`` margin is 89 mV for the mux cell and 107 mV for ixo_ovdff_1 (sf, 1.08 V, 125 C, 140 ps
+clock). The proof on the extracted netlists, which CI runs on every change::
+
+    python3 -m ixolap.proof ixo_ovdff_1 ixo_ovdffmux2_1 --jobs 4 --netlist 'build/extracted/{cell}.spice'
+
+passed all 90 points and all 10 direct runs, in 215 ngspice runs and 532 processor-seconds (266 for each
+overlap cell). Extraction loads the clk' generators more than the first stages: T_OV runs from 121 to 332 ps
+for the mux cell and 109 to 306 ps for ixo_ovdff_1, T_C1 reaches 174 and 99 ps (ss, 1.08 V, -40 C, first
+edge), and T_OV over T_C1 stays between 1.73 and 1.93 for the mux cell and 2.81 and 3.36 for ixo_ovdff_1.
+The smallest ``v1`` margin is 203 mV and 200 mV.
+
+To see how much of the maximum side is left, the extracted mux cell was run directly with extra capacitance
+on ``ckx`` (a probe, not part of the proof). At ff, 1.32 V, 125 C, T_OV of 152 ps (1 fF more) passes and 168
+ps (2 fF more) lets the rising Q of ixo_ovdff_1 through D0 and D1 of the mux cell; at tt, 1.20 V, 25 C, 216 ps
+passes and 234 ps flows through. Against the cell's own 136 ps and 191 ps, the flow-through margin into the mux
+cell is 16 to 32 ps at ff, 1.32 V, 125 C and 25 to 43 ps at tt. This is the clock skew that a block may allow
+between an ixo_ovdff_1 and an ixo_ovdffmux2_1 that it drives, until deck 4 computes it (finding R12).
+
+Overlap study
+-------------
+
+``make study`` runs the direct benches at all 90 points on the extracted netlists as well, and compares the
+worst point of each direct margin with the point that the sweep picks for it. The run behind the two tables
+below (``make study JOBS=4`` on the commit that added the mux cell) made 855 ngspice runs in 3017
+processor-seconds. All 90 direct runs pass. The smallest capture slack in place (T_OV less T_C1, every 1 of
+every instance) is 55 ps for the mux cell and 73 ps for ixo_ovdff_1, both at ff, 1.32 V, -40 C; the
+smallest ratio is 1.77 (ff, 1.08 V, -40 C) and 2.86 (sf, 1.08 V, -40 C); and the smallest distance of ``v1``
+above the trip point on a 0 is 193 mV and 200 mV, at sf, 1.08 V, 125 C with the 140 ps clock.
+
+Where the two disagree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - direct margin
+     - worst point of the direct runs
+     - point the sweep picks
+   * - ixo_ovdff_1
+     - ``v1`` margin on a 0
+     - sf, 1.08 V, 125 C, 140 ps clock (200 mV)
+     - the same PVT point with the 18.6 ps clock; the 140 ps point is run in CI as the mux cell's pick
+   * - ixo_ovdff_1
+     - ``v1`` margin on a 0 while the input rises
+     - sf, 1.08 V, 125 C, 140 ps clock (201 mV)
+     - largest T_OV at ss, 1.08 V, -40 C, 18.6 ps clock
+   * - ixo_ovdffmux2_1
+     - ``v1`` margin on a 0 while the input rises
+     - sf, 1.08 V, 125 C, 140 ps clock (193 mV)
+     - largest T_OV at ss, 1.08 V, -40 C, 18.6 ps clock
+
+Every other margin's worst point is the one the sweep picks, and every worst point is among the direct runs
+that CI makes. The flow-through margin here is a voltage, and it is smallest where the dip of ``v1`` after a 1
+is deepest, not where the overlap is longest; no point comes near flowing through. How much time is left on
+the maximum side is the ``ckx`` probe above, not this figure.
+
+The first comparison, made on the schematics with the first sizing of the mux cell, with the trip point from
+a forced ramp and before the sweep had its fifth figure, disagreed on capture slack as well: the direct runs were tightest at ff, 1.32 V, -40 C (37 ps for
+ixo_ovdff_1, 24 ps for the mux cell), where the absolute times are shortest, while the sweep picked the
+largest T_C1 (ss) and the smallest ratio (sf). The sweep now also picks the smallest T_OV less T_C1, which
+lands on that point for both cells.
+
+With coupling, the copies' Q holds within 10% at every point with the 140 ps clock (worst 7.0% while holding 0
+and 90.5% while holding 1 for the mux cell, 5.6% and 90.6% for ixo_ovdff_1, all at ss, 1.08 V, 125 C). With
+the 18.6 ps clock it does not: Q rises to 41.3% of VDD and falls to 53.3% for ixo_ovdff_1 and to 39.7% and
+54.7% for the mux cell at ss, 1.08 V, 125 C. For comparison, the kit's sg13g2_dfrbpq_1 in the same stress at
+tt, 1.20 V, 25 C (one ngspice run, kit netlist, 8 fF from CLK to Q) rose to 35% and fell to 53%. A _1 output
+can't hold 8 fF from an 18.6 ps edge to 10%; this stays open as ``miss:coupling:ixo_ovdff_1_sharp_clock``
+until the coupling bench fixes its clock edge.
+
+.. include:: overlap_terms.rst
+
+.. include:: overlap_study.rst
 
 ixo_tspcdff_1 and ixo_div2_1 as built
 -------------------------------------
@@ -223,13 +320,15 @@ Findings of the first review
      - high
      - T_C1 taken to 50% of VDD passed a cell that never captured
      - T_C1 is taken to the trip point of the second stage with its keepers, and capture is simulated directly
-     - The schematic proof measures T_C1 to the trip point and simulates capture at 45 points. Deck 4, its
-       unit tests and the second bench are not written yet (row ``review:R1``).
+     - The overlap proof takes T_C1 to the DC trip point and runs capture directly at the binding points, and
+       ``make study`` at all 90. Deck 4, its unit tests and the second bench are not written yet (row
+       ``review:R1``).
    * - R2
      - high
      - one long-channel clk' inverter could not hold T_OV in the window
      - stacked minimum-length clk' pull-down, CLK buffered in the cell, sizes from a 45-point proof
-     - The schematic proof above: 90 of 90 points pass, T_OV over T_C1 between 1.81 and 2.12.
+     - The overlap proof above: 90 of 90 points pass on the extracted netlists, T_OV over T_C1 between 2.81
+       and 3.36 for ixo_ovdff_1 and 1.73 and 1.93 for ixo_ovdffmux2_1, whose stack is one device deeper.
    * - R3
      - high
      - no cell worked at a 2.5 ns clock slew
@@ -246,7 +345,7 @@ Findings of the first review
      - D = 1, 1, 0 lost a 1 at tt, ss and ff
      - (5) and 1, 1, 0 in deck 4, second stage sized by (6), hold from a search on each data edge, block hold
        repair at slow and fast
-     - The proof runs 1, 1, 0 at every point. The characteriser finds hold on each data edge by a bracketed
+     - The proof's direct runs hold 1, 1, 0 for every pair. The characteriser finds hold on each data edge by a bracketed
        search, and signoff's arcs check simulates it again. Deck 4 and the block are not built yet (row
        ``review:R5``).
    * - R6
@@ -314,7 +413,9 @@ Findings of the review of the revised plan
      - deck 4 built paths only into copies of the same cell, so the mux2 cell holding a 1 into the NAND2 cell
        is never run
      - deck 4 takes every overlap cell of the library together and every ordered sender-to-receiver pair
-     - Deck 4 and the mux2 and nand2 cells are not built yet (row ``review:P2``).
+     - The overlap proof takes ixo_ovdff_1 and ixo_ovdffmux2_1 together and runs all 14 ordered pairs into
+       every path of the receiver directly, with a held 1, at the binding points. Deck 4 and the nand2 cell
+       are not built yet (row ``review:P2``).
    * - P3
      - high
      - the budget of 110 processor-minutes did not close, and an ngspice start costs as much as a short
@@ -349,9 +450,11 @@ The second review read the plan without simulating. Its cases are kept here as S
      - A mux2 cell holding Q = 1 into the A input of a NAND2 cell: the longest Q dip into the fastest receiver.
        The proof and deck 4 must run every ordered pair of overlap cells into every data input, including a
        held 1, and take each cell's window over all senders.
-     - Not built yet: ixo_ovdffmux2_1, ixo_ovdffnand2_1 and deck 4 don't exist (row ``review:S1``). In
-       ixo_ovdff_1 the second stage drives ``x`` and Q follows through two static inverters, so a short dip
-       of ``x`` is filtered before it reaches a receiver.
+     - The proof runs every ordered pair of ixo_ovdff_1 and ixo_ovdffmux2_1 into every input of the other,
+       with a held 1, at the binding points and, in ``make study``, at all 90; all pass. The mux cell's window
+       is not yet computed over all senders, and ixo_ovdffnand2_1 and deck 4 don't exist (row
+       ``review:S1``). In both cells the second stage drives ``x`` and Q follows through two static inverters,
+       so a short dip of ``x`` is filtered before it reaches a receiver.
    * - S2
      - A glitch on a held output level escapes the coupling rows, and divider outputs are clocks.
      - The proof's coupled copy holds five 0s and five 1s and takes Q's extremes over the whole period. The
@@ -421,15 +524,16 @@ high severity was found. The findings, with what was done:
      - low
      - T_C1 left out the first edge, which is the slowest (96 ps at ss, 1.08 V, -40 C against 88 ps), and the
        smallest T_OV over T_C1 is 1.81, not 1.96.
-     - Fixed. The proof takes T_OV and T_C1 over all ten edges, and the numbers on this page are from that run.
+     - Fixed. The sweep of terms takes T_C1 on a 1 captured from the DC operating point, where it is slowest,
+       and the direct runs take the capture slack on every 1.
    * - V5
      - low to medium
      - The corpus kind "clk' inverter shortened until capture fails" is hard to build here: a single 0.3 um
        device in place of the stack still captures at ss, 1.08 V, -40 C, and a 1.0 um device fails only at
        sf, 1.08 V, -40 C on the first edge.
      - Open until the corpus is built. The mutation must be defined for this topology (for example by
-       bypassing the two sharpening inverters), and deck 4 must pick its minimum-side binding corner by the
-       ratio of T_OV to T_C1 as well as by T_C1 (row ``review:V5``).
+       bypassing the two sharpening inverters) (row ``review:V5``). The proof picks its minimum-side binding
+       points by T_C1, by the ratio of T_OV to T_C1 and by their difference.
    * - V6
      - low
      - The coupling figure is a transient peak, where Table IV of the paper gives static levels. A Q spike of

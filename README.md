@@ -5,8 +5,9 @@ proves them. The kit's DRC and LVS check geometry and connectivity; the decks fi
 overlap-clocked flip-flops, such as a missing precharge device or a clk' brought in from outside the cell. The
 library is generated from source, characterised from extracted netlists and signed off at three corners.
 
-This release holds three cells: the overlap flip-flop ixo_ovdff_1, the TSPC flip-flop ixo_tspcdff_1 and the
-TSPC divide-by-2 ixo_div2_1. The other six cells and the four decks are on the pending list.
+This release holds four cells: the overlap flip-flop ixo_ovdff_1 and its variant with an embedded 2:1 mux,
+ixo_ovdffmux2_1, the TSPC flip-flop ixo_tspcdff_1 and the TSPC divide-by-2 ixo_div2_1. The other five cells
+and the four decks are on the pending list.
 
 ## Tools
 
@@ -23,8 +24,9 @@ pytest).
 
 | command | what it does |
 |---|---|
-| `make library` | proves the overlap cells at 45 PVT points, generates the layouts and LEF, extracts, characterises into `build/`, and runs `signoff run signoff/ixolap.toml` |
+| `make library` | generates the layouts and LEF, extracts, proves the overlap cells together (a sweep of terms at 45 PVT points and two clock slews, then direct runs at the binding points), characterises into `build/`, and runs `signoff run signoff/ixolap.toml` |
 | `make test` | `make library`, then the unit tests; `.ci/run` calls this |
+| `make study` | runs the overlap proof's direct benches at all 90 points as well, and rewrites its two tables in `doc/` (not part of `make library`) |
 | `make sweep` | sweeps the TSPC schematics at 45 PVT points and rewrites their tables in `doc/` (not part of `make library`) |
 | `make chirp` | checks the toggle-rate search against one chirped transient (not part of `make library`) |
 
@@ -37,6 +39,7 @@ the committed views with the ones just built.
 | cell | function | sites | area (um2) | devices | CLK max transition |
 |---|---|---|---|---|---|
 | ixo_ovdff_1 | D flip-flop, rising CLK, overlap-clocked with its own clk' | 23 | 41.73 | 30 | 140 ps |
+| ixo_ovdffmux2_1 | the same with an embedded 2:1 mux, Q takes D1 when S is 1 | 27 | 48.99 | 36 | 140 ps |
 | ixo_tspcdff_1 | D flip-flop, rising CLK, TSPC with a static output inverter | 10 | 18.14 | 11 | 140 ps |
 | ixo_div2_1 | divide-by-2, TSPC toggle cell with a static output inverter, no reset | 10 | 18.14 | 11 | 140 ps |
 
@@ -44,16 +47,16 @@ The tables below compare the cells with the kit's smallest flip-flop at the typi
 with a 79.3 ps clock slew and 15 fF on Q. The ixolap figures come from the clean-clone `.ci/run` on 8 cores
 named under Run time (`build/char/summary.json`, characterised from `signoff extract`'s netlists),
 and the areas from `lef/ixolap.lef`. The kit figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, with
-the delays interpolated to the same point, and from its LEF. The kit's setup and hold tables mix D and RESET_B
-arcs and are not compared here.
+the delays interpolated to the same point, and from its LEF. For the kit's setup and hold, the worst entry is
+taken over the same range of slews as the ixolap tables (18.6 to 300 ps on D, 18.6 to 140 ps on CLK).
 
 | figure | ixo_ovdff_1 | ixo_tspcdff_1 | sg13g2_dfrbpq_1 |
 |---|---|---|---|
 | area | 41.73 um2 (23 sites) | 18.14 um2 (10 sites) | 48.99 um2 (27 sites) |
-| devices | 30 | 11 | 28 |
+| devices | 30 | 11 | 32 |
 | CLK to Q, rising / falling | 317 / 351 ps | 140 / 168 ps | 227 / 218 ps |
-| setup of D, worst table entry | -107 ps | 131 ps | |
-| hold of D, worst table entry | 264 ps | 54 ps | |
+| setup of D, worst table entry | -107 ps | 131 ps | 214 ps |
+| hold of D, worst table entry | 264 ps | 54 ps | -9 ps |
 | minimum CLK pulse, high / low | 178 / 182 ps | 153 / 156 ps | |
 | CLK / D capacitance | 2.67 / 1.16 fF | 3.37 / 1.64 fF | 2.77 / 1.42 fF |
 | leakage, mean over states | 306 pW | 147 pW | 511 pW |
@@ -66,6 +69,38 @@ must repair hold at the slow and fast corners. The TSPC flip-flop is the faster 
 of the kit flip-flop's area, but it is dynamic: its internal nodes float for part of each clock phase, so it
 needs a running clock, and its leakage figures hold only while the clock runs (design review, section
 "ixo_tspcdff_1 and ixo_div2_1 as built").
+
+### ixo_ovdffmux2_1 against a kit mux and flip-flop
+
+ixo_ovdffmux2_1 does the work of sg13g2_mux2_1 driving D of sg13g2_dfrbpq_1 (RESET_B tied high). The mux costs
+it nothing on the D-to-Q path, because D0, D1 and S sit in the pull-down network of the first stage. The table
+compares the two at typ with the same 79.3 ps clock slew and 15 fF on Q. The ixolap figures come from the same
+run as the table above (`build/char/summary.json`); its setup and hold are at the middle point of its tables
+(100 ps data slew) with the worst table entry after them. The kit figures are read from the kit's typical
+Liberty and LEF, with the delays and constraints interpolated to the same clock slew. The mux delay is taken
+into the flip-flop's D capacitance (1.42 fF) with a 79.3 ps input slew, and the flip-flop's setup and hold at
+the mux's output slew (about 30 ps). D to Q is setup plus CLK to Q, and for the kit pair also the mux delay,
+for the same edge of D.
+
+| figure | ixo_ovdffmux2_1 | sg13g2_mux2_1 into sg13g2_dfrbpq_1 |
+|---|---|---|
+| area | 48.99 um2 (27 sites) | 67.13 um2 (10 + 27 sites) |
+| devices | 36 | 44 (12 + 32) |
+| CLK to Q, rising / falling | 368 / 365 ps | 227 / 218 ps |
+| setup, data / select | -159 / -108 ps (worst entries -68 / -17 ps) | 107 / 102 ps on D, rising / falling |
+| D to Q through the data inputs, rising / falling | 209 / 206 ps | 476 / 486 ps |
+| D to Q through the select | 260 ps | 166 ps mux delay, about 510 ps in all |
+| hold, data / select | 216 / 204 ps (worst entries 300 / 291 ps) | -55 / -26 ps on D, rising / falling |
+| CLK capacitance | 2.01 fF | 2.77 fF |
+| D0 / D1 / S capacitance | 1.30 / 1.49 / 3.75 fF | 2.78 / 2.88 / 5.05 fF |
+| leakage, mean over states | 359 pW | 246 + 511 = 757 pW |
+
+The embedded mux pays for itself at typ: the cell is 27% smaller than the kit pair, reaches Q from D about
+270 ps sooner, and has less clock and input capacitance and half the leakage. It pays back in hold time. D0,
+D1 and S must hold about 0.2 ns after the clock, against a negative hold for the kit flip-flop, so a block that
+uses the cell repairs hold, as it must for ixo_ovdff_1. Its CLK to Q is 1.6 times the kit flip-flop's, so the
+cell wins only where the mux would sit on the D path. The kit's setup was also simulated as a check (ngspice,
+10% CLK-to-Q pushout: 99 / 94 ps against the Liberty's 107 / 102 ps).
 
 Don't let an overlap cell sample an asynchronous input. Its first stage regenerates only through minimum-size
 keepers, so a metastable capture can take several nanoseconds to resolve at ss, 1.08 V, -40 C (design review,
@@ -128,9 +163,9 @@ step over its share: it must shrink to deck 4's binding corners before more over
 
 | folder | contents |
 |---|---|
-| `ixolap/` | the package: the overlap proof (`proof.py`), the TSPC sweep (`sweep.py`), the toggle-rate bench (`toggle.py`), the layout generator (`layout/`) and the characteriser (`characterize/`) |
+| `ixolap/` | the package: the overlap proof (`proof.py`, with the terms of the overlap window in `window.py`), the TSPC sweep (`sweep.py`), the toggle-rate bench (`toggle.py`), the layout generator (`layout/`) and the characteriser (`characterize/`) |
 | `cells/NAME/` | one folder a cell: schematic, layout source and cell data |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases` for inputs the project writes, `tests/fixtures` for files from elsewhere |
-| `doc/` | the design review with the overlap proof and the TSPC sweep |
+| `doc/` | the design review with the overlap proof, the overlap study and the TSPC sweep |
