@@ -1,9 +1,9 @@
 Design review
 =============
 
-This page keeps the project's review of the ixolap plan: the cell as it was sized, the schematic proof that
-cleared it for layout, the findings of the plan's first review with the test or run that covers each, and the
-cases of the second review. The plan is the architecture document; its first review is the design review of
+This page keeps the project's review of the ixolap plan: the cells as they were sized, the overlap proof that
+cleared the overlap cells for layout and that CI runs on their extracted netlists, the findings of the plan's
+reviews with the test or run that covers each, and the cases of the second review. The plan is the architecture document; its first review is the design review of
 the first plan, whose finding IDs R1 to R12 are used here.
 
 ixo_ovdff_1 as built

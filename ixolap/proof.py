@@ -14,10 +14,8 @@ import numpy as np
 from .characterize.corners import Corner
 from .characterize.ngspice import COARSE, SimulationError, Simulator
 from .characterize.waveform import MeasurementError, crossings
-from .window import (LEVEL, MAXSTEP, PROCESSES, SAMPLE, SHARPEST, SUPPLIES, TEMPERATURES, binding, clock_line,
-                     library_netlist, load, points, ramp, simulate_terms, simulate_trips)
-
-__all__ = ["PROCESSES", "SHARPEST", "SUPPLIES", "TEMPERATURES", "run_points", "write_points"]
+from .window import (LEVEL, MAXSTEP, SAMPLE, SHARPEST, binding, clock_line, library_netlist, load, points, ramp,
+                     simulate_terms, simulate_trips)
 
 # Direct runs: each receiver takes 0 while its input rises, a held 1, 1 while its input falls (the lost-1 case
 # of D = 1, 1, 0), and 0 after a 1 while its input rises; GROUP pairs share a transient

@@ -13,7 +13,8 @@ import numpy as np
 from .characterize.corners import Corner
 from .characterize.ngspice import COARSE, Simulator
 from .characterize.waveform import MeasurementError, crossings
-from .proof import PROCESSES, SHARPEST, SUPPLIES, TEMPERATURES, run_points, write_points
+from .proof import run_points, write_points
+from .window import PROCESSES, SHARPEST, SUPPLIES, TEMPERATURES
 
 LEVEL = 0.1
 SHARE = 0.6

@@ -172,9 +172,9 @@ def terms_bench(library, vdd, slew):
     lines = [f"vdd vdd 0 {vdd:g}", clock_line("vclk", "clk", vdd, slew, PERIOD)]
     probes, roles = [], []
 
-    def place(member, name, clock, edges):
+    def place(member, name, edges):
         """An instance whose inputs follow edges, a vector for each clock edge."""
-        cell, nodes = member.cell, {member.cell.clock: clock}
+        cell, nodes = member.cell, {member.cell.clock: "clk"}
         for pin in cell.inputs:
             levels = [vector[pin] for vector in edges]
             nodes[pin] = f"{name}_{pin}".lower()
@@ -189,7 +189,7 @@ def terms_bench(library, vdd, slew):
         ones, zeros = member.vectors(1), member.vectors(0)
         for number in range(max(len(ones), len(zeros))):
             name = f"{base}c{number}"
-            place(member, name, "clk", [ones[number % len(ones)], zeros[number % len(zeros)]])
+            place(member, name, [ones[number % len(ones)], zeros[number % len(zeros)]])
             probes += [f"v({name}.ck)", f"v({name}.ckb)", f"v({name}.v1)", f"v({name}q)"]
             roles.append((member.name, "capture", name, None))
 
@@ -236,11 +236,6 @@ def simulate_trips(library, netlist, folder, point):
         except MeasurementError as error:
             raise MeasurementError(f"{cell}: {error}") from None
     return trips, sim
-
-
-def path_label(pin, others, rising):
-    levels = " ".join(f"{other}={value}" for other, value in sorted(others.items()))
-    return f"{pin} {'rise' if rising else 'fall'}" + (f" ({levels})" if levels else "")
 
 
 def measure_terms(point, library, time, waves, roles, trips):
