@@ -90,6 +90,14 @@ the area of sg13g2_dfrbpq_1 alone).
      - ``ckb`` switches against ``ckd``, so their coupling (1.18 fF in the first layout, 0.44 fF now)
        lengthens the overlap. ``ckb`` still couples 0.68 fF to S.
 
+The characteriser measures setup and hold on D0, D1 and S. S is searched with Q following it (D0 = 0, D1 = 1)
+and with Q its inverse (D0 = 1, D1 = 0), from both stored levels, and the tables keep the worst, as signoff's
+arcs check asks of a select pin. The unselected data input changes the limits by 5 to 19 ps, since it joins
+a stack node to the first stage, so each setting is tried at the middle of the table and the worse one is used
+at the other points. Signoff's logic, liberty and arcs checks pass at all three corners. Its leakage check
+compares three states at each corner; at the slow corner its own operating point lost one of them, so that
+state was not compared there (a note of ``signoff run``, not a failure).
+
 Overlap proof
 -------------
 
@@ -368,11 +376,12 @@ Findings of the first review
      - high
      - the first plan needed about 38 core-hours
      - 3 by 3 constraint tables, six-step searches, several instances a transient, one thread a run
-     - Every CI step prints its simulation count and its processor time. With ixo_ovdff_1, ixo_tspcdff_1 and
-       ixo_div2_1, ``.ci/run`` on a clean clone took 355 s on 8 cores and 710 s on 2 cores (held with
-       taskset), 21.9 processor-minutes. The overlap proof of one cell costs 10.6 of them, over the share that
-       three overlap cells with their pairs may take, so it must shrink to deck 4's binding corners (row
-       ``review:R9``). Characterisation costs 6.5 processor-minutes for the three cells.
+     - Every CI step prints its simulation count and its processor time. With the four central cells,
+       ``.ci/run`` on a clean clone took 546 s on 8 cores and 1308 s on 2 cores (held with taskset), 41.0
+       processor-minutes. The overlap proof, now a sweep of terms with direct runs at the binding points,
+       costs 10.1 of them, 5.0 for each overlap cell. Characterisation costs 22.3, of which the mux cell takes
+       15. The direct runs will pass their line once a third overlap cell adds its pairs, and
+       characterisation will pass its line before all nine cells are in (row ``review:R9``).
    * - R10
      - medium
      - an overlap divide-by-2 misses div2_fmax

@@ -139,25 +139,32 @@ ixo_div2_1 broke at 6.94 GHz at typ (search 6.80 GHz) and 4.38 GHz at slow (4.32
 
 Every step of `make test` prints its processor time (user and system time of the step and its children). The
 figures below come from `.ci/run` on clean clones with an empty HOME, once on all 8 cores of the machine
-(commit f1c57d3) and once held to two cores with `taskset -c 0,1` (commit 8de8d6b, which differs from the first
-only in documents and in the sweep, which CI does not run). The budget is the
-architecture's share of 110 processor-minutes for the finished library of nine cells.
+(commit fe72179) and once held to two cores with `taskset -c 0,1` (commit 4265fff, which differs from the
+first only in where the sweep imports the PVT grid from, one unused function and one paragraph of the design
+review). The budget is the architecture's share of 110
+processor-minutes for the finished library of nine cells.
 
 | step | processor time, 8 cores | processor time, 2 cores | budget for nine cells |
 |---|---|---|---|
-| set-up, layout, LEF, extraction | 21 s | 18 s | 3 min |
-| overlap proof, ixo_ovdff_1 at 90 points | 652 s | 637 s | 12 min for the deck 4 sweep, 6 min for its direct runs |
-| characterisation, three cells at three corners | 351 s | 389 s | 36 min |
-| `signoff run` | 258 s | 244 s | 10 min for the specification benches, 15 min for the rest |
-| pytest | 25 s | 27 s | 2 min |
-| whole `make test` | 1307 s (21.8 min), 355 s wall | 1314 s (21.9 min), 710 s wall | 110 min |
+| set-up, layout, LEF, extraction | 22 s | 25 s | 3 min |
+| overlap proof, two cells with their 14 pairs | 565 s | 607 s | 12 min for the sweep of terms, 6 min for its direct runs |
+| characterisation, four cells at three corners | 1326 s | 1341 s | 36 min |
+| `signoff run` | 444 s | 466 s | 10 min for the specification benches, 15 min for the rest |
+| pytest | 17 s | 22 s | 2 min |
+| whole `make test` | 2374 s (39.6 min), 546 s wall | 2460 s (41.0 min), 1308 s wall | 110 min |
+
+On two cores the overlap proof made 135 runs for the trip points and the sweep of terms (321 s, 2.4 s a run)
+and 80 transients for the direct runs at 10 points (279 s, 3.5 s a transient), 300 processor-seconds for each
+overlap cell. A third overlap cell adds about half again to the sweep, but its pairs more than double the
+direct runs, which would then pass their line; they must get cheaper before ixo_ovdffnand2_1 is added.
 
 Characterisation runs one ngspice process for each start state of a cell and feeds it every transient of
-that state, so a trial costs no ngspice start. On two cores a cell at one corner took 17 ngspice processes for
-477 transients and 84 s for ixo_ovdff_1 (0.18 s a transient), 17 for 497 and 29 s for ixo_tspcdff_1 (0.06 s),
-and 9 for 137 and 13 s for ixo_div2_1 (0.10 s). One overlap cell with one constrained pin thus costs about
-4.2 processor-minutes over three corners, a TSPC flip-flop 1.5 and the divider 0.7. The overlap proof is the
-step over its share: it must shrink to deck 4's binding corners before more overlap cells are added.
+that state, so a trial costs no ngspice start. On two cores a cell at one corner took 41 ngspice processes for
+1691 transients and 302 s for ixo_ovdffmux2_1 (0.18 s a transient), 13 for 477 and 84 s for ixo_ovdff_1, 13
+for 501 and 30 s for ixo_tspcdff_1, and 9 for 137 and 14 s for ixo_div2_1. The mux cell has three constrained
+pins, and its select pin is searched in both senses, so it costs 15 processor-minutes over three corners,
+about 1.2 times ixo_ovdff_1 for each pin. With four cells, characterisation has used 22 of its 36 minutes, so
+the remaining five cells need a cheaper search before they fit.
 
 ## Layout of the repository
 
