@@ -14,8 +14,8 @@ import numpy as np
 from .characterize.corners import Corner
 from .characterize.ngspice import COARSE, SimulationError, Simulator
 from .characterize.waveform import MeasurementError, crossings
-from .window import (LEVEL, MAXSTEP, SAMPLE, SHARPEST, binding, clock_line, library_netlist, load, points, ramp,
-                     simulate_terms, simulate_trips)
+from .window import (LEVEL, MAXSTEP, SAMPLE, SHARPEST, Point, binding, clock_line, library_netlist, load, points,
+                     ramp, simulate_terms, simulate_trips)
 
 # Direct runs: each receiver takes 0 while its input rises, a held 1, 1 while its input falls (the lost-1 case
 # of D = 1, 1, 0), and 0 after a 1 while its input rises; GROUP pairs share a transient
@@ -68,25 +68,10 @@ class Pvt:
 
 
 @dataclass
-class Run:
-    process: str
-    vdd: float
-    temp: float
-    slew: float
-    cells: dict = field(default_factory=dict)
-    faults: list = field(default_factory=list)
+class Run(Point):
+    """A direct run at one point; cells holds the Figures of each cell."""
+
     coupling: list = field(default_factory=list)
-
-    @property
-    def passed(self):
-        return not self.faults
-
-    @property
-    def label(self):
-        return f"mos_{self.process} {self.vdd:.2f} V {self.temp:g} C, clock {self.slew * 1e12:.1f} ps"
-
-    def key(self):
-        return (self.process, round(self.vdd, 3), self.temp, round(self.slew * 1e15))
 
 
 def pin_edge(k):
