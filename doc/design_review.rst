@@ -200,6 +200,15 @@ that CI makes. The flow-through margin here is a voltage, and it is smallest whe
 is deepest, not where the overlap is longest; no point comes near flowing through. How much time is left on
 the maximum side is the ``ckx`` probe above, not this figure.
 
+The same study on the schematics of the cells as built (``python3 -m ixolap.proof ixo_ovdff_1 ixo_ovdffmux2_1
+--jobs 3 --study``, 855 runs, 2950 processor-seconds) passed at all 90 points of both the sweep and the direct
+runs. It disagrees in four places. Two are the flow-through margins, as above. The capture slack of
+ixo_ovdff_1 is smallest at ff, 1.32 V, -40 C with the 18.6 ps clock (39 ps), where the sweep picks the same PVT
+point with the 140 ps clock, though CI runs the 18.6 ps point for the mux cell. The capture ratio of the mux
+cell is smallest at ff, 1.08 V, -40 C (1.34 in place) while the sweep picks sf, 1.08 V, -40 C, a point that the
+CI form of the proof on the schematics does not run directly; on the extracted netlists the sweep picks that
+very point.
+
 The first comparison, made on the schematics with the first sizing of the mux cell, with the trip point from
 a forced ramp and before the sweep had its fifth figure, disagreed on capture slack as well: the direct runs were tightest at ff, 1.32 V, -40 C (37 ps for
 ixo_ovdff_1, 24 ps for the mux cell), where the absolute times are shortest, while the sweep picked the
