@@ -14,17 +14,16 @@ import numpy as np
 from .characterize.corners import Corner
 from .characterize.ngspice import COARSE, SimulationError, Simulator
 from .characterize.waveform import MeasurementError, crossings
-from .window import (LEVEL, MAXSTEP, SAMPLE, SHARPEST, Point, binding, clock_line, library_netlist, load, points,
-                     ramp, simulate_terms, simulate_trips)
+from .window import (LEVEL, MAXSTEP, PERIOD, SAMPLE, SHARPEST, Point, binding, clock_line, input_line, library_netlist,
+                     load, pin_edge, points, simulate_terms, simulate_trips)
 
-# Direct runs: each receiver takes 0 while its input rises, a held 1, 1 while its input falls (the lost-1 case
-# of D = 1, 1, 0), and 0 after a 1 while its input rises; GROUP pairs share a transient
-PERIOD = 1.4e-9
+# Direct runs, at the period of the terms bench: each receiver takes 0 while its input rises, a held 1, 1 while
+# its input falls (the lost-1 case of D = 1, 1, 0), and 0 after a 1 while its input rises; GROUP pairs share a
+# transient
 BITS = (1, 1, 0, 1)
 HELD = (0, 0, 1, 1)
 GROUP = 2
 DATA_AFTER_FALL = 150e-12
-DATA_SLEW = 50e-12
 CLOCK_COUPLING = 8e-15
 CLKB_COUPLING = 3e-15
 RECEIVER_LOAD = 1e-15
@@ -74,20 +73,6 @@ class Run(Point):
     coupling: list = field(default_factory=list)
 
 
-def pin_edge(k):
-    return PERIOD / 2 + k * PERIOD
-
-
-def data_line(name, node, bits, vdd):
-    """Data that moves DATA_AFTER_FALL after each falling clock edge, on straight edges; bit k is there at edge k."""
-    length, pairs, now = ramp(DATA_SLEW), [(0.0, bits[0] * vdd)], bits[0]
-    for k, bit in enumerate(bits[1:], start=1):
-        start = k * PERIOD + DATA_AFTER_FALL
-        pairs += [(start, now * vdd), (start + length, bit * vdd)]
-        now = bit
-    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs) + ")"
-
-
 def pairs(library):
     """Every ordered pair of cells, with every path into the receiver: (sender, receiver, pin, others, rising)."""
     return [(sender, receiver, *path) for sender in library for receiver in library for path in receiver.paths()]
@@ -123,7 +108,7 @@ def direct_benches(library, vdd, slew):
         sent_pin, sent_others, sent_rising = paths[driven[sender.name] % len(paths)]
         driven[sender.name] += 1
         data = BITS if sent_rising else tuple(1 - bit for bit in BITS)
-        bench[0].append(data_line(f"vd{number}", f"d{number}", data, vdd))
+        bench[0].append(input_line(f"vd{number}", f"d{number}", data, vdd, DATA_AFTER_FALL))
         place(bench, sender, f"xs{number}", sent_pin, sent_others, f"d{number}", BITS)
 
         # The receiver holds the sender's previous bit, inverted on a falling path; the bit after its last edge
@@ -139,7 +124,7 @@ def direct_benches(library, vdd, slew):
         pin, others, rising = member.paths()[0]
         data = HELD if rising else tuple(1 - bit for bit in HELD)
         name = f"xk{index}"
-        bench[0].append(data_line(f"vk{index}", f"k{index}", data, vdd))
+        bench[0].append(input_line(f"vk{index}", f"k{index}", data, vdd, DATA_AFTER_FALL))
         place(bench, member, name, pin, others, f"k{index}", HELD)
         bench[0].extend([f"ck{index} clk {name}q {CLOCK_COUPLING:g}", f"cb{index} {name}.ckb {name}q {CLKB_COUPLING:g}"])
     return benches

@@ -154,13 +154,13 @@ def pin_edge(k, period=PERIOD):
 
 # Terms bench
 
-def input_line(name, node, levels, vdd):
-    """An input that takes levels[k] early in the low phase before edge k."""
+def input_line(name, node, levels, vdd, after=SETTLE):
+    """An input that takes levels[k] the time after past the falling clock edge before edge k."""
     length = ramp(DATA_SLEW)
     pairs, now = [(0.0, levels[0] * vdd)], levels[0]
     for k, value in enumerate(levels):
         if k and value != now:
-            start = k * PERIOD + SETTLE
+            start = k * PERIOD + after
             pairs += [(start, now * vdd), (start + length, value * vdd)]
             now = value
     return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs) + ")"
