@@ -61,8 +61,8 @@ The mux variant keeps every part of ixo_ovdff_1 and changes three. The pull-down
 switch and the footer is D1 over S in parallel with D0 over ``sn``, where ``sn`` comes from a select inverter
 inside the cell (0.3 um PMOS, 0.2 um NMOS), so Q takes D1 when S is 1. The data devices sit next to the switch
 and the select devices next to the footer, all 0.74 um. The schematic is
-``cells/ixo_ovdffmux2_1/ixo_ovdffmux2_1.spice``, with 36 devices, and the layout is 27 sites wide (48.99 um2,
-the area of sg13g2_dfrbpq_1 alone).
+``cells/ixo_ovdffmux2_1/ixo_ovdffmux2_1.spice``, with 36 devices, and the layout is 28 sites wide (50.80 um2,
+one site more than sg13g2_dfrbpq_1 alone).
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +89,13 @@ the area of sg13g2_dfrbpq_1 alone).
      - ``ckd`` runs on Metal2 under the mux, away from ``ckb``
      - ``ckb`` switches against ``ckd``, so their coupling (1.18 fF in the first layout, 0.44 fF now)
        lengthens the overlap. ``ckb`` still couples 0.68 fF to S.
+   * - CLK pin and ``ckn`` column
+     - ``ckn`` joins the two drains of the CLK inverter on a Metal2 column 0.39 um right of them, one site
+       wider than the first layout
+     - In the first layout (27 sites) the column ran over the drains, 0.03 um from the CLK pin on Metal1, so a
+       Via1 on the pin could not keep M2.b to it. In the routed block the detailed router found no access
+       point for the CLK pins of two of the four mux instances (DRT-0073). The extracted proof in CI gives the
+       same T_OV range (121 to 332 ps) with the column moved.
 
 The characteriser measures setup and hold on D0, D1 and S. S is searched with Q following it (D0 = 0, D1 = 1)
 and with Q its inverse (D0 = 1, D1 = 0), from both stored levels, and the tables keep the worst, as signoff's

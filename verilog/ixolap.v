@@ -61,7 +61,7 @@ module ixo_ovdffmux2_1 (CLK, D0, D1, S, Q);
     $setup(D1, posedge CLK, -0.159);
     $hold(posedge CLK, D1, 0.216);
     $setup(S, posedge CLK, -0.108);
-    $hold(posedge CLK, S, 0.203);
+    $hold(posedge CLK, S, 0.204);
   endspecify
 endmodule
 

@@ -187,11 +187,19 @@ cell.pin("Q", round(cell.x("MN21.d") / TRACK), 0.9, 1.55)
 # returns low along the cell to the x keeper and the ck driver. ckd dips
 # between ckn and n2 under the mux, so that ckb, which switches against it,
 # runs beside n2 there instead.
+# The ckn column steps out past the drains, so that a router's Via1 on the
+# CLK pin keeps its Metal2 spacing to it.
 CKN_Y = 0.255
-cell.wire("ckn", "M2", (gate_x("MN2") + 0.135, 1.9), (gate_x("MN2") + 0.135, CKN_Y), ("MN1.d", CKN_Y),
-          (cell.x("MN1.d"), 3.0))
-cell.via("ckn", ("MN1.d", 0.69), cap="vertical")
-cell.wire("ckn", "M1", ("MN1.d", 0.53), ("MN1.d", 0.6), width=0.26)
+# Each step takes the full height of its drain contacts, which leaves no notch,
+# and starts at the drain's far side to keep clear of the supply column.
+ckn_x = cell.x("MN1.d") + 0.39
+drains = [cell.anchor(drain).box for drain in ("MN1.d", "MP1.d")]
+steps = [((box[1] + box[3]) / 2000, (box[3] - box[1]) / 1000) for box in drains]
+cell.wire("ckn", "M2", (gate_x("MN2") + 0.135, 1.9), (gate_x("MN2") + 0.135, CKN_Y), (ckn_x, CKN_Y),
+          (ckn_x, steps[1][0]))
+cell.via("ckn", (ckn_x, steps[0][0]), cap="vertical")
+for (y, height), box in zip(steps, drains):
+    cell.wire("ckn", "M1", (box[2] / 1000, y), (ckn_x, y), width=height)
 cell.wire("ckn", "M2", (gate_x("MN19") + 0.25, CKN_Y), (gate_x("MN19") + 0.25, 1.0), vias=(False, False))
 ckd_y, ckd_under = 0.86, 0.665
 ckd_in, ckd_out = cell.x("MN13.d") - 0.455, cell.x("MN10.s") + 0.455

@@ -39,7 +39,7 @@ the committed views with the ones just built.
 | cell | function | sites | area (um2) | devices | CLK max transition |
 |---|---|---|---|---|---|
 | ixo_ovdff_1 | D flip-flop, rising CLK, overlap-clocked with its own clk' | 23 | 41.73 | 30 | 140 ps |
-| ixo_ovdffmux2_1 | the same with an embedded 2:1 mux, Q takes D1 when S is 1 | 27 | 48.99 | 36 | 140 ps |
+| ixo_ovdffmux2_1 | the same with an embedded 2:1 mux, Q takes D1 when S is 1 | 28 | 50.80 | 36 | 140 ps |
 | ixo_tspcdff_1 | D flip-flop, rising CLK, TSPC with a static output inverter | 10 | 18.14 | 11 | 140 ps |
 | ixo_div2_1 | divide-by-2, TSPC toggle cell with a static output inverter, no reset | 10 | 18.14 | 11 | 140 ps |
 
@@ -84,7 +84,7 @@ for the same edge of D.
 
 | figure | ixo_ovdffmux2_1 | sg13g2_mux2_1 into sg13g2_dfrbpq_1 |
 |---|---|---|
-| area | 48.99 um2 (27 sites) | 67.13 um2 (10 + 27 sites) |
+| area | 50.80 um2 (28 sites) | 67.13 um2 (10 + 27 sites) |
 | devices | 36 | 44 (12 + 32) |
 | CLK to Q, rising / falling | 368 / 365 ps | 227 / 218 ps |
 | setup, data / select | -159 / -108 ps (worst entries -68 / -17 ps) | 107 / 102 ps on D, rising / falling |
@@ -95,7 +95,7 @@ for the same edge of D.
 | D0 / D1 / S capacitance | 1.30 / 1.49 / 3.75 fF | 2.78 / 2.88 / 5.05 fF |
 | leakage, mean over states | 359 pW | 246 + 511 = 757 pW |
 
-The embedded mux pays for itself at typ: the cell is 27% smaller than the kit pair, reaches Q from D about
+The embedded mux pays for itself at typ: the cell is 24% smaller than the kit pair, reaches Q from D about
 270 ps sooner, and has less clock and input capacitance and half the leakage. It pays back in hold time. D0,
 D1 and S must hold about 0.2 ns after the clock, against a negative hold for the kit flip-flop, so a block that
 uses the cell repairs hold, as it must for ixo_ovdff_1. Its CLK to Q is 1.6 times the kit flip-flop's, so the
