@@ -11,9 +11,9 @@ CONFIG := signoff/ixolap.toml
 STEP = @echo "== $@ ($$(date +%T))"
 TIMED = @TIMEFORMAT="$@: %U s user and %S s system processor time, %R s wall"; time
 
-.PHONY: library test setup proof study sweep chirp layout lef extract characterise signoff pytest views clean
+.PHONY: library test setup proof study sweep chirp layout lef extract characterise block signoff pytest views clean
 
-library: setup layout lef extract proof characterise signoff
+library: setup layout lef extract proof characterise block signoff
 test: library pytest
 
 setup: $(VENV)/ready
@@ -62,7 +62,19 @@ characterise: proof lef
 	$(STEP)
 	$(TIMED) $(PYTHON) -m ixolap.characterize $(CELLS) --jobs $(JOBS)
 
-signoff: characterise
+# Place and route the block, then check its clock pins and slack one corner at a time
+FLOW_RUN := build/block/flow
+FLOW_RESULTS := $(FLOW_RUN)/results/ihp-sg13g2/ixo_slice/base
+block: characterise
+	$(STEP)
+	rm -rf $(FLOW_RUN) && mkdir -p build/block
+	$(TIMED) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(CURDIR)/$(FLOW_RUN) NUM_CORES=$(JOBS) > build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }
+	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds build/block/
+	$(TIMED) $(PYTHON) -m ixolap.block --results $(FLOW_RESULTS) --log $(FLOW_RUN)/logs/ihp-sg13g2/ixo_slice/base/6_report.log \
+	  --overlap $(OVERLAP)
+
+signoff: block
 	$(STEP)
 	$(TIMED) signoff run $(CONFIG)
 
@@ -70,11 +82,12 @@ pytest: setup
 	$(STEP)
 	$(TIMED) $(PYTHON) -m pytest -q tests
 
-# Copy freshly built views over the committed ones, after a change that moves them
+# Copy freshly built views and the block's figures over the committed ones, after a change that moves them
 views:
 	cp build/lef/ixolap.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/ixolap.v verilog/
+	cp build/block/figures.rst doc/block_figures.rst
 
 clean:
 	rm -rf build
