@@ -62,7 +62,8 @@ characterise: proof lef
 	$(STEP)
 	$(TIMED) $(PYTHON) -m ixolap.characterize $(CELLS) --jobs $(JOBS)
 
-# Place and route the block, then check its clock pins and slack one corner at a time
+# Place and route the block, check its clock pins and slack one corner at a time, and simulate its divided
+# clock tree in ngspice as a second method
 FLOW_RUN := build/block/flow
 FLOW_RESULTS := $(FLOW_RUN)/results/ihp-sg13g2/ixo_slice/base
 block: characterise
@@ -73,6 +74,9 @@ block: characterise
 	cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds build/block/
 	$(TIMED) $(PYTHON) -m ixolap.block --results $(FLOW_RESULTS) --log $(FLOW_RUN)/logs/ihp-sg13g2/ixo_slice/base/6_report.log \
 	  --overlap $(OVERLAP)
+	$(TIMED) $(PYTHON) -m ixolap.clocktree --netlist $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
+	  --report build/block/slow.txt --extracted 'build/extracted/{cell}.spice' --corner slow_1p08V_125C --clock clk4 \
+	  --out build/block/clocktree
 
 signoff: block
 	$(STEP)
