@@ -370,7 +370,9 @@ Findings of the first review
      - (5) and 1, 1, 0 in deck 4, second stage sized by (6), hold from a search on each data edge, block hold
        repair at slow and fast
      - The proof's direct runs hold 1, 1, 0 for every pair. The characteriser finds hold on each data edge by a bracketed
-       search, and signoff's arcs check simulates it again. Deck 4 and the block are not built yet (row
+       search, and signoff's arcs check simulates it again. The routed block repairs hold at the slow and
+       fast corners with the ixolap Liberty, and ``python3 -m ixolap.block`` finds it met at each corner
+       alone (routed block, section "Results"). Deck 4 and the second bench are not built yet (row
        ``review:R5``).
    * - R6
      - medium
@@ -414,7 +416,9 @@ Findings of the first review
      - medium
      - 8 ps left in (3) at ff, 125 C
      - tracking clk' generator, T_skew and T_jitter in deck 4, block skew within the budget
-     - Deck 4 and the block are not built yet (row ``review:R12``).
+     - The routed block holds the clock skew between its overlap cells to 16 ps, the smallest flow-through
+       margin of the ckx probe in the overlap proof, and ``python3 -m ixolap.block`` fails a larger skew at
+       either corner. Deck 4, which computes T_skew and T_jitter, is not built yet (row ``review:R12``).
 
 Findings of the review of the revised plan
 ------------------------------------------

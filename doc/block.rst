@@ -1,0 +1,127 @@
+Routed block
+============
+
+The block ``ixo_slice`` shows that the central cells place, route and time in a real flow. It is a small
+divider slice of the kind that sits in a synthesiser. Two ixo_div2_1 stages divide the input clock by four,
+and a shift register on the divided clock loads the modulus word or shifts it out. ixo_ovdff_1 retimes the
+serial input, four ixo_ovdffmux2_1 stages load the word (``load`` high) or shift, and one more ixo_ovdff_1 and
+two ixo_tspcdff_1 stages carry it to ``sout``. The word is loaded through the mux cells' select input on a
+clock edge, because an overlap cell must not sample an asynchronous input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ``clk``
+     - in
+     - input clock, 2 GHz in the constraints
+   * - ``load``
+     - in
+     - loads ``word`` into the mux stages at the next divided clock edge
+   * - ``word[3:0]``
+     - in
+     - modulus word
+   * - ``sin``
+     - in
+     - serial input
+   * - ``sout``
+     - out
+     - serial output
+
+The Verilog is structural (``block/ixo_slice.v``) and goes to the flow as written. Every row cell of the
+library is in it, and each cell drawn later is added to the top in the same change.
+
+Flow
+----
+
+``make block`` runs OpenROAD-flow-scripts for the ihp-sg13g2 platform with ``block/config.mk``, after the
+cells are characterised. The ixolap LEF, Liberty and GDS from ``build/`` are added to the kit's, and the flow
+runs with ``CORNERS = slow fast`` and the ixolap Liberty at both, so that hold is repaired at the slow and the
+fast corner, with a 50 ps margin. The settings that differ from the platform's are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+     - reason
+   * - power grid
+     - Metal1 rails fed from a TopMetal1 and TopMetal2 ring outside the rows
+     - The ixolap cells wire on Metal2 close to their rails. A strap over the rows drops via stacks on the
+       rails, whose Metal2 pads broke M2.b against the cells in the first run.
+   * - routing tracks
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the cells' pin grid
+   * - clock tree
+     - ``CTS_CLUSTER_SIZE = 8``, ``CTS_BUF_DISTANCE = 60``
+     - the Liberty fanout limit of 8 binds the tree too
+   * - fill
+     - sg13g2_fill_1 and sg13g2_fill_2 only
+     - decap cells break M1.b
+   * - die
+     - 59.52 um by 56.70 um, with a core of nine rows of 84 sites
+     - room for the ring
+
+Each divided clock leaves its divider through a kit buffer (``u_clk2``, ``u_clk4``), and the generated clock
+is defined on the buffer's output, because a generated clock on the divider's own Q stops the clock tree
+builder. The data ports are timed on ``clk4`` with the root of its tree (``u_clk4/X``) as their reference pin,
+as if the word came from a register at the root. Every clock is held to 140 ps, the CLK max_transition of
+every ixolap cell.
+
+The flow's database and GDS are copied to ``build/block/6_final.odb`` and ``6_final.gds``, which the
+``[routed]`` section of ``signoff/ixolap.toml`` names. signoff's routed check runs the kit's DRC and LVS on
+them and confirms that every row cell of the library is in the block. It does not judge the block's timing,
+antennas or density.
+
+Checks
+------
+
+``python3 -m ixolap.block`` (the second half of ``make block``) times the routed block with OpenSTA, one
+corner at a time, because a divided clock mixes the corners' latencies when both are loaded at once. It
+reads the final database, the SPEF that the flow extracted (one RC corner for both) and the kit and ixolap
+Liberty of that corner, and it fails on any of these:
+
+* a negative worst setup or hold slack at either corner, or no constrained path;
+* a 20% to 80% slew at an ixolap CLK pin over the max_transition of that pin in its own cell's Liberty;
+* a clock skew over 16 ps between any two overlap cells, the earliest against the latest clock arrival of
+  all of them. The limit is the smallest flow-through margin that the ckx probe of the overlap proof
+  measured, from ixo_ovdff_1 into ixo_ovdffmux2_1 at ff, 1.32 V, 125 C (design review, section "Overlap
+  proof");
+* a report that is cut off or has a line it does not know, and a cell area that disagrees with the flow's
+  own design area line by more than 1 um2 or 1%.
+
+Results
+-------
+
+The figures below come from ``make block`` in the clean-clone ``.ci/run`` of commit 82b8bf2 on 8 cores
+(``build/block/figures.rst``, copied here by ``make views``). The flow is deterministic, and later runs named
+in the README, section "Run time", gave the same figures.
+
+.. include:: block_figures.rst
+
+The flow added eight sg13g2_dlygate4sd3_1 cells for hold. One sits between ixo_ovdff_1 ``u_in`` and D0 of
+the mux ``u_word0``: at the fast corner alone that path keeps 280 ps of hold slack, 240 ps of it from the
+delay cell, so without it the path would be 40 ps, under the 50 ps margin. This is the long hold of an
+overlap cell that the flow must repair (finding R5). One more sits between the two ixo_tspcdff_1 stages. The
+other six sit on the input ports, and they are more than one-corner timing asks: at the fast corner alone the
+path from ``word[0]`` to ``u_word0`` keeps 460 ps of hold slack, 260 ps of it from its delay cell. The flow
+loads both corners in one session, where a divided clock's latency mixes the corners, and it repairs hold
+that each corner alone does not miss. The slacks here come from ``report_checks -path_delay min`` at the fast
+corner alone on the same database.
+
+``python3 -m ixolap.clocktree`` simulates the ``clk4`` tree in ngspice at the slow corner. The root buffer is
+driven with the slew that STA gives at its output, and the deck holds the kit buffers, the full RC of the
+clock nets from the SPEF and every ixolap sink from its extracted netlist. It fails when an insertion delay or
+a slew at a CLK pin differs from STA's by more than 25% (at least 10 ps for the delay and 5 ps for the slew),
+when the slower of the two edges differs, or when the skew differs by more than 10 ps. In the runs named in
+the README, section "Run time", ngspice gave rising insertion delays of 227 ps against STA's 239 to 243 ps, slews of 53 to 55 ps against 57 to
+61 ps, and a skew of 0.7 ps against 3.9 ps. The report of ``block/report.tcl`` holds rising clock arrivals
+only, so the falling insertion delays are printed but not compared.
+
+Not checked here
+----------------
+
+signoff's routed check and ``python3 -m ixolap.block`` don't judge antennas (the flow's own check found
+none), metal density or IR drop. The SPEF comes from the flow's one RC corner and is used at both corners.

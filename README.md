@@ -11,8 +11,8 @@ and the four decks are on the pending list.
 
 ## Tools
 
-You need the machine's EDA tools on PATH: `signoff`, `ngspice`, `magic`, `netgen` and `klayout`, with the IHP
-SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff` is the project's sign-off command: it runs the kit's DRC and
+You need the machine's EDA tools on PATH: `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` and
+`yosys`, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` and OpenROAD-flow-scripts under `$FLOW_HOME`. `signoff` is the project's sign-off command: it runs the kit's DRC and
 LVS, extraction, Liberty and arc checks and the specification rows, and it compares the locked limits. Its last
 line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. While items stay on
 `signoff/pending`, the verdict is `SIGNOFF OPEN`.
@@ -24,15 +24,15 @@ pytest).
 
 | command | what it does |
 |---|---|
-| `make library` | generates the layouts and LEF, extracts, proves the overlap cells together (a sweep of terms at 45 PVT points and two clock slews, then direct runs at the binding points), characterises into `build/`, and runs `signoff run signoff/ixolap.toml` |
+| `make library` | generates the layouts and LEF, extracts, proves the overlap cells together (a sweep of terms at 45 PVT points and two clock slews, then direct runs at the binding points), characterises into `build/`, places and routes the block `ixo_slice` and checks its clocks, and runs `signoff run signoff/ixolap.toml` |
 | `make test` | `make library`, then the unit tests; `.ci/run` calls this |
 | `make study` | runs the overlap proof's direct benches at all 90 points as well, and rewrites its two tables in `doc/` (not part of `make library`) |
 | `make sweep` | sweeps the TSPC schematics at 45 PVT points and rewrites their tables in `doc/` (not part of `make library`) |
 | `make chirp` | checks the toggle-rate search against one chirped transient (not part of `make library`) |
 
 `make views` copies the built LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and
-`verilog/`. Run it after a change that moves them, and commit the result; signoff's rebuilt check compares
-the committed views with the ones just built.
+`verilog/`, and the block's figures to `doc/block_figures.rst`. Run it after a change that moves them, and
+commit the result; signoff's rebuilt check compares the committed views with the ones just built.
 
 ## Cells
 
@@ -135,6 +135,27 @@ must lie within 5% of the result. In `make chirp` on the commit that added this 
 ixo_div2_1 broke at 6.94 GHz at typ (search 6.80 GHz) and 4.38 GHz at slow (4.32 GHz), and the kit divider at
 2.72 GHz at typ (2.68 GHz).
 
+## Routed block
+
+`make block` places and routes `ixo_slice`, a divider slice of the four cells, with OpenROAD-flow-scripts on
+the ihp-sg13g2 platform (`block/`). Two ixo_div2_1 stages divide a 2 GHz clock by four, and a shift register
+of ixo_ovdff_1, ixo_ovdffmux2_1 and ixo_tspcdff_1 stages loads a 4-bit word or shifts it on the divided clock.
+The flow repairs hold at the slow and fast corners with the ixolap Liberty, and signoff's routed check runs
+the kit's DRC and LVS on the result. `python3 -m ixolap.block` then times the block one corner at a time and
+fails a negative slack, a CLK slew over a cell's max_transition or a skew over 16 ps between overlap cells;
+`python3 -m ixolap.clocktree` simulates the divided clock tree in ngspice at the slow corner as a second
+method. In the clean-clone run named under Run time, the block is 59.5 by 56.7 um with 43% of its core in
+cells, and at slow / fast:
+
+| figure | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) |
+|---|---|---|
+| worst setup slack | 1041 ps | 1367 ps |
+| worst hold slack | 154 ps | 68 ps |
+| largest CLK slew at an ixolap pin | 61.3 ps | 50.2 ps |
+| clock skew between overlap cells | 3.9 ps | 1.9 ps |
+
+The page "Routed block" in `doc/` gives the flow's settings, the cells by kind and the hold repair.
+
 ## Run time
 
 Every step of `make test` prints its processor time (user and system time of the step and its children). The
@@ -170,9 +191,10 @@ the remaining five cells need a cheaper search before they fit.
 
 | folder | contents |
 |---|---|
-| `ixolap/` | the package: the overlap proof (`proof.py`, with the terms of the overlap window in `window.py`), the TSPC sweep (`sweep.py`), the toggle-rate bench (`toggle.py`), the layout generator (`layout/`) and the characteriser (`characterize/`) |
+| `ixolap/` | the package: the overlap proof (`proof.py`, with the terms of the overlap window in `window.py`), the TSPC sweep (`sweep.py`), the toggle-rate bench (`toggle.py`), the block's clock and slack check (`block.py`) and its clock-tree simulation (`clocktree.py`), the layout generator (`layout/`) and the characteriser (`characterize/`) |
 | `cells/NAME/` | one folder a cell: schematic, layout source and cell data |
+| `block/` | the routed block: ORFS configuration, structural Verilog top, constraints, power grid and the one-corner timing report |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases` for inputs the project writes, `tests/fixtures` for files from elsewhere |
-| `doc/` | the design review with the overlap proof, the overlap study and the TSPC sweep |
+| `doc/` | the design review with the overlap proof, the overlap study and the TSPC sweep, and the routed block |
