@@ -394,12 +394,13 @@ Findings of the first review
      - high
      - the first plan needed about 38 core-hours
      - 3 by 3 constraint tables, six-step searches, several instances a transient, one thread a run
-     - Every CI step prints its simulation count and its processor time. With the four central cells,
-       ``.ci/run`` on a clean clone took 546 s on 8 cores and 1308 s on 2 cores (held with taskset), 41.0
-       processor-minutes. The overlap proof, now a sweep of terms with direct runs at the binding points,
-       costs 10.1 of them, 5.0 for each overlap cell. Characterisation costs 22.3, of which the mux cell takes
-       15. The direct runs will pass their line once a third overlap cell adds its pairs, and
-       characterisation will pass its line before all nine cells are in (row ``review:R9``).
+     - Every CI step prints its simulation count and its processor time. With the four central cells and
+       the routed block, ``.ci/run`` on a clean clone took 876 s on 8 cores and 1964 s on 2 cores (held with
+       taskset), 59.6 processor-minutes, on a machine 1.4 times slower than the one of the earlier figures
+       (the proof of the commit before the block took 846 processor-seconds here against 607 there). The
+       overlap proof costs 14.8 of them, 7.3 for each overlap cell, characterisation 29.7, of which the mux
+       cell takes 20, and the block 2.3. The proof's direct runs (7.2 minutes) are over their 6-minute line
+       already, and characterisation will pass its line before all nine cells are in (row ``review:R9``).
    * - R10
      - medium
      - an overlap divide-by-2 misses div2_fmax

@@ -91,8 +91,8 @@ for the same edge of D.
 | D to Q through the data inputs, rising / falling | 209 / 206 ps | 476 / 486 ps |
 | D to Q through the select | 260 ps | 166 ps mux delay, about 510 ps in all |
 | hold, data / select | 216 / 204 ps (worst entries 300 / 291 ps) | -55 / -26 ps on D, rising / falling |
-| CLK capacitance | 2.01 fF | 2.77 fF |
-| D0 / D1 / S capacitance | 1.30 / 1.49 / 3.75 fF | 2.78 / 2.88 / 5.05 fF |
+| CLK capacitance | 2.00 fF | 2.77 fF |
+| D0 / D1 / S capacitance | 1.30 / 1.49 / 3.74 fF | 2.78 / 2.88 / 5.05 fF |
 | leakage, mean over states | 359 pW | 246 + 511 = 757 pW |
 
 The embedded mux pays for itself at typ: the cell is 24% smaller than the kit pair, reaches Q from D about
@@ -159,33 +159,36 @@ The page "Routed block" in `doc/` gives the flow's settings, the cells by kind a
 ## Run time
 
 Every step of `make test` prints its processor time (user and system time of the step and its children). The
-figures below come from `.ci/run` on clean clones with an empty HOME, once on all 8 cores of the machine
-(commit fe72179) and once held to two cores with `taskset -c 0,1` (commit 4265fff, which differs from the
-first only in where the sweep imports the PVT grid from, one unused function and one paragraph of the design
-review). The budget is the architecture's share of 110
+figures below come from `.ci/run` on clean clones of commit e5ce171 with an empty HOME, once on all 8 cores of
+the machine and once held to two cores with `taskset -c 0,1`. The budget is the architecture's share of 110
 processor-minutes for the finished library of nine cells.
 
 | step | processor time, 8 cores | processor time, 2 cores | budget for nine cells |
 |---|---|---|---|
-| set-up, layout, LEF, extraction | 22 s | 25 s | 3 min |
-| overlap proof, two cells with their 14 pairs | 565 s | 607 s | 12 min for the sweep of terms, 6 min for its direct runs |
-| characterisation, four cells at three corners | 1326 s | 1341 s | 36 min |
-| `signoff run` | 444 s | 466 s | 10 min for the specification benches, 15 min for the rest |
-| pytest | 17 s | 22 s | 2 min |
-| whole `make test` | 2374 s (39.6 min), 546 s wall | 2460 s (41.0 min), 1308 s wall | 110 min |
+| set-up, layout, LEF, extraction | 31 s | 29 s | 3 min |
+| overlap proof, two cells with their 14 pairs | 829 s | 888 s | 12 min for the sweep of terms, 6 min for its direct runs |
+| characterisation, four cells at three corners | 1641 s | 1779 s | 36 min |
+| block: flow, one-corner timing and clock-tree simulation | 133 s | 137 s | 8 min |
+| `signoff run` | 659 s | 711 s | 10 min for the specification benches, 15 min for the rest |
+| pytest | 28 s | 30 s | 2 min |
+| whole `make test` | 3321 s (55.4 min), 876 s wall | 3573 s (59.6 min), 1964 s wall | 110 min |
 
-On two cores the overlap proof made 135 runs for the trip points and the sweep of terms (321 s, 2.4 s a run)
-and 80 transients for the direct runs at 10 points (279 s, 3.5 s a transient), 300 processor-seconds for each
-overlap cell. A third overlap cell adds about half again to the sweep, but its pairs more than double the
-direct runs, which would then pass their line; they must get cheaper before ixo_ovdffnand2_1 is added.
+The machine of these runs (Intel Xeon at 2.00 GHz) is slower than the one of the earlier figures: the overlap
+proof of commit e43fa29, the last before the block, run again here on two cores, took 846 processor-seconds
+against 607 s then. On two cores the proof made 135 runs for the trip points and the sweep of terms (449 s,
+3.3 s a run) and 80 transients for the direct runs at 10 points (430 s, 5.4 s a transient), 439
+processor-seconds for each overlap cell. The direct runs are already over their 6-minute line on this machine,
+and a third overlap cell more than doubles them, so they must get cheaper before ixo_ovdffnand2_1 is added.
+The block flow takes about two minutes whatever the core count, because the block is small and each flow step
+starts OpenROAD again.
 
 Characterisation runs one ngspice process for each start state of a cell and feeds it every transient of
-that state, so a trial costs no ngspice start. On two cores a cell at one corner took 41 ngspice processes for
-1691 transients and 302 s for ixo_ovdffmux2_1 (0.18 s a transient), 13 for 477 and 84 s for ixo_ovdff_1, 13
-for 501 and 30 s for ixo_tspcdff_1, and 9 for 137 and 14 s for ixo_div2_1. The mux cell has three constrained
-pins, and its select pin is searched in both senses, so it costs 15 processor-minutes over three corners,
-about 1.2 times ixo_ovdff_1 for each pin. With four cells, characterisation has used 22 of its 36 minutes, so
-the remaining five cells need a cheaper search before they fit.
+that state, so a trial costs no ngspice start. On two cores a cell at typ took 41 ngspice processes for 1696
+transients and 398 processor-seconds for ixo_ovdffmux2_1 (0.23 s a transient), 13 for 477 and 123 s for
+ixo_ovdff_1, 13 for 501 and 36 s for ixo_tspcdff_1, and 9 for 137 and 17 s for ixo_div2_1. The mux cell has
+three constrained pins, and its select pin is searched in both senses, so it costs 20 processor-minutes over
+three corners. With four cells, characterisation has used 30 of its 36 minutes on this machine, so the
+remaining five cells need a cheaper search before they fit.
 
 ## Layout of the repository
 
