@@ -1,8 +1,7 @@
 # ixo_slice on ihp-sg13g2
 
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-ROOT_DIR := $(abspath $(BLOCK_DIR)/..)
-VIEWS := $(ROOT_DIR)/build
+VIEWS := $(abspath $(BLOCK_DIR)/../build)
 
 export DESIGN_NAME = ixo_slice
 export DESIGN_NICKNAME = ixo_slice
@@ -14,11 +13,13 @@ export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/ixo_slice.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 
 # Add the ixolap views to the kit's at both corners
+# Take the kit's own Liberty: the platform's copy is an older revision whose tables differ.
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export ADDITIONAL_LEFS = $(VIEWS)/lef/ixolap.lef
 export ADDITIONAL_GDS = $(wildcard $(VIEWS)/gds/ixo_*.gds)
-export ADDITIONAL_TYP_LIBS = $(VIEWS)/lib/ixolap_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(VIEWS)/lib/ixolap_slow_1p08V_125C.lib
-export ADDITIONAL_FAST_LIBS = $(VIEWS)/lib/ixolap_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib $(VIEWS)/lib/ixolap_typ_1p20V_25C.lib
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib $(VIEWS)/lib/ixolap_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib $(VIEWS)/lib/ixolap_fast_1p32V_m40C.lib
 export CORNERS = slow fast
 
 # Floorplan with room for a narrow supply ring

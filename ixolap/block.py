@@ -11,10 +11,11 @@ from pathlib import Path
 from time import process_time
 
 from .characterize import liberty
+from .characterize.corners import kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "block/report.tcl"
-KIT_LIB = "$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_{corner}.lib"
+KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 IXOLAP_LIB = "build/lib/ixolap_{corner}.lib"
 CORNERS = {"slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 
@@ -244,7 +245,8 @@ def table(reports, figures):
 def run_corner(corner, results, out):
     report = out / f"{corner}.txt"
     report.unlink(missing_ok=True)
-    libs = [os.path.expandvars(KIT_LIB.format(corner=CORNERS[corner])), IXOLAP_LIB.format(corner=CORNERS[corner])]
+    # Time with the kit's own Liberty, as the flow does
+    libs = [str(kit_root() / KIT_LIB.format(corner=CORNERS[corner])), IXOLAP_LIB.format(corner=CORNERS[corner])]
     for path in libs:
         if not Path(path).is_file():
             raise BlockError(f"no Liberty file {path}")
