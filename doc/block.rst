@@ -37,8 +37,9 @@ Flow
 ----
 
 ``make block`` runs OpenROAD-flow-scripts for the ihp-sg13g2 platform with ``block/config.mk``, after the
-cells are characterised. The ixolap LEF, Liberty and GDS from ``build/`` are added to the kit's, and the flow
-runs with ``CORNERS = slow fast`` and the ixolap Liberty at both, so that hold is repaired at the slow and the
+cells are characterised. The ixolap LEF, Liberty and GDS from ``build/`` are added to the kit's. The kit's
+Liberty is taken from ``$PDK_ROOT/ihp-sg13g2``, because the platform's copy is an older revision (0.1.3
+against 0.1.4) whose tables and pin capacitances differ. The flow runs with ``CORNERS = slow fast`` and the ixolap Liberty at both, so that hold is repaired at the slow and the
 fast corner, with a 50 ps margin. The settings that differ from the platform's are:
 
 .. list-table::
@@ -86,7 +87,8 @@ Liberty of that corner, and it fails on any of these:
 * a negative worst setup or hold slack at either corner, or no constrained path;
 * a 20% to 80% slew at an ixolap CLK pin over the max_transition of that pin in its own cell's Liberty;
 * a clock skew over 16 ps between any two overlap cells, the earliest against the latest clock arrival of
-  all of them. The limit is the smallest flow-through margin that the ckx probe of the overlap proof
+  all of them. The kit's Liberty gives each buffer input a range of capacitance, so a pin's late arrival is
+  up to 11 ps after its early one at the slow corner, and the skew taken this way holds that spread. The limit is the smallest flow-through margin that the ckx probe of the overlap proof
   measured, from ixo_ovdff_1 into ixo_ovdffmux2_1 at ff, 1.32 V, 125 C (design review, section "Overlap
   proof");
 * a report that is cut off or has a line it does not know, and a cell area that disagrees with the flow's
@@ -95,9 +97,10 @@ Liberty of that corner, and it fails on any of these:
 Results
 -------
 
-The figures below come from ``make block`` in the clean-clone ``.ci/run`` of commit 82b8bf2 on 8 cores
-(``build/block/figures.rst``, copied here by ``make views``). The flow is deterministic, and later runs named
-in the README, section "Run time", gave the same figures.
+The figures below come from ``make block`` with the kit's own Liberty, run on two cores at commit 99dcf57
+(``build/block/figures.rst``, copied here by ``make views``). The flow is deterministic. With the platform's
+Liberty, in the runs named in the README, section "Run time", it routed the same netlist, and the skew read
+3.9 ps at slow and 1.9 ps at fast, because that revision gives each pin one capacitance.
 
 .. include:: block_figures.rst
 
@@ -116,8 +119,9 @@ driven with the slew that STA gives at its output, and the deck holds the kit bu
 clock nets from the SPEF and every ixolap sink from its extracted netlist. It fails when an insertion delay or
 a slew at a CLK pin differs from STA's by more than 25% (at least 10 ps for the delay and 5 ps for the slew),
 when the slower of the two edges differs, or when the skew differs by more than 10 ps. In the runs named in
-the README, section "Run time", ngspice gave rising insertion delays of 227 ps against STA's 239 to 243 ps, slews of 53 to 55 ps against 57 to
-61 ps, and a skew of 0.7 ps against 3.9 ps. The report of ``block/report.tcl`` holds rising clock arrivals
+the same run as the figures above, ngspice gave rising insertion delays of 227 ps against STA's 240 to 244
+ps, slews of 53 to 55 ps against 57 to 62 ps, and a skew of 0.7 ps against 7.4 ps between the late and early
+insertion delays. The report of ``block/report.tcl`` holds rising clock arrivals
 only, so the falling insertion delays are printed but not compared.
 
 Not checked here

@@ -144,15 +144,15 @@ The flow repairs hold at the slow and fast corners with the ixolap Liberty, and 
 the kit's DRC and LVS on the result. `python3 -m ixolap.block` then times the block one corner at a time and
 fails a negative slack, a CLK slew over a cell's max_transition or a skew over 16 ps between overlap cells;
 `python3 -m ixolap.clocktree` simulates the divided clock tree in ngspice at the slow corner as a second
-method. In the clean-clone run named under Run time, the block is 59.5 by 56.7 um with 43% of its core in
-cells, and at slow / fast:
+method. Both the flow and the check take the kit's Liberty from `$PDK_ROOT`. The block is 59.5 by 56.7 um
+with 43% of its core in cells, and at slow / fast (the run named in the page "Routed block"):
 
 | figure | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack | 1041 ps | 1367 ps |
-| worst hold slack | 154 ps | 68 ps |
-| largest CLK slew at an ixolap pin | 61.3 ps | 50.2 ps |
-| clock skew between overlap cells | 3.9 ps | 1.9 ps |
+| worst setup slack | 1038 ps | 1366 ps |
+| worst hold slack | 152 ps | 67 ps |
+| largest CLK slew at an ixolap pin | 61.8 ps | 50.2 ps |
+| clock skew between overlap cells | 14.5 ps | 7.6 ps |
 
 The page "Routed block" in `doc/` gives the flow's settings, the cells by kind and the hold repair.
 
