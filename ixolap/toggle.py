@@ -11,7 +11,7 @@ from time import process_time
 
 import numpy as np
 
-from .characterize.ngspice import FAILURE, Pipe, SimulationError
+from .characterize.ngspice import FAILURE, RECOVERED, Pipe, SimulationError
 
 # Clock and counting
 SLEW = 18.6e-12
@@ -180,8 +180,8 @@ def search(probe, bracket, steps=STEPS, margin=MARGIN):
 class Session(Pipe):
     """One ngspice process in pipe mode, fed one transient at a time."""
 
-    def __init__(self, folder, deck):
-        super().__init__(folder, deck, "toggle.cir")
+    def __init__(self, folder, deck, file="toggle.cir"):
+        super().__init__(folder, deck, file)
 
     def check(self, text):
         return checked_output(text, self.folder / "ngspice.log")
@@ -192,11 +192,15 @@ class Session(Pipe):
 
 
 def checked_output(text, log):
-    """text, unless it holds an ngspice fault, which raises with its whole line."""
-    found = FAULTS.search(text)
+    """text, unless it holds an ngspice fault, which raises with its whole line.
+
+    An operating point that met a singular matrix and then finished by stepping is no fault, as in characterisation.
+    """
+    seen = RECOVERED.sub("operating point recovered", text)
+    found = FAULTS.search(seen)
     if found:
-        start, end = text.rfind("\n", 0, found.start()) + 1, text.find("\n", found.end())
-        raise SimulationError(f"ngspice: {text[start:end if end >= 0 else len(text)].strip()}; see {log}")
+        start, end = seen.rfind("\n", 0, found.start()) + 1, seen.find("\n", found.end())
+        raise SimulationError(f"ngspice: {seen[start:end if end >= 0 else len(seen)].strip()}; see {log}")
     return text
 
 

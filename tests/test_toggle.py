@@ -294,6 +294,15 @@ def test_canned_ngspice_faults_are_caught(name):
         checked_output((CASES / name).read_text(), CASES / name)
 
 
+def test_a_recovered_operating_point_passes_and_a_failed_one_raises():
+    recovered = (CASES / "ngspice_singular_recovered.txt").read_text()
+    assert checked_output(recovered, CASES / "ngspice_singular_recovered.txt") == recovered
+    with pytest.raises(SimulationError, match="singular matrix"):
+        checked_output((CASES / "ngspice_singular_failed.txt").read_text(), CASES / "ngspice_singular_failed.txt")
+    with pytest.raises(SimulationError, match="(?i)timestep too small"):
+        checked_output(recovered + (CASES / "toggle_timestep.log").read_text(), CASES / "toggle_timestep.log")
+
+
 def test_a_canned_clean_session_passes():
     text = (CASES / "toggle_session.log").read_text()
     assert checked_output(text, CASES / "toggle_session.log") == text
