@@ -1,0 +1,1 @@
+# Specification benches that signoff runs
