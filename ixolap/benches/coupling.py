@@ -20,18 +20,23 @@ ROOT = Path(__file__).resolve().parents[2]
 CLOCK_COUPLING = 8e-15
 CLKB_COUPLING = 3e-15
 
-# Clock, data and reading
+# Clock and data, with slews from 20% to 80% of a linear ramp; D crosses mid-supply three quarters of a period
+# after the edge before its own
 SHARE = 0.6
 SHARPEST = 18.6e-12
 PERIOD = 2e-9
 DATA_SLEW = 50e-12
 DATA_AFTER = 0.75
 BITS = (0, 0, 0, 1, 1, 1) * 2
+LOAD = 2e-15
+
+# Reading
 SETTLE = 3
 STATIC_BEFORE = 25e-12
 LEVEL = 0.1
 CLOCK_ERROR = 0.1
-LOAD = 2e-15
+
+# A 5 ps step moves the extremes by under 1% of VDD against this one, at over four times the cost
 MAXSTEP = 50e-12
 OPTIONS = ".option klu method=gear"
 
