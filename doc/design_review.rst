@@ -227,8 +227,9 @@ and 90.5% while holding 1 for the mux cell, 5.6% and 90.6% for ixo_ovdff_1, all 
 the 18.6 ps clock it does not: Q rises to 41.3% of VDD and falls to 53.3% for ixo_ovdff_1 and to 39.7% and
 54.7% for the mux cell at ss, 1.08 V, 125 C. For comparison, the kit's sg13g2_dfrbpq_1 in the same stress at
 tt, 1.20 V, 25 C (one ngspice run, kit netlist, 8 fF from CLK to Q) rose to 35% and fell to 53%. A _1 output
-can't hold 8 fF from an 18.6 ps edge to 10%; this stays open as ``miss:coupling:ixo_ovdff_1_sharp_clock``
-until the coupling bench fixes its clock edge.
+can't hold 8 fF from an 18.6 ps edge to 10%; this stays open as ``miss:coupling:ixo_ovdff_1_sharp_clock``.
+The coupling bench under ``signoff run`` measures the same stress on every cell with a following copy (section
+"Coupling stress").
 
 .. include:: overlap_terms.rst
 
@@ -329,6 +330,139 @@ ixo_div2_1:
 
 .. include:: sweep_ixo_div2_1.rst
 
+Coupling stress
+---------------
+
+The coupling bench (``ixolap/benches/coupling.py``) puts the wiring coupling of Table IV of "A Novel
+Overlap-Based Logic Cell" (Section III) on Q: 8 fF from CLK and, in the overlap cells, 3 fF from ``ckb``. Q
+carries nothing else but the input of a following copy of the cell. A flip-flop's Q drives D of the copy, which
+shares its clock, and a divider's Q clocks the copy. One transient holds two such pairs, one clocked with
+18.6 ps edges and one with the cell's 140 ps maximum transition, both at 500 MHz, and D takes runs of three 0s
+and three 1s a quarter period before each edge. The 2 ns period leaves the slowest clock to Q of the overlap
+cells at slow, with this load, well inside the high phase.
+
+From the fourth edge on, Q is judged in every period. A period whose edge keeps Q's level is held from the start
+of its rising clock ramp, so that the ramp's kick counts, and one whose edge brings a new level is held from the
+start of its falling ramp. A divider's Q changes at every edge, so it is judged over the low clock phases only;
+the rising edge that would lift a held 0 is the one after which Q rises. ``high_frac`` is the lowest Q while it
+holds 1 and ``low_frac`` the highest while it holds 0, each the worse of the two slews. ``upsets`` counts the
+periods in which the following flip-flop is not within 10% of VDD of Q's previous level at the end of either
+clock phase, and the periods of Q in which the following divider does not toggle exactly once. The static levels
+of Table IV are read 25 ps before each clock ramp starts and are printed beside the others. They judge nothing,
+because a static output stage sets them (finding P4). The kit's sg13g2_dfrbpq_1, with RESET_B high, runs in the
+same bench as ``coupling_kit`` and is printed by stretch rows.
+
+Figures on the extracted netlists, as shares of VDD, from ``signoff run`` on commit 2d5ab82:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - Q holding 1, 18.6 ps / 140 ps clock
+     - Q holding 0, 18.6 ps / 140 ps clock
+   * - ixo_ovdff_1
+     - typ / slow / fast
+     - 0.635 / 0.937, 0.569 / 0.906, 0.712 / 0.948
+     - 0.295 / 0.037, 0.394 / 0.056, 0.229 / 0.039
+   * - ixo_ovdffmux2_1
+     - typ / slow / fast
+     - 0.647 / 0.937, 0.586 / 0.906, 0.719 / 0.951
+     - 0.280 / 0.037, 0.370 / 0.056, 0.221 / 0.031
+   * - ixo_tspcdff_1
+     - typ / slow / fast
+     - 0.591 / 0.934, 0.508 / 0.905, 0.687 / 0.955
+     - 0.274 / 0.057, 0.368 / 0.087, 0.229 / 0.044
+   * - ixo_div2_1
+     - typ / slow / fast
+     - 0.632 / 0.937, 0.563 / 0.910, 0.713 / 0.957
+     - 0.010 / 0.002, 0.011 / 0.003, 0.009 / 0.002
+   * - sg13g2_dfrbpq_1
+     - typ / slow / fast
+     - 0.575 / 0.936, 0.495 / 0.905, 0.674 / 0.956
+     - 0.332 / 0.037, 0.448 / 0.058, 0.250 / 0.028
+
+With the 140 ps clock every cell holds Q within 10% of its rail at every corner, as the kit flip-flop does; the
+closest is ixo_tspcdff_1 at slow (0.905 holding 1, 0.087 holding 0). With 18.6 ps edges none does. 8 fF over a 31 ps ramp injects about 0.3 mA,
+as much as a unit-drive output device carries, and the ramp ends before the output stage has pulled Q back.
+The kit flip-flop dips deeper than any ixolap cell at slow. Each extremes row stays on the pending list with its
+figures beside the kit's, and ixo_div2_1 meets its low row. No run upset a following copy, and every static level
+lies within 0.04% of VDD of its rail. The plan quotes 0.84 of VDD for the overlap cells' output at slow with 140 ps
+edges, from a separate bench whose set-up is not recorded here; this bench gives 0.906 for both.
+
+Each figure has a second method in ``tests/test_coupling.py``, on the schematic at typ:
+
+* A hand-written ngspice deck runs ixo_tspcdff_1 with the same load at both slews, holding D low for six edges and
+  high for six, and takes Q's extremes over the held periods with ``.meas``. It agrees with the bench within
+  0.005 of VDD on all four figures, where Q holding 0 (0.27) and Q holding 1 (0.60) differ by 0.13 of VDD from
+  each other's sense.
+* With 40 fF from CLK, a glitch on Q clocks the following ixo_div2_1 twice in some periods of Q. The bench counts
+  4 upsets with the sharp clock, which equals the following copy's mid-supply crossings over the judged periods
+  less the 4 that division asks for.
+* The static levels of a static output stage are its rails, within 1% of VDD.
+
+Dynamic hold
+------------
+
+The hold bench (``ixolap/benches/hold.py``) finds the longest clock phase for which a TSPC cell keeps its state
+(finding R6). Four copies run in one transient on a 1 ns clock with 18.6 ps edges: the clock stays high in two of
+them and low in the other two, one of each with 0 stored and one with 1. After two settling edges one edge
+stores the value, and D goes to the other value 30 ps after it, the sweep's point just past the hold time, so
+that the first stage's node floats as well as the precharged one (second review, case 4). The long phase lasts
+L from mid-supply crossing to mid-supply crossing, and the clock then runs on for two more rising edges. The
+divider has no D; its first stage already sees the new state just after each edge, and an ``.ic`` on ``z`` sets
+its phase. A trial passes when every copy keeps Q within 10% of VDD of its rail from half a period after the
+storing edge until the clock rises again, and takes the next two values after that.
+
+A bisection in log L over 1 ns to 1 ms, with ten steps, finds the longest phase that passes, and the result is
+refused unless 2% below it passes and 2% above it fails. A cell that keeps its state for 1 ms reports 1 ms as a
+lower bound. The rows ask for 10 ns at each corner at -40 C and 125 C. ngspice runs with a tight truncation
+error (``trtol=1``) and a step of at most L/200: with its default tolerance and 20 us steps, the floating ``y``
+of the extracted ixo_div2_1 at typ, 25 C flipped Q within 25 us, where finer steps keep it for 1 ms.
+
+Figures on the extracted netlists, from ``signoff run`` on commit 2d5ab82:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ixo_tspcdff_1
+     - ixo_div2_1
+   * - tt, 1.20 V, -40 C
+     - 743 us
+     - 753 us
+   * - tt, 1.20 V, 125 C
+     - 516 ns
+     - 3.23 us
+   * - ss, 1.08 V, -40 C
+     - at least 1 ms
+     - at least 1 ms
+   * - ss, 1.08 V, 125 C
+     - 3.06 us
+     - 19.2 us
+   * - ff, 1.32 V, -40 C
+     - 48.0 us
+     - 122 us
+   * - ff, 1.32 V, 125 C
+     - 93.1 ns
+     - 530 ns
+
+Both rows are met, with the shortest phase at ff, 1.32 V, 125 C, 33 and 36 times shorter than at ss, 1.08 V,
+125 C (the first review measured 46 on a schematic of its own). Every figure of ixo_tspcdff_1 is set by a 1
+stored with the clock high: D has fallen, so ``x`` floats low and leaks up through the PMOS stack, and the second
+stage drains ``y``. Every figure of ixo_div2_1 is set by a 1 stored with the clock low, where ``z`` floats low
+and leaks up through the third stage's PMOS. The divider's clock-high case with a 1 stored never fails within
+1 ms: as ``z`` rises, the first stage pulls ``x`` back down, and the nodes settle part-way with a path through the
+third stage, which costs current but keeps Q. On the schematic the flip-flop holds 69 ns at ff, 1.32 V, 125 C, so
+extraction lengthens its phase by a third. A clock with phases under 93 ns (above 5.4 MHz at a 50% duty cycle)
+keeps ixo_tspcdff_1 at every corner, and one with phases under 530 ns keeps ixo_div2_1.
+
+``tests/test_hold.py`` checks the search on the schematic of ixo_tspcdff_1 at ff, 1.32 V, 125 C against a
+hand-written deck of the same four copies with the clock stopped for 2 us, in which ngspice's ``.meas`` finds when
+each Q leaves its band. The clock-high 1 is lost after 70.2 ns (the clock-high 0 after 559 ns, the clock-low 1
+after 399 ns, and the clock-low 0 is kept), and the search gives 69.2 ns, bound by the same case, within the
+test's 4% plus 1 ns.
+
 Findings of the first review
 ----------------------------
 
@@ -378,7 +512,10 @@ Findings of the first review
      - medium
      - the floating-node time at the slow corner is 46 times that at ff, 1.32 V, 125 C
      - the fast corner signs off, and the dynamic-hold rows run at -40 C and 125 C
-     - The dynamic-hold rows wait for the TSPC cells and the hold bench (row ``review:R6``).
+     - The hold bench under ``signoff run`` finds the longest clock phase of ixo_tspcdff_1 and ixo_div2_1 at each
+       corner at -40 C and 125 C (section "Dynamic hold"). Both are shortest at ff, 1.32 V, 125 C, 93 ns and
+       530 ns against the rows' 10 ns. ixo_tspcdff_2, ixo_div23_1 and ixo_div4_1 are not drawn yet (row
+       ``review:R6``).
    * - R7
      - medium
      - the window bound at corners that no bench ran
@@ -394,13 +531,14 @@ Findings of the first review
      - high
      - the first plan needed about 38 core-hours
      - 3 by 3 constraint tables, six-step searches, several instances a transient, one thread a run
-     - Every CI step prints its simulation count and its processor time. With the four central cells and
-       the routed block, ``.ci/run`` on a clean clone took 876 s on 8 cores and 1964 s on 2 cores (held with
-       taskset), 59.6 processor-minutes, on a machine 1.4 times slower than the one of the earlier figures
-       (the proof of the commit before the block took 846 processor-seconds here against 607 there). The
-       overlap proof costs 14.8 of them, 7.3 for each overlap cell, characterisation 29.7, of which the mux
-       cell takes 20, and the block 2.3. The proof's direct runs (7.2 minutes) are over their 6-minute line
-       already, and characterisation will pass its line before all nine cells are in (row ``review:R9``).
+     - Every CI step prints its simulation count and its processor time. With the four central cells, the
+       routed block and the coupling and hold benches, ``.ci/run`` on a clean clone of commit 2d5ab82 took 2710
+       processor-seconds (45.2 minutes) and 1482 s of wall time held to two cores with taskset, on a machine
+       that ran the unchanged proof in 700 processor-seconds where the last session's took 888. The overlap
+       proof costs 11.7 minutes, characterisation 21.2, the block 1.5, ``signoff run`` 9.8 (4.2 of them the
+       specification benches) and pytest 0.6. On the slower machine the proof's direct runs (7.2 minutes) were
+       over their 6-minute line, and characterisation will pass its line before all nine cells are in (row
+       ``review:R9``).
    * - R10
      - medium
      - an overlap divide-by-2 misses div2_fmax
@@ -458,7 +596,9 @@ Findings of the review of the revised plan
      - medium
      - with a static output stage Q settles to the rail before every edge, so static coupling rows can't fail
      - the coupling rows judge Q's extremes over the whole period, and the static level is reported beside them
-     - The coupling bench is not built yet (row ``review:P4``).
+     - The coupling bench judges Q over every held period at both clock slews and prints the static levels
+       beside the extremes; the static levels are the rails in every run (section "Coupling stress"). The cells
+       not drawn yet get the bench with their layout (row ``review:P4``).
    * - P5
      - medium
      - a 150 ps edge can't be drawn at 3 GHz
@@ -487,16 +627,19 @@ The second review read the plan without simulating. Its cases are kept here as S
        so a short dip of ``x`` is filtered before it reaches a receiver.
    * - S2
      - A glitch on a held output level escapes the coupling rows, and divider outputs are clocks.
-     - The proof's coupled copy holds five 0s and five 1s and takes Q's extremes over the whole period. The
-       coupling bench and the divider rows are not built yet (row ``review:S2``).
+     - The coupling bench takes Q's extremes over every held period, and a divider's Q clocks a following copy
+       that must toggle once in each period of Q; no run upset a following copy (section "Coupling stress").
+       The rows of ixo_div23_1 and ixo_div4_1 wait for those dividers (row ``review:S2``).
    * - S3
      - A weak keeper can't hold Q low against 8 fF from CLK.
-     - Still open, and listed. Q now has a static driver and the proof measures the coupled peak at the
-       sharpest edge and the smallest load, but at 18.6 ps the peak reaches 41% of VDD, as it does for the
-       kit's flip-flop (row ``miss:coupling:ixo_ovdff_1_sharp_clock``).
+     - Still open, and listed. Q now has a static driver, and the coupling bench holds it within 10% with the
+       140 ps clock, but with 18.6 ps edges Q holding 0 rises to 39% of VDD at slow, against 45% for the kit's
+       sg13g2_dfrbpq_1 in the same bench (row ``miss:coupling:ixo_ovdff_1_sharp_clock``).
    * - S4
      - A dynamic-hold bench that keeps D still hides the leakiest case.
-     - Not built yet: the hold bench and the TSPC cells don't exist (row ``review:S4``).
+     - The hold bench switches D to the other value 30 ps after the storing edge and stops the clock high and
+       low with each value stored (section "Dynamic hold"). ixo_tspcdff_2, ixo_div23_1 and ixo_div4_1 are not
+       drawn yet (row ``review:S4``).
    * - S5
      - No bench checks that the dividers leave every power-up state.
      - The TSPC sweep starts ixo_div2_1 from every combination of its stored nodes, with the clock low and
@@ -569,8 +712,9 @@ high severity was found. The findings, with what was done:
      - The coupling figure is a transient peak, where Table IV of the paper gives static levels. A Q spike of
        39.2% of VDD at ss, 1.08 V, 125 C did not upset a following copy (its ``v1`` fell only to 1.026 V
        against a trip point of 0.548 V) at the four points run.
-     - Open until the coupling bench exists. The bench keeps the 18.6 ps edge and adds the check that a
-       following copy is not upset (row ``review:V6``).
+     - The coupling bench keeps the 18.6 ps edge and counts upsets of a following copy at every corner; the
+       four cells drawn so far upset none, though Q holding 1 dips to 0.51 to 0.59 of VDD at slow (section
+       "Coupling stress"). The cells not drawn yet get the check with their layout (row ``review:V6``).
 
 The reviewer also found sound: clock skew between copies of 47 to 127 ps before failure, depending on the
 corner (far above the 8 ps of finding R12); state kept for 10 us with the clock stopped high and low at ff,

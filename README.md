@@ -44,7 +44,7 @@ commit the result; signoff's rebuilt check compares the committed views with the
 | ixo_div2_1 | divide-by-2, TSPC toggle cell with a static output inverter, no reset | 10 | 18.14 | 11 | 140 ps |
 
 The tables below compare the cells with the kit's smallest flip-flop at the typical corner (tt, 1.20 V, 25 C),
-with a 79.3 ps clock slew and 15 fF on Q. The ixolap figures come from the clean-clone `.ci/run` on 8 cores
+with a 79.3 ps clock slew and 15 fF on Q. The ixolap figures come from the clean-clone `.ci/run` on six cores
 named under Run time (`build/char/summary.json`, characterised from `signoff extract`'s netlists),
 and the areas from `lef/ixolap.lef`. The kit figures are read from `sg13g2_stdcell_typ_1p20V_25C.lib`, with
 the delays interpolated to the same point, and from its LEF. For the kit's setup and hold, the worst entry is
@@ -60,15 +60,16 @@ taken over the same range of slews as the ixolap tables (18.6 to 300 ps on D, 18
 | minimum CLK pulse, high / low | 178 / 182 ps | 153 / 156 ps | |
 | CLK / D capacitance | 2.67 / 1.16 fF | 3.37 / 1.64 fF | 2.77 / 1.42 fF |
 | leakage, mean over states | 306 pW | 147 pW | 511 pW |
-| minimum clock frequency | none (pseudostatic) | yes, dynamic (the hold bench is not built yet) | none |
+| longest clock phase | any (pseudostatic) | 93 ns at ff, 1.32 V, 125 C (dynamic) | any |
+| Q holding 1 / 0 under the coupling stress, slow, 18.6 ps clock | 0.57 / 0.39 of VDD | 0.51 / 0.37 of VDD | 0.49 / 0.45 of VDD |
 | reset | none | none | RESET_B |
 
 The overlap cell trades clock-to-Q delay for a negative setup time: D may still change while the internal
 clock rises, and it must hold until the overlap ends. Its hold time is therefore long, and a block that uses it
 must repair hold at the slow and fast corners. The TSPC flip-flop is the faster and smaller of the two, at 37%
 of the kit flip-flop's area, but it is dynamic: its internal nodes float for part of each clock phase, so it
-needs a running clock, and its leakage figures hold only while the clock runs (design review, section
-"ixo_tspcdff_1 and ixo_div2_1 as built").
+needs a running clock whose phases stay under 93 ns, and its leakage figures hold only while the clock runs
+(sections "Dynamic hold" below and "ixo_tspcdff_1 and ixo_div2_1 as built" in the design review).
 
 ### ixo_ovdffmux2_1 against a kit mux and flip-flop
 
@@ -135,6 +136,66 @@ must lie within 5% of the result. In `make chirp` on the commit that added this 
 ixo_div2_1 broke at 6.94 GHz at typ (search 6.80 GHz) and 4.38 GHz at slow (4.32 GHz), and the kit divider at
 2.72 GHz at typ (2.68 GHz).
 
+### Coupling stress
+
+The coupling bench (`ixolap/benches/coupling.py`, benches coupling_CELL under `signoff run`) puts the wiring
+coupling of Table IV of "A Novel Overlap-Based Logic Cell" (Section III) on Q: 8 fF from CLK and, in the overlap
+cells, 3 fF from their internal clk' (`ckb`). Q carries nothing else but the input of a following copy of the
+cell, which a flip-flop's Q drives on D and a divider's Q on CLK. Each run clocks one pair with 18.6 ps edges and
+one with the cell's 140 ps maximum transition, at 500 MHz, while D takes runs of three 0s and three 1s. From the
+fourth edge on, Q is judged over each period in which it holds a level, from the rising clock ramp where the edge
+keeps the level and from the falling ramp where it brings a new one.
+
+| figure | what it is |
+|---|---|
+| high_frac | lowest Q while it holds 1, as a share of VDD, the worse of the two slews |
+| low_frac | highest Q while it holds 0 |
+| upsets | periods in which the following flip-flop holds a wrong level, or the following divider does not toggle once in a period of Q |
+| static_high_frac, static_low_frac | Q 25 ps before each clock ramp starts, the levels that Table IV gives; printed, judged by no row |
+
+The kit's sg13g2_dfrbpq_1, with RESET_B high, runs in the same bench (coupling_kit, printed by stretch rows).
+At the slow corner, where every cell dips deepest:
+
+| cell | Q holding 1, 18.6 / 140 ps clock | Q holding 0, 18.6 / 140 ps clock |
+|---|---|---|
+| ixo_ovdff_1 | 0.569 / 0.906 | 0.394 / 0.056 |
+| ixo_ovdffmux2_1 | 0.586 / 0.906 | 0.370 / 0.056 |
+| ixo_tspcdff_1 | 0.508 / 0.905 | 0.368 / 0.087 |
+| ixo_div2_1 | 0.563 / 0.910 | 0.011 / 0.003 |
+| sg13g2_dfrbpq_1 | 0.495 / 0.905 | 0.448 / 0.058 |
+
+With the 140 ps clock every cell holds Q within 10% of its rail at every corner, as the kit flip-flop does. With
+18.6 ps edges none does, and neither does the kit flip-flop, which dips deeper than any ixolap cell: 8 fF over a
+31 ps ramp injects about 0.3 mA, and the ramp ends before a unit-drive output stage pulls Q back. The extremes
+rows therefore stay on the pending list with their figures. ixo_div2_1 meets its low row, since the only edge
+that could lift its held 0 is the one after which Q rises. No run upset a following copy, and the static levels
+are the rails within 0.04% of VDD. The figures come from `signoff run` in the clean-clone run named under Run
+time (`build/signoff/ixolap/spec/values.csv` and each bench's log); the design review (section "Coupling
+stress") has every corner and the second methods.
+
+### Dynamic hold
+
+The hold bench (`ixolap/benches/hold.py`, benches hold_tspcdff1 and hold_div2) finds the longest clock phase for
+which a TSPC cell keeps its state. Four copies store 0 and 1 with the clock then stopped high or low, and D goes
+to the other value 30 ps after the storing edge, so that the first stage floats too. A trial passes when each Q
+stays within 10% of VDD of its rail until the clock rises again and the cell then takes the next two values. A
+bisection in log time over 1 ns to 1 ms with ten steps finds the longest phase, refused unless 2% below it passes
+and 2% above it fails, and a cell that holds for 1 ms reports that as a lower bound. The figures come from the
+same run:
+
+| corner | ixo_tspcdff_1 | ixo_div2_1 |
+|---|---|---|
+| tt, 1.20 V, -40 C / 125 C | 743 us / 516 ns | 753 us / 3.23 us |
+| ss, 1.08 V, -40 C / 125 C | at least 1 ms / 3.06 us | at least 1 ms / 19.2 us |
+| ff, 1.32 V, -40 C / 125 C | 48.0 us / 93.1 ns | 122 us / 530 ns |
+
+Both rows (at least 10 ns at every corner, at -40 C and 125 C) are met. Leakage sets the limit at ff, 1.32 V,
+125 C, so a clock whose phases stay under 93 ns (above 5.4 MHz at a 50% duty cycle) keeps ixo_tspcdff_1, and one
+under 530 ns keeps ixo_div2_1. In ixo_tspcdff_1 a 1 stored with the clock high is lost first, as its first-stage
+node leaks up and lets the precharged node drain; in ixo_div2_1 a 1 stored with the clock low, as `z` leaks up.
+A hand-written deck with the clock stopped for 2 us (`tests/test_hold.py`) loses the same 1 after 70.2 ns on the
+schematic at ff, 1.32 V, 125 C, where the search gives 69.2 ns.
+
 ## Routed block
 
 `make block` places and routes `ixo_slice`, a divider slice of the four cells, with OpenROAD-flow-scripts on
@@ -159,42 +220,48 @@ The page "Routed block" in `doc/` gives the flow's settings, the cells by kind a
 ## Run time
 
 Every step of `make test` prints its processor time (user and system time of the step and its children). The
-figures below come from `.ci/run` on clean clones of commit e5ce171 with an empty HOME, once on all 8 cores of
-the machine and once held to two cores with `taskset -c 0,1`. The budget is the architecture's share of 110
-processor-minutes for the finished library of nine cells.
+figures below come from `.ci/run` on two clean clones of commit 2d5ab82 with an empty HOME, run side by side,
+one held to six cores with `taskset -c 2-7` and one to two cores with `taskset -c 0,1`. The budget is the
+architecture's share of 110 processor-minutes for the finished library of nine cells.
 
-| step | processor time, 8 cores | processor time, 2 cores | budget for nine cells |
+| step | processor time, 6 cores | processor time, 2 cores | budget for nine cells |
 |---|---|---|---|
-| set-up, layout, LEF, extraction | 31 s | 29 s | 3 min |
-| overlap proof, two cells with their 14 pairs | 829 s | 888 s | 12 min for the sweep of terms, 6 min for its direct runs |
-| characterisation, four cells at three corners | 1641 s | 1779 s | 36 min |
-| block: flow, one-corner timing and clock-tree simulation | 133 s | 137 s | 8 min |
-| `signoff run` | 659 s | 711 s | 10 min for the specification benches, 15 min for the rest |
-| pytest | 28 s | 30 s | 2 min |
-| whole `make test` | 3321 s (55.4 min), 876 s wall | 3573 s (59.6 min), 1964 s wall | 110 min |
+| set-up, layout, LEF, extraction | 28 s | 26 s | 3 min |
+| overlap proof, two cells with their 14 pairs | 748 s | 700 s | 12 min for the sweep of terms, 6 min for its direct runs |
+| characterisation, four cells at three corners | 1372 s | 1269 s | 36 min |
+| block: flow, one-corner timing and clock-tree simulation | 104 s | 88 s | 8 min |
+| `signoff run` | 675 s | 588 s | 10 min for the specification benches, 15 min for the rest |
+| pytest | 42 s | 38 s | 2 min |
+| whole `make test` | 2968 s (49.5 min), 834 s wall | 2710 s (45.2 min), 1482 s wall | 110 min |
 
-The machine of these runs (Intel Xeon at 2.00 GHz) is slower than the one of the earlier figures: the overlap
-proof of commit e43fa29, the last before the block, run again here on two cores, took 846 processor-seconds
-against 607 s then. On two cores the proof made 135 runs for the trip points and the sweep of terms (449 s,
-3.3 s a run) and 80 transients for the direct runs at 10 points (430 s, 5.4 s a transient), 439
-processor-seconds for each overlap cell. The direct runs are already over their 6-minute line on this machine,
-and a third overlap cell more than doubles them, so they must get cheaper before ixo_ovdffnand2_1 is added.
-The block flow takes about two minutes whatever the core count, because the block is small and each flow step
-starts OpenROAD again.
+Machines differ from session to session under the same processor name (Intel Xeon at 2.00 GHz). On this one the
+unchanged overlap proof took 700 processor-seconds on two cores, against 888 s for commit e5ce171 in the last
+session, so a line is judged against the slower figure where the two differ. On two cores the proof made 135
+runs for the trip points and the sweep of terms (366 s, 2.7 s a run) and 80 transients for the direct runs at 10
+points (327 s, 4.1 s a transient), 346 processor-seconds for each overlap cell. The direct runs fit their
+6-minute line here but took 430 s on the slower machine, and a third overlap cell more than doubles them, so they
+must get cheaper before ixo_ovdffnand2_1 is added. The block flow takes a minute or two whatever the core count,
+because the block is small and each flow step starts OpenROAD again.
+
+The specification benches under `signoff run` took 253 processor-seconds of ngspice and Python on two cores, as
+their logs give them: the toggle benches 104 s in 6 runs, the coupling benches 51 s in 15 runs of one transient
+each (12 s of it the kit flip-flop), and the hold benches 99 s in 12 runs of 144 transients. That is 4.2 of
+their 10 minutes, or about 5.4 on the slower machine, and the clock-input buffer bench and the benches of five
+more cells must still fit in it.
 
 Characterisation runs one ngspice process for each start state of a cell and feeds it every transient of
 that state, so a trial costs no ngspice start. On two cores a cell at typ took 41 ngspice processes for 1696
-transients and 398 processor-seconds for ixo_ovdffmux2_1 (0.23 s a transient), 13 for 477 and 123 s for
-ixo_ovdff_1, 13 for 501 and 36 s for ixo_tspcdff_1, and 9 for 137 and 17 s for ixo_div2_1. The mux cell has
-three constrained pins, and its select pin is searched in both senses, so it costs 20 processor-minutes over
-three corners. With four cells, characterisation has used 30 of its 36 minutes on this machine, so the
-remaining five cells need a cheaper search before they fit.
+transients and 276 processor-seconds for ixo_ovdffmux2_1 (0.16 s a transient), 13 for 477 and 84 s for
+ixo_ovdff_1, 13 for 501 and 25 s for ixo_tspcdff_1, and 9 for 137 and 14 s for ixo_div2_1. The mux cell has
+three constrained pins, and its select pin is searched in both senses, so it costs most of the step. With four
+cells, characterisation has used 21 of its 36 minutes here and 30 on the slower machine, so the remaining five
+cells need a cheaper search before they fit.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `ixolap/` | the package: the overlap proof (`proof.py`, with the terms of the overlap window in `window.py`), the TSPC sweep (`sweep.py`), the toggle-rate bench (`toggle.py`), the block's clock and slack check (`block.py`) and its clock-tree simulation (`clocktree.py`), the layout generator (`layout/`) and the characteriser (`characterize/`) |
+| `ixolap/` | the package: the overlap proof (`proof.py`, with the terms of the overlap window in `window.py`), the TSPC sweep (`sweep.py`), the toggle-rate bench (`toggle.py`), the coupling and dynamic hold benches (`benches/`), the block's clock and slack check (`block.py`) and its clock-tree simulation (`clocktree.py`), the layout generator (`layout/`) and the characteriser (`characterize/`) |
 | `cells/NAME/` | one folder a cell: schematic, layout source and cell data |
 | `block/` | the routed block: ORFS configuration, structural Verilog top, constraints, power grid and the one-corner timing report |
 | `lef/`, `lib/`, `verilog/` | committed views, generated |
