@@ -2,15 +2,14 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-from time import process_time
 
 import numpy as np
 
+from .benches import command
 from .characterize.ngspice import FAILURE, RECOVERED, Pipe, SimulationError
 
 # Clock and counting
@@ -367,17 +366,7 @@ def main(argv=None):
     parser.add_argument("--chirp", action="store_true", help="also run one chirped transient through the result and compare")
     args = parser.parse_args(argv)
 
-    try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"toggle: signoff's SIGNOFF_DIR, _HEADER, _NETLIST and _VDD are needed ({error})", file=sys.stderr)
-        return 2
-    began = process_time()
-    try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise ToggleError(f"{path} is missing")
+    def work(folder, header, netlist, vdd):
         fmax, _, _ = find(args.divider, folder / "search", header, netlist, vdd)
         if args.chirp:
             found = chirp(args.divider, fmax, folder / "chirp", header, netlist, vdd)
@@ -385,12 +374,9 @@ def main(argv=None):
             print(f"chirp_ratio = {found / fmax:.4f}")
             if abs(found / fmax - 1) > CHIRP_AGREEMENT:
                 raise ToggleError(f"the chirp breaks at {found / fmax:.3f} of the search's result, beyond {CHIRP_AGREEMENT:.0%}")
-    except (ToggleError, SimulationError, OSError) as error:
-        print(f"toggle {args.divider}: {error}", file=sys.stderr)
-        return 1
-    print(f"toggle {args.divider}: {process_time() - began:.1f} s of processor time in Python")
-    print(f"fmax_ghz = {fmax / 1e9:.4f}")
-    return 0
+        return [f"fmax_ghz = {fmax / 1e9:.4f}"]
+
+    return command.run(f"toggle {args.divider}", work, (ToggleError, SimulationError))
 
 
 if __name__ == "__main__":

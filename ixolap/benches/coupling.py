@@ -1,15 +1,14 @@
 # Coupling stress bench
 
 import argparse
-import os
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
-from time import process_time
 
 import numpy as np
 
+from . import command
 from ..characterize.ngspice import SimulationError
 from ..characterize.waveform import MeasurementError
 from ..toggle import Session, ToggleError, instance, subcircuit_ports, toggles
@@ -330,24 +329,10 @@ def main(argv=None):
     parser.add_argument("cell", choices=sorted(CELLS))
     args = parser.parse_args(argv)
 
-    try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"coupling: signoff's SIGNOFF_DIR, _HEADER, _NETLIST and _VDD are needed ({error})", file=sys.stderr)
-        return 2
-    began = process_time()
-    try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise CouplingError(f"{path} is missing")
-        found = run(args.cell, folder / "coupling", header, netlist, vdd)
-    except (CouplingError, ToggleError, MeasurementError, SimulationError, OSError) as error:
-        print(f"coupling {args.cell}: {error}", file=sys.stderr)
-        return 1
-    print(f"coupling {args.cell}: {process_time() - began:.1f} s of processor time in Python")
-    print("\n".join(report(found)))
-    return 0
+    def work(folder, header, netlist, vdd):
+        return report(run(args.cell, folder / "coupling", header, netlist, vdd))
+
+    return command.run(f"coupling {args.cell}", work, (CouplingError, ToggleError, MeasurementError, SimulationError))
 
 
 if __name__ == "__main__":

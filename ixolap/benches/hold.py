@@ -2,14 +2,13 @@
 
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-from time import process_time
 
 import numpy as np
 
+from . import command
 from ..characterize.ngspice import SimulationError
 from ..characterize.waveform import crossings
 from ..sweep import DATA_AFTER, DATA_SLEW, LOAD, ramp
@@ -380,24 +379,11 @@ def main(argv=None):
     parser.add_argument("cell", choices=sorted(CELLS))
     args = parser.parse_args(argv)
 
-    try:
-        folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"hold: signoff's SIGNOFF_DIR, _HEADER, _NETLIST and _VDD are needed ({error})", file=sys.stderr)
-        return 2
-    began = process_time()
-    try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise HoldError(f"{path} is missing")
+    def work(folder, header, netlist, vdd):
         result, _, _, _ = find(args.cell, folder / "search", header, netlist, vdd)
-    except (HoldError, ToggleError, SimulationError, OSError) as error:
-        print(f"hold {args.cell}: {error}", file=sys.stderr)
-        return 1
-    print(f"hold {args.cell}: {process_time() - began:.1f} s of processor time in Python")
-    print(f"hold_ns = {result * 1e9:.2f}")
-    return 0
+        return [f"hold_ns = {result * 1e9:.2f}"]
+
+    return command.run(f"hold {args.cell}", work, (HoldError, ToggleError, SimulationError))
 
 
 if __name__ == "__main__":
