@@ -11,7 +11,9 @@ import numpy as np
 from . import command
 from ..characterize.ngspice import SimulationError
 from ..characterize.waveform import MeasurementError
+from ..sweep import DATA_SLEW, LEVEL, LOAD, clock_source, levels_at, ramp
 from ..toggle import Session, ToggleError, instance, subcircuit_ports, toggles
+from ..window import SHARPEST
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -19,20 +21,14 @@ ROOT = Path(__file__).resolve().parents[2]
 CLOCK_COUPLING = 8e-15
 CLKB_COUPLING = 3e-15
 
-# Clock and data, with slews from 20% to 80% of a linear ramp; D crosses mid-supply three quarters of a period
-# after the edge before its own
-SHARE = 0.6
-SHARPEST = 18.6e-12
+# Clock and data; D crosses mid-supply three quarters of a period after the edge before its own
 PERIOD = 2e-9
-DATA_SLEW = 50e-12
 DATA_AFTER = 0.75
 BITS = (0, 0, 0, 1, 1, 1) * 2
-LOAD = 2e-15
 
 # Reading
 SETTLE = 3
 STATIC_BEFORE = 25e-12
-LEVEL = 0.1
 CLOCK_ERROR = 0.1
 
 # A 5 ps step moves the extremes by under 1% of VDD against this one, at over four times the cost
@@ -84,10 +80,6 @@ def label(slew):
 
 
 # Clock schedule
-
-def ramp(slew):
-    return slew / SHARE
-
 
 def rise_start(k, slew, period=PERIOD):
     """Start of the k-th rising clock ramp; its mid-supply crossing is at (k + 1/2) periods."""
@@ -182,17 +174,12 @@ def extremes(time, q, windows, vdd, figures, period=PERIOD):
     return figures
 
 
-def level_of(volts, vdd):
-    share = volts / vdd
-    return 0 if share <= LEVEL else 1 if share >= 1 - LEVEL else None
-
-
 def flipflop_upsets(time, following, levels, slew, vdd, settle=SETTLE, period=PERIOD):
     """Periods in which the following copy, clocked with the cell, does not hold what Q held before the edge."""
     wrong = []
     for k in range(settle + 1, len(levels)):
         reads = (fall_start(k, slew, period) - STATIC_BEFORE, rise_start(k + 1, slew, period) - STATIC_BEFORE)
-        seen = [level_of(float(np.interp(moment, time, following)), vdd) for moment in reads]
+        seen = levels_at(time, following, reads, vdd)
         if any(level != levels[k - 1] for level in seen):
             wrong.append(f"edge {k}: the following copy reads {seen}, {levels[k - 1]} expected")
     return wrong
@@ -225,7 +212,7 @@ def judge(cell, slew, time, clock, q, following, vdd, bits=BITS):
         raise CouplingError(f"the {label(slew)} clock does not toggle on its schedule")
 
     if cell.divider:
-        before = level_of(float(np.interp(rise_start(SETTLE, slew) - STATIC_BEFORE, time, q)), vdd)
+        before = levels_at(time, q, [rise_start(SETTLE, slew) - STATIC_BEFORE], vdd)[0]
         if before is None:
             raise CouplingError(f"Q of {cell.name} is undecided before edge {SETTLE} with the {label(slew)} clock")
         levels = expected(bits, True, before)
@@ -239,11 +226,6 @@ def judge(cell, slew, time, clock, q, following, vdd, bits=BITS):
 
 
 # Bench
-
-def clock_source(name, node, vdd, slew, period=PERIOD):
-    length = ramp(slew)
-    return f"{name} {node} 0 pulse(0 {vdd:g} {rise_start(0, slew, period):.6g} {length:.6g} {length:.6g} {period / 2 - length:.6g} {period:g})"
-
 
 def data_source(name, node, bits, vdd, period=PERIOD):
     """Data for each edge, crossing mid-supply a quarter period before it."""
@@ -267,7 +249,7 @@ def deck(cell, header, netlist, vdd, slews):
         clock, q, following = f"clk{tag}", f"q{tag}", f"n{tag}"
         dut = {"CLK": clock, "Q": q, "VDD": "vdd", "VSS": "0", **tied}
         copy = {"CLK": q if cell.divider else clock, "Q": following, "VDD": "vdd", "VSS": "0", **tied}
-        lines.append(clock_source(f"vclk{tag}", clock, vdd, slew))
+        lines.append(clock_source(f"vclk{tag}", clock, vdd, PERIOD, slew))
         if not cell.divider:
             lines.append(data_source(f"vd{tag}", f"d{tag}", BITS, vdd))
             dut[cell.data], copy[cell.data] = f"d{tag}", q

@@ -11,7 +11,7 @@ import numpy as np
 from . import command
 from ..characterize.ngspice import SimulationError
 from ..characterize.waveform import crossings
-from ..sweep import DATA_AFTER, DATA_SLEW, LOAD, ramp
+from ..sweep import DATA_AFTER, DATA_SLEW, LOAD, levels_at, ramp
 from ..toggle import Session as ToggleSession
 from ..toggle import ToggleError, instance, subcircuit_ports
 from ..window import SHARPEST
@@ -202,13 +202,8 @@ def probes():
 
 # Verdicts
 
-def level_of(volts, vdd):
-    share = volts / vdd
-    return 0 if share <= BAND else 1 if share >= 1 - BAND else None
-
-
 def read(time, volts, moment, vdd):
-    return level_of(float(np.interp(moment, time, volts)), vdd)
+    return levels_at(time, volts, [moment], vdd)[0]
 
 
 def describe(level):
