@@ -1,0 +1,354 @@
+# Constraint retest with Q loaded
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import command
+from ..characterize import liberty
+from ..characterize.benches import Drive, ramp
+from ..characterize.liberty import LibertyError
+from ..characterize.ngspice import SimulationError
+from ..characterize.waveform import MeasurementError
+from .toggle import Session, ToggleError, instance, subcircuit_ports
+
+ROOT = Path(__file__).resolve().parents[2]
+LIBERTY = "lib/ixolap_{corner}.lib"
+
+# Arc tolerance of the Liberty: each trial moves the data, or widens the pulse, by this much to the safe side
+TOLERANCE_SHARE = 0.05
+TOLERANCE = 2e-12
+
+# Q must end within LEVEL of VDD of the rail it is due at
+LEVEL = 0.1
+
+# Clock: a rising edge stores the earlier level, the next one, PERIOD later, is raced, and each high phase lasts
+# HIGH. A data race reads Q READ after the raced edge; a pulse race reads it just before the edge that would
+# follow the raced one.
+START = 0.5e-9
+PERIOD = 2e-9
+HIGH = 1e-9
+READ = 2.4e-9
+BEFORE_NEXT = 10e-12
+DATA_AFTER_FALL = 300e-12
+DATA_AFTER_RISE = 600e-12
+PULSE_DATA_SLEW = 50e-12
+
+# The truncation error is held ten times tighter than ngspice's trtol=1. Near the pass-or-fail edge Q's end level
+# then lies within 0.01 of VDD of a run with 0.5 ps steps, where trtol=7 put it up to 0.3 of VDD high.
+OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-13 trtol=0.1"
+MAXSTEP = 20e-12
+
+
+class ConstraintError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Flop:
+    name: str
+    data: str
+    clock: str = "CLK"
+    output: str = "Q"
+
+
+CELLS = {"tspcdff1": Flop("ixo_tspcdff_1", "D")}
+
+
+@dataclass(frozen=True)
+class Case:
+    """One trial: a setup or hold of the data edge, or a high or low clock pulse, from a stored level at a load.
+
+    value is the Liberty's figure and tried the one simulated, moved by the tolerance to the safe side.
+    """
+
+    kind: str
+    edge: int
+    data_slew: float
+    clock_slew: float
+    value: float
+    prior: int
+    load: float
+
+    @property
+    def tried(self):
+        return safe_side(self.value)
+
+    @property
+    def target(self):
+        """The level that Q must end at."""
+        if self.kind == "setup":
+            return self.edge
+        if self.kind == "hold":
+            return 1 - self.edge
+        return 1 - self.prior
+
+    @property
+    def label(self):
+        what = f"{self.kind} {'rise' if self.edge else 'fall'}" if self.kind in ("setup", "hold") else f"{self.kind} pulse"
+        slews = (f"data {self.data_slew * 1e12:.4g} ps, " if self.kind in ("setup", "hold") else "") + f"clock {self.clock_slew * 1e12:.4g} ps"
+        return (f"{what}, {slews}, Liberty {self.value * 1e12:.2f} ps tried at {self.tried * 1e12:.2f} ps, storing {self.prior}, "
+                f"{self.load * 1e15:g} fF")
+
+
+def safe_side(value):
+    """A constraint moved by the arc tolerance (5% or 2 ps, whichever is more) to the side that asks more of the data."""
+    return value + max(TOLERANCE_SHARE * abs(value), TOLERANCE)
+
+
+# Liberty
+
+def tables(path, flop):
+    """{(kind, edge): ([(data slew, clock slew, seconds)])} of the flop's setup, hold and pulse widths, and its Q loads.
+
+    Pulses are keyed ("high", 1) and ("low", 0) with no data slew. The loads are Q's min_capacitance and
+    max_capacitance.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ConstraintError(f"{path} is missing: characterise first")
+    top = liberty.read(path.read_text())
+    if top.attributes.get("time_unit") != "1ns":
+        raise ConstraintError(f"{path}: time_unit is {top.attributes.get('time_unit')!r}, not 1ns")
+    if [word.strip().lower() for word in top.complex.get("capacitive_load_unit", [])] != ["1", "pf"]:
+        raise ConstraintError(f"{path}: capacitive_load_unit is {top.complex.get('capacitive_load_unit')!r}, not (1,pf)")
+    cell = top.one("cell", flop.name)
+
+    # the loads that the output allows
+    output = cell.one("pin", flop.output)
+    try:
+        loads = tuple(float(output.attributes[key]) * 1e-12 for key in ("min_capacitance", "max_capacitance"))
+    except (KeyError, ValueError):
+        raise ConstraintError(f"{path}: {flop.name}/{flop.output} gives no numeric min_capacitance and max_capacitance") from None
+    if not 0 < loads[0] < loads[1]:
+        raise ConstraintError(f"{path}: {flop.name}/{flop.output} allows {loads[0] * 1e15:g} to {loads[1] * 1e15:g} fF")
+
+    # setup and hold of the data pin, then the clock's pulse widths
+    found = {}
+    for kind in ("setup", "hold"):
+        group = timing(cell.one("pin", flop.data), f"{kind}_rising", f"{flop.name}/{flop.data}", path)
+        for edge, name in ((1, "rise_constraint"), (0, "fall_constraint")):
+            table = one_table(group, name, f"{flop.name}/{flop.data} {kind}", path)
+            values = table.values()
+            if values.ndim != 2:
+                raise ConstraintError(f"{path}: {flop.name}/{flop.data} {kind} {name} is no table of data and clock slews")
+            found[kind, edge] = [(data * 1e-9, clock * 1e-9, values[i, j] * 1e-9)
+                                 for i, data in enumerate(table.index(1)) for j, clock in enumerate(table.index(2))]
+    group = timing(cell.one("pin", flop.clock), "min_pulse_width", f"{flop.name}/{flop.clock}", path)
+    for kind, edge, name in (("high", 1, "rise_constraint"), ("low", 0, "fall_constraint")):
+        table = one_table(group, name, f"{flop.name}/{flop.clock} min_pulse_width", path)
+        values = table.values()
+        if values.ndim != 1:
+            raise ConstraintError(f"{path}: {flop.name}/{flop.clock} {name} is no table of clock slews")
+        found[kind, edge] = [(0.0, clock * 1e-9, values[j] * 1e-9) for j, clock in enumerate(table.index(1))]
+    for key, rows in found.items():
+        if not rows or not all(np.isfinite(value) for _, _, value in rows):
+            raise ConstraintError(f"{path}: {flop.name} {key[0]} has an empty table or a value that is not finite")
+    return found, loads
+
+
+def timing(pin, kind, where, path):
+    found = [group for group in pin.all("timing") if group.attributes.get("timing_type") == kind]
+    if len(found) != 1:
+        raise ConstraintError(f"{path}: {where} has {len(found)} timing groups of type {kind}")
+    return found[0]
+
+
+def one_table(group, name, where, path):
+    found = group.all(name)
+    if len(found) != 1:
+        raise ConstraintError(f"{path}: {where} has {len(found)} {name} tables")
+    return found[0]
+
+
+def cases(found, loads):
+    """Every table entry, from both stored levels, at both loads."""
+    return [Case(kind, edge, data_slew, clock_slew, value, prior, load)
+            for (kind, edge), rows in found.items() for data_slew, clock_slew, value in rows for prior in (0, 1) for load in loads]
+
+
+# Sources
+
+def raced_edge():
+    return START + PERIOD
+
+
+def sources(case):
+    """(clock, data) drives of one case: a real edge stores the prior level, the next edge is raced."""
+    first, raced = START, raced_edge()
+    clock = Drive(0).to(1, first, case.clock_slew)
+    data = Drive(case.prior)
+    if case.kind in ("setup", "hold"):
+        before = 1 - case.edge
+        clock.to(0, first + HIGH, case.clock_slew)
+        data.to(before, first + HIGH + DATA_AFTER_FALL, case.data_slew)
+        moved = raced - case.tried if case.kind == "setup" else raced + case.tried
+        earliest = max([first + HIGH + ramp(case.clock_slew) / 2, *(middle + ramp(slew) / 2 for middle, slew, _ in data.edges)])
+        if moved - ramp(case.data_slew) / 2 <= earliest:
+            raise ConstraintError(f"{case.label}: the raced data edge starts before the clock's first fall or the data edge before it ends")
+        data.to(case.edge, moved, case.data_slew)
+        clock.to(1, raced, case.clock_slew).to(0, raced + HIGH, case.clock_slew)
+    elif case.kind == "high":
+        clock.to(0, first + HIGH, case.clock_slew)
+        data.to(case.target, first + HIGH + DATA_AFTER_FALL, PULSE_DATA_SLEW)
+        clock.to(1, raced, case.clock_slew).to(0, raced + case.tried, case.clock_slew)
+    else:
+        data.to(case.target, first + DATA_AFTER_RISE, PULSE_DATA_SLEW)
+        clock.to(0, raced - case.tried, case.clock_slew).to(1, raced, case.clock_slew).to(0, raced + HIGH, case.clock_slew)
+    if any(middle - ramp(slew) / 2 < 0 for drive in (clock, data) for middle, slew, _ in drive.edges):
+        raise ConstraintError(f"{case.label}: an edge starts before time zero")
+    return clock, data
+
+
+def read_time(case):
+    if case.kind in ("setup", "hold"):
+        return raced_edge() + READ
+    return raced_edge() + PERIOD - ramp(case.clock_slew) / 2 - BEFORE_NEXT
+
+
+def stored_time(case):
+    """Just before the first raced edge, the last clock period's edges and a data race's own edge: Q must hold the prior level here."""
+    clock, data = sources(case)
+    raced = [edge for edge in clock.edges if edge[0] > raced_edge() - PERIOD / 4]
+    raced += data.edges[-1:] if case.kind in ("setup", "hold") else []
+    return min(middle - ramp(slew) / 2 for middle, slew, _ in raced) - BEFORE_NEXT
+
+
+def deck(flop, header, netlist, vdd, chosen):
+    ports = subcircuit_ports(netlist, flop.name)
+    lines = [f"* ixolap constraint retest, {flop.name}", f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"',
+             OPTIONS, f"vdd vdd 0 {vdd:g}"]
+    for k, case in enumerate(chosen):
+        clock, data = sources(case)
+        wiring = {flop.clock: f"c{k}", flop.data: f"d{k}", flop.output: f"q{k}", "VDD": "vdd", "VSS": "0"}
+        lines += [instance(f"xdut{k}", flop.name, ports, wiring), clock.source(f"vc{k}", f"c{k}", vdd), data.source(f"vd{k}", f"d{k}", vdd),
+                  f"cq{k} q{k} 0 {case.load:.9g}"]
+    return "\n".join([*lines, ".end"]) + "\n"
+
+
+# Judging
+
+@dataclass
+class Result:
+    case: Case
+    end: float
+
+    @property
+    def passed(self):
+        return self.end >= 1 - LEVEL
+
+
+def end_share(volts, vdd, target):
+    """How near Q ends to the rail it is due at, as a share of VDD: 1 on the rail, 0 on the other one."""
+    share = volts / vdd
+    return share if target else 1 - share
+
+
+def judge(chosen, time, outputs, vdd):
+    """A Result for each case, from Q of each instance; a Q that did not store the prior level raises."""
+    time = np.asarray(time, float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ConstraintError("the run's time vector is empty or does not rise")
+    if len(chosen) != len(outputs):
+        raise ConstraintError(f"{len(chosen)} cases and {len(outputs)} outputs")
+    found = []
+    for case, volts in zip(chosen, outputs):
+        volts = np.asarray(volts, float)
+        if volts.shape != time.shape or not np.all(np.isfinite(volts)):
+            raise ConstraintError(f"{case.label}: Q does not match the time vector or holds a value that is not finite")
+        if time[-1] < read_time(case) * (1 - 1e-9):
+            raise ConstraintError(f"the run ends at {time[-1] * 1e9:.3f} ns, before Q is read at {read_time(case) * 1e9:.3f} ns")
+        held = end_share(float(np.interp(stored_time(case), time, volts)), vdd, case.prior)
+        if held < 1 - LEVEL:
+            raise ConstraintError(f"{case.label}: Q is not at {case.prior} before the race, so the bench did not store it")
+        found.append(Result(case, end_share(float(np.interp(read_time(case), time, volts)), vdd, case.target)))
+    return found
+
+
+def worst(results, kinds):
+    """The result of kinds whose Q ends farthest from its rail."""
+    chosen = [result for result in results if result.case.kind in kinds]
+    if not chosen:
+        raise ConstraintError(f"no case of {' or '.join(kinds)} was run")
+    return min(chosen, key=lambda result: result.end)
+
+
+FIGURES = (("setup", ("setup",)), ("hold", ("hold",)), ("pulse", ("high", "low")))
+
+
+def report(results):
+    lines = [f"{name}_end_frac = {worst(results, kinds).end:.4f}" for name, kinds in FIGURES]
+    return lines + [f"failures = {sum(not result.passed for result in results)}", f"cases = {len(results)}"]
+
+
+# Bench
+
+def groups(chosen):
+    """Cases that share their kind, edge and slews, run as one transient: a transient of many instances takes the
+    steps of all of them, so one of every case took twice the processor time of these groups."""
+    found = {}
+    for case in chosen:
+        found.setdefault((case.kind, case.edge, case.data_slew, case.clock_slew), []).append(case)
+    return list(found.values())
+
+
+def simulate(folder, flop, header, netlist, vdd, group):
+    """Results of one group, from one ngspice process, and its processor seconds."""
+    stop = max(read_time(case) for case in group) + 50e-12
+    probes = [f"v(q{k})" for k in range(len(group))]
+    session = Session(folder, deck(flop, header, netlist, vdd, group), "constraints.cir")
+    try:
+        waves = session.transient("constraints", {}, stop, MAXSTEP, probes)
+    except BaseException:
+        session.close(strict=False)
+        raise
+    session.close()
+    return judge(group, waves.time, [waves[probe] for probe in probes], vdd), session.seconds
+
+
+def run(key, folder, header, netlist, vdd, lib, say=print):
+    flop = CELLS[key]
+    found, loads = tables(lib, flop)
+    chosen = groups(cases(found, loads))
+    say(f"constraints {key}: {flop.name}, {sum(map(len, chosen))} cases from {lib} at {loads[0] * 1e15:g} and {loads[1] * 1e15:g} fF "
+        f"on {flop.output}, each moved by {TOLERANCE_SHARE:.0%} or {TOLERANCE * 1e12:g} ps to the safe side, in {len(chosen)} transients")
+    results, seconds = [], 0.0
+    for k, group in enumerate(chosen):
+        found, used = simulate(Path(folder) / f"group{k}", flop, header, netlist, vdd, group)
+        results += found
+        seconds += used
+    for result in results:
+        if not result.passed:
+            say(f"  FAIL {result.case.label}: Q ends at {result.end:.3f} of the way to {result.case.target}")
+    for name, kinds in FIGURES:
+        result = worst(results, kinds)
+        say(f"  worst {name}: {result.case.label}, Q ends at {result.end:.3f} of the way to {result.case.target}")
+    say(f"constraints {key}: {len(chosen)} ngspice processes, {seconds:.1f} s of processor time")
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ixolap.benches.constraints",
+                                     description="retest a flip-flop's Liberty setup, hold and pulse widths with Q at its "
+                                                 "min_capacitance and max_capacitance, run as a signoff command bench")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("--lib", default=LIBERTY, help=f"Liberty path, {{corner}} for SIGNOFF_CORNER (default: {LIBERTY})")
+    args = parser.parse_args(argv)
+
+    def work(folder, header, netlist, vdd):
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if not re.fullmatch(r"\w+", corner):
+            raise ConstraintError(f"SIGNOFF_CORNER is {corner!r}, no corner name")
+        path = ROOT / args.lib.format(corner=corner)
+        return report(run(args.cell, folder / "constraints", header, netlist, vdd, path))
+
+    return command.run(f"constraints {args.cell}", work, (ConstraintError, LibertyError, ToggleError, MeasurementError, SimulationError))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

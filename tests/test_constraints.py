@@ -1,0 +1,242 @@
+# Constraint retest tests
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ixolap.benches import constraints
+from ixolap.benches.constraints import (CELLS, HIGH, LEVEL, PERIOD, START, TOLERANCE, Case, ConstraintError, Result, cases, end_share,
+                                        judge, raced_edge, read_time, report, safe_side, sources, stored_time, tables, worst)
+from ixolap.characterize import corners
+from ixolap.characterize.benches import ramp
+from ixolap.characterize.corners import TYPICAL
+from ixolap.characterize.liberty import LibertyError
+
+PS, FF = 1e-12, 1e-15
+VDD = 1.2
+CASES = Path(__file__).parent / "cases"
+LIBERTY = CASES / "constraints_tspcdff.lib"
+SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "ixo_tspcdff_1" / "ixo_tspcdff_1.spice"
+FLOP = CELLS["tspcdff1"]
+
+
+def case(kind="setup", edge=1, value=-3 * PS, prior=0, load=75 * FF, data_slew=100 * PS, clock_slew=79.3 * PS):
+    return Case(kind, edge, data_slew if kind in ("setup", "hold") else 0.0, clock_slew, value, prior, load)
+
+
+# Liberty
+
+def test_every_entry_is_read_with_both_loads():
+    found, loads = tables(LIBERTY, FLOP)
+    print({key: [round(value / PS, 1) for _, _, value in rows] for key, rows in found.items()})
+    assert loads == pytest.approx((1 * FF, 75 * FF))
+    assert sorted(found) == sorted([("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("high", 1), ("low", 0)])
+    assert found["setup", 1][1] == pytest.approx((18.6 * PS, 140 * PS, -36 * PS))
+    assert found["setup", 1][2] == pytest.approx((300 * PS, 18.6 * PS, 56 * PS))
+    assert [value for _, _, value in found["low", 0]] == pytest.approx([50 * PS, 150 * PS])
+    chosen = cases(found, loads)
+    assert len(chosen) == (4 * 4 + 2 * 2) * 2 * 2
+    assert {(item.prior, item.load) for item in chosen} == {(prior, load) for prior in (0, 1) for load in loads}
+
+
+@pytest.mark.parametrize("damage, error", [
+    (("cell (ixo_tspcdff_1)", "cell (nokit_dff_1)"), LibertyError),
+    (("timing_type : setup_rising;", "timing_type : setup_falling;"), ConstraintError),
+    (('values ("0.06, 0.16");', 'values ("0.06, x");'), ValueError),
+    (('values ("0.06, 0.16");', 'values ("0.06");'), LibertyError),
+    (('time_unit : "1ns";', 'time_unit : "1ps";'), ConstraintError),
+    (("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);"), ConstraintError),
+    (("max_capacitance : 0.075;", ""), ConstraintError),
+    (("max_capacitance : 0.075;", "max_capacitance : 0.0005;"), ConstraintError),
+    (('values ("-0.03, -0.06", "-0.07, -0.1");', 'values ("-0.03, -0.06", "-0.07, nan");'), ConstraintError),
+])
+def test_a_garbled_liberty_fails(tmp_path, damage, error):
+    text = LIBERTY.read_text()
+    assert damage[0] in text
+    path = tmp_path / "damaged.lib"
+    path.write_text(text.replace(damage[0], damage[1], 1))
+    with pytest.raises(error) as failure:
+        tables(path, FLOP)
+    print(failure.value)
+
+
+def test_a_missing_liberty_fails(tmp_path):
+    with pytest.raises(ConstraintError, match="missing"):
+        tables(tmp_path / "none.lib", FLOP)
+
+
+# Trials
+
+def test_each_trial_moves_by_the_tolerance_to_the_safe_side():
+    # 2 ps below 40 ps, 5% above it, with both at exactly 40 ps
+    for value, tried in ((-3.33, -1.33), (39, 41), (40, 42), (41, 43.05), (129.2, 135.66), (-100, -95)):
+        print(f"Liberty {value} ps tried at {safe_side(value * PS) / PS:.2f} ps")
+        assert safe_side(value * PS) == pytest.approx(tried * PS)
+
+
+def test_the_raced_edges_sit_where_the_trial_asks():
+    raced = raced_edge()
+    assert raced == START + PERIOD
+    for kind, edge, prior in (("setup", 1, 0), ("setup", 0, 0), ("hold", 1, 1), ("hold", 0, 0)):
+        item = case(kind, edge, 12 * PS, prior)
+        clock, data = sources(item)
+        moved = raced - item.tried if kind == "setup" else raced + item.tried
+        print(f"{item.label}: data crosses mid-supply at {moved / PS:.2f} ps")
+        assert data.share([moved])[0] == pytest.approx(0.5)
+        assert data.share([moved - ramp(item.data_slew) / 2, moved + ramp(item.data_slew) / 2]).tolist() == pytest.approx([1 - edge, edge])
+        assert data.share([START])[0] == prior
+        assert clock.share([START, raced]).tolist() == pytest.approx([0.5, 0.5])
+        assert clock.share([raced + HIGH])[0] == pytest.approx(0.5) and clock.level == 0
+        assert item.target == (edge if kind == "setup" else 1 - edge)
+
+    # a high pulse from the raced edge, a low one ending on it
+    high, low = case("high", 1, 150 * PS, 1), case("low", 0, 150 * PS, 0)
+    clock, data = sources(high)
+    assert clock.share([raced, raced + high.tried]).tolist() == pytest.approx([0.5, 0.5])
+    assert clock.share([raced + high.tried / 2])[0] == 1 and clock.level == 0
+    assert data.share([raced])[0] == 0 and high.target == 0
+    clock, data = sources(low)
+    assert clock.share([raced - low.tried, raced]).tolist() == pytest.approx([0.5, 0.5])
+    assert clock.share([raced - low.tried / 2])[0] == 0
+    assert data.share([raced - low.tried])[0] == 1 and low.target == 1
+    assert read_time(low) < raced + PERIOD - ramp(low.clock_slew) / 2
+    assert stored_time(low) < raced - low.tried - ramp(low.clock_slew) / 2
+
+
+def test_a_setup_too_long_for_the_period_is_refused():
+    for prior in (0, 1):
+        with pytest.raises(ConstraintError, match="starts before"):
+            sources(case("setup", 1, 900 * PS, prior))
+
+
+# Judging
+
+def wave(prior, target, end, time):
+    """Q holding prior until the raced edge, then moving to end (a share of VDD) over 100 ps."""
+    begin = prior * VDD
+    return np.interp(time, [0, raced_edge(), raced_edge() + 100 * PS, time[-1]], [begin, begin, end * VDD, end * VDD])
+
+
+def test_q_just_inside_and_just_past_the_band():
+    time = np.linspace(0, 6e-9, 6001)
+    for target, end, passed in ((1, 1 - LEVEL, True), (1, 1 - LEVEL * 1.001, False), (0, LEVEL, True), (0, LEVEL * 1.001, False)):
+        item = case("setup", target, prior=1 - target)
+        result = judge([item], time, [wave(1 - target, target, end, time)], VDD)[0]
+        print(f"target {target}, Q ends at {end:.4f} of VDD: {result.end:.4f} of the way, {'pass' if result.passed else 'fail'}")
+        assert result.passed is passed
+
+
+def test_the_worst_is_the_least_in_either_order():
+    first, second = Result(case(), 0.95), Result(case(prior=1), 0.40)
+    assert worst([first, second], ("setup",)) is second
+    assert worst([second, first], ("setup",)) is second
+    with pytest.raises(ConstraintError, match="no case"):
+        worst([first, second], ("hold",))
+
+
+def test_report_counts_every_failure():
+    results = [Result(case(), 0.95), Result(case(prior=1), 0.40), Result(case("hold"), 0.99), Result(case("high", 1, 150 * PS), 0.91),
+               Result(case("low", 0, 150 * PS), 0.89)]
+    lines = report(results)
+    print("\n".join(lines))
+    assert lines == ["setup_end_frac = 0.4000", "hold_end_frac = 0.9900", "pulse_end_frac = 0.8900", "failures = 2", "cases = 5"]
+
+
+def test_a_bench_that_did_not_store_or_a_garbled_run_fails():
+    time = np.linspace(0, 6e-9, 6001)
+    item = case("setup", 1, prior=0)
+    good = wave(0, 1, 1.0, time)
+    for damaged, words in ((wave(1, 1, 1.0, time), "did not store"), (np.where(time > 1e-9, np.nan, good), "not finite"),
+                           (good[:-1], "does not match")):
+        with pytest.raises(ConstraintError, match=words):
+            judge([item], time, [damaged], VDD)
+    with pytest.raises(ConstraintError, match="does not rise"):
+        judge([item], time[::-1], [good], VDD)
+    with pytest.raises(ConstraintError, match="before Q is read"):
+        judge([item], time[:4000], [good[:4000]], VDD)
+    with pytest.raises(ConstraintError, match="2 cases and 1 output"):
+        judge([item, item], time, [good], VDD)
+
+
+def test_end_share_runs_toward_the_target():
+    assert end_share(0.3 * VDD, VDD, 1) == pytest.approx(0.3)
+    assert end_share(0.3 * VDD, VDD, 0) == pytest.approx(0.7)
+
+
+# Command
+
+def signoff_environment(monkeypatch, folder, header, netlist, corner=TYPICAL.name):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+
+
+def test_command_without_signoff_prints_no_figure(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert constraints.main(["tspcdff1"]) == 2
+    assert "end_frac" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("lib, corner, words", [("nothing/{corner}.lib", TYPICAL.name, "missing"), (str(LIBERTY), "", "no corner")])
+def test_command_with_a_missing_liberty_or_corner_fails_without_a_figure(tmp_path, monkeypatch, capsys, lib, corner, words):
+    signoff_environment(monkeypatch, tmp_path, SCHEMATIC, SCHEMATIC, corner)
+    assert constraints.main(["tspcdff1", "--lib", lib]) == 1
+    captured = capsys.readouterr()
+    print(captured.err.strip())
+    assert "end_frac" not in captured.out and words in captured.err
+
+
+# Second method: a hand-written deck of one setup trial on the schematic at typ, with 1 ps steps
+
+# The first rising clock edge crosses mid-supply at 0.5 ns and the raced one at 2.5 ns on 132.2 ps ramps (79.3 ps
+# from 20% to 80%), each falling 1 ns later. D rises through mid-supply at 2.5 ns less the tried setup, on a 166.7
+# ps ramp (100 ps from 20% to 80%). Q carries 75 fF and is read 2.4 ns after the raced edge. On the schematic a
+# setup of -19 ps lies on the steep part of the edge.
+HAND_DECK = """* one ixo_tspcdff_1 setup trial at {tried:.1f} ps
+.lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 25
+.include "{netlist}"
+.option klu method=gear reltol=1e-4
+vdd vdd 0 1.2
+vclk clk 0 pwl(0 0 433.9p 0 566.1p 1.2 1433.9p 1.2 1566.1p 0 2433.9p 0 2566.1p 1.2 3433.9p 1.2 3566.1p 0)
+vd d 0 pwl(0 0 {d0:.4f}p 0 {d1:.4f}p 1.2)
+x1 clk d q vdd 0 ixo_tspcdff_1
+cq q 0 75f
+.control
+tran 0.5p 5n 0 1p
+meas tran qend find v(q) at=4.9n
+quit
+.endc
+.end
+"""
+HAND_VALUE = -21 * PS
+AGREEMENT = 0.03
+
+
+def test_end_level_agrees_with_a_hand_written_deck(tmp_path):
+    item = case("setup", 1, HAND_VALUE, 0, 75 * FF)
+    moved = (raced_edge() - item.tried) / PS
+    (tmp_path / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
+    (tmp_path / "deck.sp").write_text(HAND_DECK.format(tried=item.tried / PS, kit=corners.kit_root(), netlist=SCHEMATIC,
+                                                       d0=moved - 100 / 0.6 / 2, d1=moved + 100 / 0.6 / 2))
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([f"* {TYPICAL.name}", *corners.model_lines(TYPICAL)]) + "\n")
+    print(f"hand deck and bench: {item.label}")
+    hand = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    found = re.search(r"^qend\s*=\s*([-+.\deE]+)", hand.stdout, re.M)
+    assert hand.returncode == 0 and found, hand.stdout[-2000:]
+    results, _ = constraints.simulate(tmp_path / "bench", FLOP, header, SCHEMATIC, VDD, [item])
+    by_hand, bench = float(found[1]) / VDD, results[0].end
+    print(f"Q ends at {by_hand:.3f} of VDD by hand and {bench:.3f} in the bench")
+
+    # the point lies on the steep part of the edge, where a shifted or swapped edge moves Q by far more
+    assert 0.2 < by_hand < 0.8
+    assert bench == pytest.approx(by_hand, abs=AGREEMENT)
