@@ -316,7 +316,7 @@ both cells again at the three sign-off corners on every change.
 
 In the hold probe above, the hold time at ss, 1.08 V, -40 C and 25 C with the 140 ps clock lay between 90 and
 100 ps (schematic, 50 ps data edge). The worst hold entry of the Liberty at the slow corner (ss, 1.08 V,
-125 C) is 73 ps. The sign-off corners don't cover a cold slow process, so a block that can run there needs that
+125 C) is 81 ps. The sign-off corners don't cover a cold slow process, so a block that can run there needs that
 much more hold margin on ixo_tspcdff_1.
 
 ixo_tspcdff_1:
@@ -806,3 +806,17 @@ applies. Findings Q1 to Q4 of its review bear on this change; Q5 belongs to ``ix
        factor of 1.35, and a lost state carries the current that it settles to
      - ``python3 -m ixolap.characterize.standby`` in ``make characterise`` at typ, and the README's section
        "Standby leakage" (this page, section "Standby leakage").
+
+Faults found in the views
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - fix
+     - test or run that covers it
+   * - ixo_tspcdff_1's setups and pulse widths failed with Q at 75 fF and the clock falling 1 ns after its edge
+     - constraints searched at max_capacitance with that fall, retried at 1 fF, judged to 10% with trapezoidal
+       integration
+     - bench constraints_tspcdff1

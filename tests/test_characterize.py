@@ -16,8 +16,8 @@ from ixolap.characterize.benches import Drive, Dut, ramp, records
 from ixolap.characterize.cell import Cell, CellError, evaluate
 from ixolap.characterize.characterise import CALIBRATION_PHASE, LEAKAGE_OHMS, TRANSIENT_OHMS, Grid, grid_for
 from ixolap.characterize.corners import TYPICAL
-from ixolap.characterize.measure import (BAND, CURRENT_AGREEMENT, GLITCH, MARGIN, NODE_AGREEMENT, WATCH, WRONG, Characteriser, Pace, Pool,
-                                         Race, States, Trial, agrees, physical, rail, unsettled, works)
+from ixolap.characterize.measure import (BAND, CONFIRM, CURRENT_AGREEMENT, GLITCH, MARGIN, NODE_AGREEMENT, RACE_HIGH, WATCH,
+                                         Characteriser, Pace, Pool, Race, States, Trial, agrees, physical, race_target, rail, unsettled, works)
 from ixolap.characterize.ngspice import FINE, Simulator, solvable
 from ixolap.characterize.waveform import MeasurementError, crossing, crossings, transition
 
@@ -140,19 +140,81 @@ def test_worst_takes_the_largest_in_either_order():
 # Race trials
 
 def test_setup_and_hold_trials_that_move_data_together_share_an_instance():
-    setup, hold = (Race(kind, "D", 1, 20 * PS, 100 * PS, 0) for kind in ("setup", "hold"))
+    setup, hold = (Race(kind, "D", 1, 20 * PS, 100 * PS, 0, load=75 * FF) for kind in ("setup", "hold"))
     assert physical(setup, 30 * PS) == physical(hold, -30 * PS)
     assert physical(setup, 30 * PS) != physical(hold, 30 * PS)
-    assert physical(setup, 30 * PS) != physical(Race("setup", "D", 1, 20 * PS, 100 * PS, 1), 30 * PS)
+    assert physical(setup, 30 * PS) != physical(Race("setup", "D", 1, 20 * PS, 100 * PS, 1, load=75 * FF), 30 * PS)
+    assert physical(setup, 30 * PS) != physical(Race("hold", "D", 1, 20 * PS, 100 * PS, 0, load=1 * FF), -30 * PS)
 
 
-def test_a_pulse_shorter_than_its_edges_stays_short_of_the_rail():
-    drive = Drive(0).pulse(100 * PS, 20 * PS, 30 * PS)
-    times = np.linspace(0, 300, 3001) * PS
-    peak = drive.share(times).max()
-    print(f"a 20 ps pulse on 50 ps edges peaks at {peak:.3f} of the swing")
-    assert peak == pytest.approx(20 / 50, abs=1e-3)
-    assert drive.share([0.0, 300 * PS]).tolist() == [0.0, 0.0]
+def test_the_output_must_end_at_the_captured_level():
+    cell = cells.read(CELLS / "ixo_tspcdff_1" / "cell.toml")
+    for kind, edge, prior, target in (("setup", 1, 0, 1), ("setup", 0, 0, 0), ("hold", 1, 0, 0), ("hold", 0, 1, 1)):
+        assert race_target(cell, Race(kind, "D", edge, 20 * PS, 100 * PS, prior)) == target
+    for kind in ("high", "low"):
+        for prior in (0, 1):
+            assert race_target(cell, Race(kind, "CLK", 1, 20 * PS, 50 * PS, prior)) == 1 - prior
+
+
+def test_a_raced_edge_is_followed_by_a_high_phase_and_carries_the_race_load(tspc):
+    work, _, _, _ = tspc
+    start = 500 * PS
+    for race, offset, capture in ((Race("setup", "D", 1, 20 * PS, 100 * PS, 0, load=75 * FF), 30 * PS, start),
+                                  (Race("low", "CLK", 0, 20 * PS, 50 * PS, 0, load=75 * FF), 150 * PS, start + 150 * PS)):
+        levels, dut, first, last, found, target = work.race_dut(race, offset, start)
+        clock = dut.drives["CLK"]
+        print(f"{race.label}: clock edges {[round(time / PS, 2) for time, _, _ in clock.edges]} ps")
+        assert dut.load == 75 * FF and found == pytest.approx(capture)
+        assert clock.edges[-1][0] == pytest.approx(capture + RACE_HIGH) and clock.level == 0
+        assert last == pytest.approx(capture + RACE_HIGH + ramp(20 * PS) / 2)
+    with pytest.raises(MeasurementError, match="needs a load"):
+        work.race_dut(Race("setup", "D", 1, 20 * PS, 100 * PS, 0), 30 * PS, start)
+
+
+# Confirmation of a search's result
+
+class Stub(Characteriser):
+    """A characteriser whose races pass from an edge at each load, with no ngspice."""
+
+    def __init__(self, light, heavy):
+        self.edges, self.corner, self.report, self.trials = {LOADS[0]: light, LOADS[1]: heavy}, TYPICAL, print, []
+        self.cell = cells.read(CELLS / "ixo_tspcdff_1" / "cell.toml")
+
+    def race_runs(self, trials, pace, pool, step):
+        self.trials += [race.load for race, _ in trials]
+        return [offset >= self.edges[race.load] for race, offset in trials]
+
+
+LOADS = (1 * FF, 75 * FF)
+RACE = Race("setup", "D", 1, 20 * PS, 100 * PS, 0, load=LOADS[-1])
+BRACKET = (-100 * PS, 100 * PS)
+# The search's last step; with an edge at 10 ps it ends 0.6 of a step past it
+RESOLUTION = 200 * PS / 2 / 2 ** 6
+
+
+@pytest.mark.parametrize("light, heavy", [(10 * PS, 20 * PS), (20 * PS, 10 * PS)])
+def test_a_limit_holds_at_the_lighter_and_the_heavier_load_in_either_order(light, heavy):
+    stub = Stub(light, heavy)
+    found = stub.constraints({RACE: BRACKET}, LOADS, None, None)[RACE]
+    print(f"edges {light / PS:g} ps light and {heavy / PS:g} ps heavy: limit {found / PS:.2f} ps")
+    assert max(light, heavy) <= found < max(light, heavy) + RESOLUTION + 1e-15
+
+
+def test_a_limit_that_fails_at_the_other_load_is_moved_out_by_the_last_step():
+    # an edge that the last move reaches, and one just past it, which takes a second search at that load
+    for shift, searched in ((CONFIRM + 0.5, False), (CONFIRM + 0.7, True)):
+        stub = Stub(10 * PS + shift * RESOLUTION, 10 * PS)
+        found = stub.constraints({RACE: BRACKET}, LOADS, None, None)[RACE]
+        light = 10 * PS + shift * RESOLUTION
+        print(f"light edge {shift} steps out: limit {found / PS:.2f} ps, {stub.trials.count(LOADS[0])} trials at the light load")
+        assert light <= found < light + RESOLUTION + 1e-15
+        assert (stub.trials.count(LOADS[0]) > CONFIRM + 1) is searched
+
+
+def test_a_limit_searched_again_that_still_fails_raises():
+    stub = Stub(40 * PS, 10 * PS)
+    with pytest.raises(MeasurementError, match="still fail"):
+        stub.constraints({RACE: BRACKET}, LOADS, None, None, again=False)
 
 
 # Table assembly
@@ -471,16 +533,27 @@ def test_a_race_that_flips_back_after_it_settled_fails():
     rising = np.clip((time - 0.1e-9) / 50e-12, 0, 1) * vdd
     back = rising * (time < 1e-9) + np.clip(1 - (time - 1e-9) / 50e-12, 0, 1) * vdd * (time >= 1e-9)
     print(f"the output is watched for {WATCH * 1e9:g} ns after the last edge")
-    assert works(time, rising, 0.05e-9, 0, 1, vdd)
-    assert not works(time, back, 0.05e-9, 0, 1, vdd)
+    assert works(time, rising, 0.05e-9, 0.5e-9, 0, 1, vdd)
+    assert not works(time, back, 0.05e-9, 0.5e-9, 0, 1, vdd)
 
-    # end just inside and just past the wrong level, and glitch just either side of the limit on a level that stands
-    assert works(time, rising * (1 - WRONG * 0.99), 0.05e-9, 0, 1, vdd)
-    assert not works(time, rising * (1 - WRONG * 1.01), 0.05e-9, 0, 1, vdd)
+    # end just inside and just past the band, and glitch just either side of the limit on a level that stands
+    assert works(time, rising * (1 - BAND * 0.99), 0.05e-9, 0.5e-9, 0, 1, vdd)
+    assert not works(time, rising * (1 - BAND * 1.01), 0.05e-9, 0.5e-9, 0, 1, vdd)
     for share, expected in ((GLITCH * 0.99, True), (GLITCH * 1.01, False)):
         glitch = vdd - share * vdd * np.exp(-((time - 0.5e-9) / 30e-12) ** 2)
-        assert works(time, glitch, 0.05e-9, 1, 1, vdd) is expected
-        assert works(time, glitch, 0.05e-9, 0, 1, vdd)
+        assert works(time, glitch, 0.05e-9, 1e-9, 1, 1, vdd) is expected
+        assert works(time, glitch, 0.05e-9, 1e-9, 0, 1, vdd)
+
+
+def test_a_race_is_judged_from_its_settling_time_on():
+    vdd = 1.2
+    time = np.linspace(0, 3e-9, 3001)
+    late = np.clip((time - 1e-9) / 50e-12, 0, 1) * vdd
+    print("the output reaches its band 1.05 ns into the run")
+    assert works(time, late, 0.05e-9, 1.1e-9, 0, 1, vdd)
+    assert not works(time, late, 0.05e-9, 1.0e-9, 0, 1, vdd)
+    with pytest.raises(MeasurementError, match="before the output is judged"):
+        works(time, late, 0.05e-9, 3.1e-9, 0, 1, vdd)
 
 
 # Leakage with the clock stopped

@@ -17,7 +17,7 @@ from ixolap.characterize.measure import Characteriser, Pace, Race, States, physi
 from ixolap.characterize.ngspice import Simulator
 from ixolap.characterize.waveform import MeasurementError
 
-PS = 1e-12
+PS, FF = 1e-12, 1e-15
 CELLS = Path(__file__).parent.parent / "cells"
 MUX = CELLS / "ixo_ovdffmux2_1"
 
@@ -87,8 +87,8 @@ def test_select_races_store_either_level_at_each_edge(tmp_path):
             targets = set()
             for sense in (1, 0):
                 for prior in (0, 1):
-                    race = Race(kind, "S", edge, 20 * PS, 20 * PS, prior, sense)
-                    levels, dut, first, last, target = work.race_dut(race, 50 * PS, 500 * PS)
+                    race = Race(kind, "S", edge, 20 * PS, 20 * PS, prior, sense, load=FF)
+                    levels, dut, first, last, capture, target = work.race_dut(race, 50 * PS, 500 * PS)
                     taken = edge if kind == "setup" else 1 - edge
                     assert target == (taken if sense else 1 - taken)
                     assert (levels["D0"], levels["D1"]) == ((0, 1) if sense else (1, 0))
@@ -101,9 +101,9 @@ def test_select_races_store_either_level_at_each_edge(tmp_path):
 def test_a_race_in_levels_that_do_not_sensitise_its_pin_is_refused(tmp_path):
     work = work_on(mux(), tmp_path)
     with pytest.raises(MeasurementError):
-        work.race_dut(Race("setup", "D1", 1, 20 * PS, 20 * PS, 0, 1, (("D0", 1), ("S", 0))), 50 * PS, 500 * PS)
+        work.race_dut(Race("setup", "D1", 1, 20 * PS, 20 * PS, 0, 1, (("D0", 1), ("S", 0)), FF), 50 * PS, 500 * PS)
     with pytest.raises(MeasurementError):
-        work.race_dut(Race("high", "CLK", 1, 20 * PS, 50 * PS, 0, side=(("D0", 0), ("D1", 1), ("S", 0))), 50 * PS, 500 * PS)
+        work.race_dut(Race("high", "CLK", 1, 20 * PS, 50 * PS, 0, side=(("D0", 0), ("D1", 1), ("S", 0)), load=FF), 50 * PS, 500 * PS)
 
 
 def test_races_cover_both_senses_and_go_on_in_the_worst_side_state():
@@ -111,7 +111,8 @@ def test_races_cover_both_senses_and_go_on_in_the_worst_side_state():
     grid = grid_for(cell)
     light = {slew: 300 * PS for slew in grid.constraint_clock_slews}
     middle = (grid.constraint_clock_slews[1], grid.data_slews[1])
-    first = races_for(cell, grid, light)
+    first = races_for(cell, grid, light, 75 * FF)
+    assert {race.load for race in first} == {75 * FF}
     select = [race for race in first if race.pin == "S"]
     assert {race.sense for race in select} == {0, 1}
     assert len(select) == 2 * 2 * 9 * 2 * 2
@@ -124,7 +125,7 @@ def test_races_cover_both_senses_and_go_on_in_the_worst_side_state():
 
     # let D1 high be the worst beside D0, and a pulse be widest with D0 high
     found = {race: 10 * PS * (dict(race.side).get("D1", 0) if race.pin != "CLK" else dict(race.side)["D0"]) for race in first}
-    later = races_for(cell, grid, light, found)
+    later = races_for(cell, grid, light, 75 * FF, found)
     print(f"{len(first)} races first, {len(later)} in the worst side states")
     assert not any(race.pin == "S" for race in later)
     assert {dict(race.side)["D1"] for race in later if race.pin == "D0"} == {1}
@@ -137,10 +138,10 @@ def test_a_flip_flop_races_in_one_round_as_before():
     cell = cells.read(CELLS / "ixo_ovdff_1" / "cell.toml")
     grid = grid_for(cell)
     light = {slew: 300 * PS for slew in grid.constraint_clock_slews}
-    first = races_for(cell, grid, light)
+    first = races_for(cell, grid, light, 75 * FF)
     assert len(first) == 2 * 2 * 9 * 2 + 2 * 3 * 2
     assert all(race.side == () and race.sense == 1 for race in first)
-    assert races_for(cell, grid, light, dict.fromkeys(first, 0.0)) == {}
+    assert races_for(cell, grid, light, 75 * FF, dict.fromkeys(first, 0.0)) == {}
 
 
 def test_side_states_and_senses_are_simulated_apart():

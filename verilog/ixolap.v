@@ -57,7 +57,7 @@ module ixo_ovdffmux2_1 (CLK, D0, D1, S, Q);
   specify
     (posedge CLK => (Q : (S & D1) | (~S & D0))) = (0.368, 0.365);
     $setup(D0, posedge CLK, -0.159);
-    $hold(posedge CLK, D0, 0.216);
+    $hold(posedge CLK, D0, 0.223);
     $setup(D1, posedge CLK, -0.159);
     $hold(posedge CLK, D1, 0.216);
     $setup(S, posedge CLK, -0.108);
@@ -81,6 +81,6 @@ module ixo_tspcdff_1 (CLK, D, Q);
   specify
     (posedge CLK => (Q : D)) = (0.140, 0.168);
     $setup(D, posedge CLK, 0.090);
-    $hold(posedge CLK, D, 0.023);
+    $hold(posedge CLK, D, 0.027);
   endspecify
 endmodule

@@ -107,16 +107,17 @@ def measured(cell, corner, netlist, folder, simulator, grid, work, pace, states,
             points = {slew: float(np.mean([internal(sample) for sample in found["clock"][state][edge]])) for slew, found in zip(grid.clock_slews, delays)}
             clock_power.setdefault(state, {})[edge] = tables.assemble(points, grid.clock_slews, name=f"{cell.name} clock {edge} power {state}")
 
-    # search setup, hold and pulse widths
-    light = {slew: max(np.interp(slew, grid.clock_slews, figures[kind].values[:, 0]) for kind in ("cell_rise", "cell_fall"))
+    # search setup, hold and pulse widths at the Liberty's max_capacitance, in brackets set by the delay at the
+    # lightest load, and retry each result at the lightest load
+    loads = (grid.loads[0], max_capacitance(cell, grid))
+    reach = {slew: max(np.interp(slew, grid.clock_slews, figures[kind].values[:, 0]) for kind in ("cell_rise", "cell_fall"))
              for slew in grid.constraint_clock_slews}
-    first = races_for(cell, grid, light)
-    found = work.constraints(list(first), first, pace, pool)
+    found = work.constraints(races_for(cell, grid, reach, loads[-1]), loads, pace, pool)
 
     # race the rest in the side states that were worst at the probe point
-    later = races_for(cell, grid, light, found)
+    later = races_for(cell, grid, reach, loads[-1], found)
     if later:
-        found |= work.constraints(list(later), later, pace, pool)
+        found |= work.constraints(later, loads, pace, pool)
 
     # keep the worst stored level, sense and side state for each entry
     constraints = {}
@@ -148,8 +149,8 @@ def measured(cell, corner, netlist, folder, simulator, grid, work, pace, states,
     }
 
 
-def races_for(cell, grid, light, found=None):
-    """{race: bracket} for each race to search, from the delay at the lightest load at each constraint clock slew.
+def races_for(cell, grid, reach, load, found=None):
+    """{race: bracket} for each race to search at load, from reach, the delay at each constraint clock slew.
 
     A data pin races from either stored level; a select pin also in both of its senses, with the data inputs
     swapped, so that its limits serve for storing either level. Where several levels of the other inputs allow a
@@ -179,13 +180,13 @@ def races_for(cell, grid, light, found=None):
             for prior in (0, 1):
                 for sense in cell.senses(pin, prior):
                     staged(data_sides(cell, pin, prior, sense), every, middle,
-                           lambda side, point: data_races(cell, light, pin, edge, prior, sense, side, point),
-                           lambda side: Race(switching(cell, pin, edge, prior, side), pin, edge, *middle, prior, sense, side))
+                           lambda side, point: data_races(reach, load, pin, edge, prior, sense, side, point),
+                           lambda side: Race(switching(cell, pin, edge, prior, side), pin, edge, *middle, prior, sense, side, load))
     for kind in ("high", "low"):
         for prior in (0, 1):
             staged(pulse_sides(cell, prior), clock_slews, clock_slews[0],
-                   lambda side, clock_slew: pulse_races(cell, light, kind, clock_slew, prior, side),
-                   lambda side: next(iter(pulse_races(cell, light, kind, clock_slews[0], prior, side))))
+                   lambda side, clock_slew: pulse_races(cell, reach, load, kind, clock_slew, prior, side),
+                   lambda side: next(iter(pulse_races(cell, reach, load, kind, clock_slews[0], prior, side))))
     return races
 
 
@@ -200,10 +201,19 @@ def switching(cell, pin, edge, prior, side):
     return "setup" if cell.state(dict(side) | {pin: edge}, prior) != prior else "hold"
 
 
-def data_races(cell, light, pin, edge, prior, sense, side, point):
+def data_races(reach, load, pin, edge, prior, sense, side, point):
     clock_slew, data_slew = point
-    reach = light[clock_slew] + ramp(data_slew) / 2
-    return {Race(kind, pin, edge, clock_slew, data_slew, prior, sense, side): (-reach, reach) for kind in ("setup", "hold")}
+    races = [Race(kind, pin, edge, clock_slew, data_slew, prior, sense, side, load) for kind in ("setup", "hold")]
+    return {race: bracket(race, reach) for race in races}
+
+
+def bracket(race, reach):
+    """(failing, passing) ends of a race's search: data moved by the delay and half its ramp either way, or a pulse
+    from 2 ps to the delay and its clock ramp."""
+    if race.kind in ("setup", "hold"):
+        width = reach[race.clock_slew] + ramp(race.data_slew) / 2
+        return -width, width
+    return 2e-12, reach[race.clock_slew] + ramp(race.clock_slew)
 
 
 def pulse_sides(cell, prior):
@@ -212,9 +222,9 @@ def pulse_sides(cell, prior):
     return [()] if len(found) < 2 else [tuple(vector.items()) for vector in found]
 
 
-def pulse_races(cell, light, kind, clock_slew, prior, side):
-    race = Race(kind, cell.clock, 1 if kind == "high" else 0, clock_slew, QUICK, prior, side=side)
-    return {race: (2e-12, light[clock_slew] + ramp(clock_slew))}
+def pulse_races(cell, reach, load, kind, clock_slew, prior, side):
+    race = Race(kind, cell.clock, 1 if kind == "high" else 0, clock_slew, QUICK, prior, side=side, load=load)
+    return {race: bracket(race, reach)}
 
 
 # Minimum period of a divider

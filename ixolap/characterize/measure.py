@@ -1,13 +1,13 @@
 # Measurements of one cell at one corner
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from . import search
-from .benches import GLITCH, MAXSTEP, QUICK, SETTLED, WRONG, Bench, Drive, Dut, Record, ramp, records
-from .ngspice import COARSE, FINE, GMINS
+from .benches import GLITCH, MAXSTEP, QUICK, SETTLED, Bench, Drive, Dut, Record, ramp, records
+from .ngspice import FINE, GMINS
 from .waveform import MeasurementError
 
 EDGE_NAMES = {1: "rise", 0: "fall"}
@@ -18,6 +18,15 @@ LANE = 24
 TOGGLES = 3
 WATCH = 2e-9
 WATCH_STEP = 100e-12
+# A raced clock edge is followed by a high phase of RACE_HIGH, as in a 500 MHz clock. A TSPC cell's last dynamic
+# node floats once the clock falls, so a shorter phase can leave it where a marginal capture put it.
+RACE_HIGH = 1e-9
+# Races integrate by the trapezoidal rule at trtol=1. Near a pass-or-fail edge of ixo_tspcdff_1 this left Q's end
+# level within 0.02 of VDD of a run at method=gear trtol=0.1 at typ and slow, where gear at trtol=7 left it up
+# to 0.3 of VDD high, and on ixo_ovdffmux2_1 a trial took less processor time than with gear at trtol=1.
+RACE_OPTIONS = "method=trap trtol=1"
+# A result that fails at another load is moved out by the search's last step up to CONFIRM times
+CONFIRM = 4
 # Share of the supply within which a node counts as at its rail
 BAND = 0.1
 # A stopped clock's free run, and how closely its end and the operating point must agree (share of the supply
@@ -57,11 +66,13 @@ class Race:
     prior: int
     sense: int = 1
     side: tuple = ()
+    load: float = 0.0
 
     @property
     def label(self):
         return (f"{self.kind} {self.pin}{'' if self.sense else ' inverted'} {EDGE_NAMES[self.edge]}, clock {self.clock_slew * 1e12:.4g} ps, "
-                f"data {self.data_slew * 1e12:.4g} ps, storing {self.prior}" + "".join(f", {pin}={level}" for pin, level in self.side))
+                f"data {self.data_slew * 1e12:.4g} ps, storing {self.prior}" + "".join(f", {pin}={level}" for pin, level in self.side)
+                + f", {self.load * 1e15:g} fF")
 
 
 def when(cell, levels):
@@ -452,31 +463,38 @@ class Characteriser:
     # Setup, hold and pulse width
 
     def race_dut(self, race, offset, start_race):
-        """An instance that starts holding race.prior and meets the race: its levels at time zero, first and last edge and the level it must end at."""
+        """An instance that starts holding race.prior and meets the race.
+
+        Gives its levels at time zero, the instance, its first and last edge, the capturing clock edge and the
+        level that it must end at.
+        """
+        if not race.load > 0:
+            raise MeasurementError(f"{race.label}: a race needs a load on {self.output}")
+        target = race_target(self.cell, race)
         if race.kind in ("setup", "hold"):
-            side = dict(race.side) | {race.pin: 0} if race.side else self.cell.sensitising(race.pin, race.prior, race.sense)
-            value = lambda level: self.cell.state(side | {race.pin: level}, race.prior)
-            if value(1) != race.sense or value(0) == value(1):
-                raise MeasurementError(f"{race.label}: {race.pin} does not set the next state in these input levels")
+            side = race_side(self.cell, race)
             before = 1 - race.edge
             levels = {self.cell.clock: 0} | side | {race.pin: before, self.output: race.prior}
-            drives = self.drives(side | {race.pin: before}, self.clocked([(start_race, 1)], race.clock_slew))
             moved = start_race - offset if race.kind == "setup" else start_race + offset
+            fall = max(start_race + RACE_HIGH, moved + (ramp(race.data_slew) + ramp(race.clock_slew)) / 2 + MARGIN)
+            drives = self.drives(side | {race.pin: before}, self.clocked([(start_race, 1), (fall, 0)], race.clock_slew))
             drives[race.pin].to(race.edge, moved, race.data_slew)
-            target = value(race.edge) if race.kind == "setup" else value(before)
             first = min(start_race - ramp(race.clock_slew) / 2, moved - ramp(race.data_slew) / 2)
-            last = max(start_race + ramp(race.clock_slew) / 2, moved + ramp(race.data_slew) / 2)
+            capture, last = start_race, fall + ramp(race.clock_slew) / 2
         else:
-            target = 1 - race.prior
             vector = dict(race.side) if race.side else self.cell.capture(race.prior, target)
             if self.cell.state(vector, race.prior) != target:
                 raise MeasurementError(f"{race.label}: these input levels do not store {target}")
             level = 0 if race.kind == "high" else 1
             levels = {self.cell.clock: level} | vector | {self.output: race.prior}
-            drives = self.drives(vector, Drive(level).pulse(start_race, offset, race.clock_slew))
+            clock = Drive(level).pulse(start_race, offset, race.clock_slew)
+            capture = start_race if race.kind == "high" else start_race + offset
+            if race.kind == "low":
+                clock.to(0, capture + RACE_HIGH, race.clock_slew)
+            drives = self.drives(vector, clock)
             first = start_race - ramp(race.clock_slew) / 2
-            last = start_race + offset + ramp(race.clock_slew) / 2
-        return levels, Dut(SLOT, drives, self.light), first, last, target
+            last = clock.edges[-1][0] + ramp(race.clock_slew) / 2
+        return levels, Dut(SLOT, drives, race.load), first, last, capture, target
 
     def race_start(self, race, offset):
         lead = ramp(race.clock_slew) / 2
@@ -490,56 +508,116 @@ class Characteriser:
         """A pass flag for each (race, offset); trials that move the data at the same time share one run.
 
         Each run watches the output for WATCH after the last edge. A marginal capture in a dynamic cell can leave
-        a node half discharged, and the output then flips a nanosecond after it looked settled.
+        a node half discharged, and the output then flips a nanosecond after it looked settled. The output is
+        judged from the time that a clean capture takes to settle at the heaviest load on.
         """
         members = {}
         for k, trial in enumerate(trials):
             members.setdefault(physical(*trial), []).append(k)
-        self.report(f"    {self.corner.name} {self.cell.name} races, step {step} of {1 + search.STEPS}: "
-                    f"{len(trials)} trials in {len(members)} transients")
+        self.report(f"    {self.corner.name} {self.cell.name} races, {step}: {len(trials)} trials in {len(members)} transients")
         plans, runs = [], []
         for shared in members.values():
             start_race = max(self.race_start(*trials[k]) for k in shared)
             for k in shared:
-                levels, dut, first, last, target = self.race_dut(*trials[k], start_race)
-                plans.append((k, trials[k][0], first, target))
-            runs.append(Trial(levels, dut, last + max(pace.light + 50e-12, WATCH), WATCH_STEP, COARSE, currents=False))
+                levels, dut, first, last, capture, target = self.race_dut(*trials[k], start_race)
+                plans.append((k, trials[k][0], first, capture + pace.heavy + 50e-12, target))
+            runs.append(Trial(levels, dut, last + max(pace.heavy + 50e-12, WATCH), WATCH_STEP, RACE_OPTIONS, currents=False))
         found = pool.run(runs)
 
         # judge each trial of each run
         flags, at = {}, 0
         for shared, record in zip(members.values(), found):
             for k in shared:
-                _, race, first, target = plans[at]
+                _, race, first, settled, target = plans[at]
                 at += 1
                 record.settled(self.output, race.prior, first - MARGIN, f"the race ({race.label})")
-                flags[k] = works(record.time, record.volts(self.output), first, race.prior, target, self.vdd)
+                flags[k] = works(record.time, record.volts(self.output), first, settled, race.prior, target, self.vdd)
         return [flags[k] for k in range(len(trials))]
 
-    def constraints(self, races, brackets, pace, pool):
-        searches = {search.Search(race.label, *brackets[race]): race for race in races}
+    def constraints(self, brackets, loads, pace, pool, again=True):
+        """{race: limit} of each race of brackets, {race: (failing, passing)}, searched at the race's own load and
+        retried at every other load of loads.
+
+        A limit that still fails at another load CONFIRM steps past the search's result is searched again at that
+        load, once, and the new result retried in turn.
+        """
+        searches = {search.Search(race.label, *bracket): race for race, bracket in brackets.items()}
         step = [0]
 
         def evaluate(asked):
             step[0] += 1
-            return self.race_runs([(searches[owner], offset) for owner, offset in asked], pace, pool, step[0])
+            return self.race_runs([(searches[owner], offset) for owner, offset in asked], pace, pool, f"step {step[0]} of {1 + search.STEPS}")
 
         values = search.run(list(searches), evaluate)
-        return dict(zip(searches.values(), values))
+        values, failed = self.retried({race: (value, owner.passing - owner.failing) for (owner, race), value in zip(searches.items(), values)},
+                                      loads, pace, pool)
+        if failed and not again:
+            race, load = next(iter(failed.items()))
+            raise MeasurementError(f"{len(failed)} limits searched at a second load still fail at another {CONFIRM} steps past the "
+                                   f"search's result, such as {race.label} at {values[race] * 1e12:.2f} ps with {load * 1e15:g} fF")
+        if failed:
+            moved = {replace(race, load=load): brackets[race] for race, load in failed.items()}
+            for race in moved:
+                self.report(f"    {self.corner.name} {self.cell.name}: searched again, {race.label}")
+            found = self.constraints(moved, loads, pace, pool, again=False)
+            values |= {race: found[replace(race, load=load)] for race, load in failed.items()}
+        return values
+
+    def retried(self, found, loads, pace, pool):
+        """Each search result, {race: (limit, last step toward the passing end)}, retried at every other load and
+        moved out by its step until it passes there: {race: limit}, and {race: a load where it still fails}."""
+        values = {race: value for race, (value, _) in found.items()}
+        pending = {race: [load for load in loads if load != race.load] for race in found}
+        for round in range(CONFIRM + 1):
+            trials = [(race, replace(race, load=load)) for race, others in pending.items() for load in others]
+            flags = self.race_runs([(trial, values[race]) for race, trial in trials], pace, pool, f"retry {round + 1}") if trials else []
+            failed = {}
+            for (race, trial), flag in zip(trials, flags):
+                if not flag:
+                    failed.setdefault(race, []).append(trial.load)
+            self.report(f"    {self.corner.name} {self.cell.name}: {len(pending) - len(failed)} of {len(pending)} limits hold at every load")
+            if not failed or round == CONFIRM:
+                return values, {race: others[0] for race, others in failed.items()}
+            for race, others in failed.items():
+                values[race] += found[race][1]
+                self.report(f"    {self.corner.name} {self.cell.name}: moved to {values[race] * 1e12:.2f} ps after failing at "
+                            f"{others[0] * 1e15:g} fF, {race.label}")
+            pending = failed
 
 
 def physical(race, offset):
     """What is simulated: a setup trial at x and a hold trial at -x move the data at the same time."""
     if race.kind in ("setup", "hold"):
         moved = -offset if race.kind == "setup" else offset
-        return ("data", race.pin, race.sense, race.side, race.edge, race.clock_slew, race.data_slew, race.prior, round(moved * 1e15))
-    return (race.kind, race.pin, race.clock_slew, race.prior, race.side, round(offset * 1e15))
+        return ("data", race.pin, race.sense, race.side, race.edge, race.clock_slew, race.data_slew, race.prior, race.load, round(moved * 1e15))
+    return (race.kind, race.pin, race.clock_slew, race.prior, race.side, race.load, round(offset * 1e15))
 
 
-def works(time, volts, first, prior, target, vdd):
-    """Judge a race as a retest would: the right level at the end, and no glitch past half the swing on a level that stands."""
+def race_side(cell, race):
+    """The levels of the inputs other than a data race's pin, with the pin low."""
+    return dict(race.side) | {race.pin: 0} if race.side else cell.sensitising(race.pin, race.prior, race.sense)
+
+
+def race_target(cell, race):
+    """The level that the output must end at after a race: a pulse stores the other level, and a data race the
+    level set before its edge (hold) or after it (setup)."""
+    if race.kind not in ("setup", "hold"):
+        return 1 - race.prior
+    side = race_side(cell, race)
+    value = lambda level: cell.state(side | {race.pin: level}, race.prior)
+    if value(1) != race.sense or value(0) == value(1):
+        raise MeasurementError(f"{race.label}: {race.pin} does not set the next state in these input levels")
+    return value(race.edge if race.kind == "setup" else 1 - race.edge)
+
+
+def works(time, volts, first, settled, prior, target, vdd):
+    """Judge a race: the output within BAND of the rail it is due at from settled to the end, and no glitch past
+    half the swing on a level that stands."""
     away = np.abs(volts[time >= first] - target * vdd) / vdd
-    return bool(away[-1] < WRONG and (prior != target or away.max() < GLITCH))
+    late = np.abs(volts[time >= settled] - target * vdd) / vdd
+    if not late.size:
+        raise MeasurementError(f"the run ends at {time[-1] * 1e12:.1f} ps, before the output is judged from {settled * 1e12:.1f} ps")
+    return bool(late.max() < BAND and (prior != target or away.max() < GLITCH))
 
 
 @dataclass

@@ -16,9 +16,10 @@ from . import corners
 TSTEP = 1e-12
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-13"
 
-# Edge timing takes a tight truncation error; a pass or fail verdict does not.
-FINE = "trtol=1"
-COARSE = "trtol=7"
+# Edge timing takes a tight truncation error. A session switches integration methods between its trials, so each
+# names its own.
+FINE = "method=gear trtol=1"
+COARSE = "method=gear trtol=7"
 GMINS = (None, 1e-15)
 
 # An operating point that meets a singular matrix and then finishes by gmin or source stepping has recovered,

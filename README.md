@@ -55,9 +55,9 @@ taken over the same range of slews as the ixolap tables (18.6 to 300 ps on D, 18
 | area | 41.73 um2 (23 sites) | 18.14 um2 (10 sites) | 48.99 um2 (27 sites) |
 | devices | 30 | 11 | 32 |
 | CLK to Q, rising / falling | 317 / 351 ps | 140 / 168 ps | 227 / 218 ps |
-| setup of D, worst table entry | -107 ps | 131 ps | 214 ps |
-| hold of D, worst table entry | 264 ps | 54 ps | -9 ps |
-| minimum CLK pulse, high / low | 178 / 182 ps | 153 / 156 ps | |
+| setup of D, worst table entry | -115 ps | 131 ps | 214 ps |
+| hold of D, worst table entry | 264 ps | 61 ps | -9 ps |
+| minimum CLK pulse, high / low | 178 / 182 ps | 174 / 165 ps | |
 | CLK / D capacitance | 2.67 / 1.16 fF | 3.37 / 1.64 fF | 2.77 / 1.42 fF |
 | leakage with the clock stopped, mean over states | 306 pW | 299 nW | 511 pW |
 | longest clock phase | any (pseudostatic) | 93 ns at ff, 1.32 V, 125 C (dynamic) | any |
@@ -144,7 +144,7 @@ for the same edge of D.
 | setup, data / select | -159 / -108 ps (worst entries -68 / -17 ps) | 107 / 102 ps on D, rising / falling |
 | D to Q through the data inputs, rising / falling | 209 / 206 ps | 476 / 486 ps |
 | D to Q through the select | 260 ps | 166 ps mux delay, about 510 ps in all |
-| hold, data / select | 216 / 204 ps (worst entries 300 / 291 ps) | -55 / -26 ps on D, rising / falling |
+| hold, data / select | 223 / 204 ps (worst entries 310 / 291 ps) | -55 / -26 ps on D, rising / falling |
 | CLK capacitance | 2.00 fF | 2.77 fF |
 | D0 / D1 / S capacitance | 1.30 / 1.49 / 3.74 fF | 2.78 / 2.88 / 5.05 fF |
 | leakage, mean over states | 359 pW | 246 + 511 = 757 pW |
@@ -295,6 +295,46 @@ node leaks up and lets the precharged node drain; in ixo_div2_1 a 1 stored with 
 A hand-written deck with the clock stopped for 2 us (`tests/test_hold.py`) loses the same 1 after 70.2 ns on the
 schematic at ff, 1.32 V, 125 C, where the search gives 69.2 ns.
 
+### Setup, hold and pulse widths with Q loaded
+
+A Liberty constraint has no load index, so STA applies it at every load up to the output's max_capacitance.
+The characteriser searches each setup, hold and minimum pulse width with Q at the Liberty's max_capacitance
+(75 fF, and 15 fF on ixo_div2_1) and then retries the result with 1 fF, the lightest load of the tables. Where
+the retry fails, the result moves out by the search's last step, up to four times, and after that the search
+runs again at 1 fF. A trial starts from the node voltages that a capture left, and the raced clock edge is
+followed by a high phase of 1 ns, as in a 500 MHz clock. Q must lie within 10% of VDD of the level it is due
+at from the time a clean capture settles at 75 fF until 2 ns after the clock falls, and a Q that keeps its level
+must not cross mid-supply on the way. The races integrate by the trapezoidal rule at trtol=1. In a probe on the
+extracted ixo_tspcdff_1 at typ near its setup edge, gear integration at trtol=7 left Q up to 0.3 of VDD higher
+than a run at trtol=0.1, and the trapezoidal rule at trtol=1 within 0.01.
+
+The high phase matters in ixo_tspcdff_1. Once the clock falls, `z` floats wherever a marginal capture left it,
+and a heavily loaded Q that is still moving pulls it back through the output inverter. In a probe on the
+extracted cell at typ (100 ps on D, 79.3 ps on CLK, 75 fF on Q, D moved in 1 ps steps, Q read 2.4 ns after the
+edge), Q ended above 0.9 of VDD once D rose 2 ps before the clock edge when the clock fell 1 ns after it, and
+5 ps before when it fell after 0.3 ns. A block that clocks ixo_tspcdff_1 with high phases under 1 ns and a
+heavy load on Q needs a few picoseconds more setup margin than the Liberty gives.
+
+The constraint bench (`ixolap/benches/constraints.py`, bench constraints_tspcdff1 under `signoff run`) retries
+every setup, hold and pulse-width entry of ixo_tspcdff_1's Liberty on the extracted netlist, from both stored
+levels, with 1 fF and with 75 fF on Q, each moved by the arc tolerance (5% or 2 ps, whichever is more) to the
+safe side. A real clock edge stores the earlier level 2 ns before the raced one, every high phase lasts 1 ns, and
+Q is read 2.4 ns after the raced edge, or for a pulse just before the edge that would follow 2 ns later. Its
+rows (tspcdff1_setup_loaded, tspcdff1_hold_loaded, tspcdff1_pulse_loaded) ask Q to end at least 0.9 of the way
+to its rail in every case. The figures come from the clean-clone `.ci/run` named under Run time
+(`build/signoff/ixolap/spec/values.csv`):
+
+| corner | setup | hold | pulse width | cases that fail |
+|---|---|---|---|---|
+| typ (tt, 1.20 V, 25 C) | 1.000 | 1.000 | 0.999 | 0 of 168 |
+| slow (ss, 1.08 V, 125 C) | 0.999 | 1.000 | 0.987 | 0 of 168 |
+| fast (ff, 1.32 V, -40 C) | 1.000 | 1.000 | 0.998 | 0 of 168 |
+
+The closest case at every corner is the high pulse with the 18.6 ps clock, storing 0 with 75 fF on Q. On the
+Liberty of the revision before, the same bench failed 17 of 168 cases at typ, with Q ending 0.32 of the way up
+after a setup of D rising (300 ps on D, 79.3 ps on CLK, 75 fF). A hand-written deck of one setup trial on the
+schematic at typ (`tests/test_constraints.py`) ends Q within 0.03 of VDD of the bench.
+
 ## Routed block
 
 `make block` places and routes `ixo_slice`, a divider slice of the four cells, with OpenROAD-flow-scripts on
@@ -311,7 +351,7 @@ with 43% of its core in cells, and at slow / fast (the run named in the page "Ro
 | figure | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) |
 |---|---|---|
 | worst setup slack | 1038 ps | 1366 ps |
-| worst hold slack | 152 ps | 67 ps |
+| worst hold slack | 154 ps | 67 ps |
 | largest CLK slew at an ixolap pin | 61.8 ps | 50.2 ps |
 | clock skew between overlap cells | 14.5 ps | 7.6 ps |
 | the same with common path pessimism removed | 5.3 ps | 2.6 ps |
@@ -357,7 +397,7 @@ five cells need a cheaper search before they fit.
 
 | folder | contents |
 |---|---|
-| `ixolap/benches/` | the specification benches that `signoff run` calls (toggle rate, coupling, dynamic hold) and the TSPC corner sweep |
+| `ixolap/benches/` | the specification benches that `signoff run` calls (toggle rate, coupling, dynamic hold, constraints with Q loaded) and the TSPC corner sweep |
 | `ixolap/block/` | the routed block's one-corner timing check (`check.py`) and its clock-tree simulation (`clocktree.py`) |
 | `ixolap/characterize/` | the characteriser's ngspice benches and the Liberty and Verilog writers |
 | `ixolap/layout/` | device generation and cell assembly |
