@@ -111,15 +111,15 @@ The 16 ps limit stays on the skew without removal.
 Results
 -------
 
-The figures below come from ``make block`` with the kit's own Liberty, run on two cores at commit 99dcf57
-(``build/block/figures.rst``, copied here by ``make views``). The flow is deterministic. With the platform's
-Liberty, in the runs named in the README, section "Run time", it routed the same netlist, and the skew read
-3.9 ps at slow and 1.9 ps at fast, because that revision gives each pin one capacitance.
+The figures below come from ``make block`` with the kit's own Liberty in the two-core clean-clone ``.ci/run`` of
+commit 9a5f7f6 named in the README, section "Run time" (``build/block/figures.rst``, copied here by ``make
+views``). The flow is deterministic. With the platform's Liberty, before commit 99dcf57, it routed the same
+netlist, and the skew read 3.9 ps at slow and 1.9 ps at fast, because that revision gives each pin one
+capacitance.
 
 .. include:: block_figures.rst
 
-The divider figures and the skew with pessimism removed come from ``make block`` in the clean-clone ``.ci/run``
-of commit 23483f2 named in the README. With common path pessimism removed, the overlap skew is 5.3 ps at slow and 2.6 ps
+The divider figures and the skew with pessimism removed come from the same run. With common path pessimism removed, the overlap skew is 5.3 ps at slow and 2.6 ps
 at fast, against 14.5 and 7.6 ps without, and ``report_clock_skew`` gives the same 5.3 and 2.6 ps for
 ``u_word1`` into ``u_word2``, with 9.2 and 5.0 ps of CRPR. ``u_div0`` runs on ``clk`` (500 ps) and ``u_div1``
 on ``clk2`` (1000 ps), against a ``min_period`` of 469 ps at both corners, which is the shortest period of a

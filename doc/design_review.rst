@@ -565,13 +565,15 @@ Findings of the first review
      - the first plan needed about 38 core-hours
      - 3 by 3 constraint tables, six-step searches, several instances a transient, one thread a run
      - Every CI step prints its simulation count and its processor time. With the four central cells, the
-       routed block, the coupling and hold benches, the toggle grid, the divider's minimum period and the
-       standby check, ``.ci/run`` on a clean clone of commit 23483f2 took 3768 processor-seconds (62.8 minutes)
-       and 2054 s of wall time held to two cores with taskset, on a machine that ran the unchanged proof in 826
-       processor-seconds. The overlap proof costs 13.8 minutes, characterisation 27.9, the block 2.2,
-       ``signoff run`` 17.6 (10.4 of them the specification benches, over their 10-minute line) and pytest 0.9.
-       The proof's direct runs were over their 6-minute line on the slower machine, and characterisation will
-       pass its line before all nine cells are in (row ``review:R9``).
+       routed block, the specification benches, the divider's minimum period, the standby check and the
+       constraints searched with Q loaded, ``.ci/run`` on a clean clone of commit 9a5f7f6 took 2261
+       processor-seconds (37.7 minutes) and 1233 s of wall time held to two cores with taskset, on a machine
+       that ran the unchanged proof in 332 processor-seconds, 2.7 times as fast as the slowest one met. The
+       overlap proof costs 5.5 minutes there, characterisation 21.0, the block 1.0, ``signoff run`` 9.4 (6.2 of
+       them the specification benches) and pytest 0.5. Scaled to the slowest machine, characterisation (about
+       56 minutes) and the specification benches (about 17) are over their lines, the proof's direct runs were
+       over their 6-minute line on the slower machine, and the whole run takes about 55 minutes of wall time
+       (row ``review:R9``).
    * - R10
      - medium
      - an overlap divide-by-2 misses div2_fmax

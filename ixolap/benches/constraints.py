@@ -39,8 +39,8 @@ DATA_AFTER_FALL = 300e-12
 DATA_AFTER_RISE = 600e-12
 PULSE_DATA_SLEW = 50e-12
 
-# The truncation error is held ten times tighter than ngspice's trtol=1. Near the pass-or-fail edge Q's end level
-# then lies within 0.01 of VDD of a run with 0.5 ps steps, where trtol=7 put it up to 0.3 of VDD high.
+# Near the pass-or-fail edge of ixo_tspcdff_1, trtol=0.1 left Q's end level within 0.01 of VDD of a run with 0.5 ps
+# steps, where ngspice's default trtol=7 left it up to 0.3 of VDD high.
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-13 trtol=0.1"
 MAXSTEP = 20e-12
 
@@ -319,8 +319,8 @@ def run(key, folder, header, netlist, vdd, lib, say=print):
         f"on {flop.output}, each moved by {TOLERANCE_SHARE:.0%} or {TOLERANCE * 1e12:g} ps to the safe side, in {len(chosen)} transients")
     results, seconds = [], 0.0
     for k, group in enumerate(chosen):
-        found, used = simulate(Path(folder) / f"group{k}", flop, header, netlist, vdd, group)
-        results += found
+        judged, used = simulate(Path(folder) / f"group{k}", flop, header, netlist, vdd, group)
+        results += judged
         seconds += used
     for result in results:
         if not result.passed:

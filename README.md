@@ -83,9 +83,9 @@ and the Liberty gives it the power of the state that the cell ends in. The kit f
 The characteriser starts from the node voltages that a capture left, runs a transient of 1 s with the clock and
 inputs held and every node free, and solves the operating point from where the transient ended. The state counts
 as settled only when the two agree (every node within 0.5% of VDD, the supply current within 1%). The figures
-below come from the clean-clone `.ci/run` of commit 23483f2 named under Run time (`build/lib`), and the loss times
-from `python3 -m ixolap.characterize.standby --corner CORNER` on a build of the same sources, which clocks each
-state in with real edges and holds it for 1 s.
+below come from the clean-clone `.ci/run` of commit 9a5f7f6 named under Run time (`build/lib`), and the loss times
+from `python3 -m ixolap.characterize.standby --corner CORNER` on a build of commit 23483f2, which clocks each
+state in with real edges and holds it for 1 s. The run of 9a5f7f6 gave the same loss times at typ.
 
 | ixo_tspcdff_1 state | typ | slow | fast | lost after, typ / slow / fast |
 |---|---|---|---|---|
@@ -321,7 +321,7 @@ levels, with 1 fF and with 75 fF on Q, each moved by the arc tolerance (5% or 2 
 safe side. A real clock edge stores the earlier level 2 ns before the raced one, every high phase lasts 1 ns, and
 Q is read 2.4 ns after the raced edge, or for a pulse just before the edge that would follow 2 ns later. Its
 rows (tspcdff1_setup_loaded, tspcdff1_hold_loaded, tspcdff1_pulse_loaded) ask Q to end at least 0.9 of the way
-to its rail in every case. The figures come from the clean-clone `.ci/run` named under Run time
+to its rail in every case. The figures come from the two-core clean-clone `.ci/run` named under Run time
 (`build/signoff/ixolap/spec/values.csv`):
 
 | corner | setup | hold | pulse width | cases that fail |
@@ -330,10 +330,9 @@ to its rail in every case. The figures come from the clean-clone `.ci/run` named
 | slow (ss, 1.08 V, 125 C) | 0.999 | 1.000 | 0.987 | 0 of 168 |
 | fast (ff, 1.32 V, -40 C) | 1.000 | 1.000 | 0.998 | 0 of 168 |
 
-The closest case at every corner is the high pulse with the 18.6 ps clock, storing 0 with 75 fF on Q. On the
-Liberty of the revision before, the same bench failed 17 of 168 cases at typ, with Q ending 0.32 of the way up
-after a setup of D rising (300 ps on D, 79.3 ps on CLK, 75 fF). A hand-written deck of one setup trial on the
-schematic at typ (`tests/test_constraints.py`) ends Q within 0.03 of VDD of the bench.
+The closest case at every corner is the high pulse with the 18.6 ps clock, storing 0 with 75 fF on Q. A
+hand-written deck of one setup trial on the schematic at typ (`tests/test_constraints.py`) ends Q within 0.03 of
+VDD of the bench.
 
 ## Routed block
 
@@ -362,36 +361,39 @@ The page "Routed block" in `doc/` gives the flow's settings, the cells by kind a
 ## Run time
 
 Every step of `make test` prints its processor time (user and system time of the step and its children). The
-figures below come from `.ci/run` on two clean clones of commit 23483f2 with an empty HOME, run side by side,
+figures below come from `.ci/run` on two clean clones of commit 9a5f7f6 with an empty HOME, run side by side,
 one held to six cores with `taskset -c 2-7` and one to two cores with `taskset -c 0,1`. The budget is the
 architecture's share of 110 processor-minutes for the finished library of nine cells.
 
 | step | processor time, 6 cores | processor time, 2 cores | budget for nine cells |
 |---|---|---|---|
-| set-up, layout, LEF, extraction | 30 s | 27 s | 3 min |
-| overlap proof, two cells with their 14 pairs | 816 s | 826 s | 12 min for the sweep of terms, 6 min for its direct runs |
-| characterisation, four cells at three corners, with the divider's minimum period and the standby check | 1777 s | 1672 s | 36 min |
-| block: flow, one-corner timing and clock-tree simulation | 151 s | 132 s | 8 min |
-| `signoff run` | 1091 s | 1058 s | 10 min for the specification benches, 15 min for the rest |
-| pytest | 62 s | 53 s | 2 min |
-| whole `make test` | 3926 s (65.4 min), 1137 s wall | 3768 s (62.8 min), 2054 s wall | 110 min |
+| set-up, layout, LEF, extraction | 13 s | 12 s | 3 min |
+| overlap proof, two cells with their 14 pairs | 347 s | 332 s | 12 min for the sweep of terms, 6 min for its direct runs |
+| characterisation, four cells at three corners, with the divider's minimum period and the standby check | 1340 s | 1261 s | 36 min |
+| block: flow, one-corner timing and clock-tree simulation | 68 s | 61 s | 8 min |
+| `signoff run` | 565 s | 564 s | 10 min for the specification benches, 15 min for the rest |
+| pytest | 31 s | 31 s | 2 min |
+| whole `make test` | 2363 s (39.4 min), 649 s wall | 2261 s (37.7 min), 1233 s wall | 110 min |
 
-This machine is slower than the one of commit 2d5ab82: the unchanged overlap proof took 826 processor-seconds on
-two cores against 700 s there, and 888 s on the slowest one met so far. Each line is judged against the slowest.
+This machine is faster than the ones met before: the overlap proof took 332 processor-seconds on two cores, where
+the same proof took 888 s on the slowest machine met so far. Each line is judged against the slowest, so the
+figures above count about 2.7 times over. On that machine the characterisation step would take about 56 minutes,
+over its 36-minute line, and `.ci/run` about 55 minutes of wall time on two cores, close to the 60 minutes that
+CI allows.
 
-On two cores the specification benches under `signoff run` took 621 processor-seconds of ngspice and Python, as
-their logs give them: the toggle benches 455 s in 102 transients (ixo_div2_1 181 s and the kit divider 274 s; a
-bisection transient costs 0.7 and 2.9 s, a grid transient with every start 5 and 8 s), the coupling benches
-63 s in 15 transients and the hold benches 103 s in 144. That is 10.4 minutes, over their 10-minute line before
-the clock-input buffer bench and the benches of five more cells are in. The toggle grid is most of it, and the
-kit divider already runs from its slave latch alone.
+On two cores the specification benches under `signoff run` took 375 processor-seconds of ngspice and Python, as
+their logs give them: the toggle benches 187 s (ixo_div2_1 76 s and the kit divider 111 s), the constraint bench
+104 s in 126 ngspice processes, the hold benches 56 s and the coupling benches 29 s. Scaled to the slowest
+machine that is about 17 minutes, over their 10-minute line before the clock-input buffer bench and the benches
+of five more cells are in.
 
 Characterisation runs one ngspice process for each start state of a cell and feeds it every transient of that
-state, so a trial costs no ngspice start. On two cores a corner took 82 ngspice processes for about 2800
-analyses and 8 to 9 processor-minutes, ixo_ovdffmux2_1 387 s of it at typ, ixo_ovdff_1 108 s, ixo_tspcdff_1
-34 s and ixo_div2_1 15 s. The divider's minimum period took 24 transients and 78 s over the three corners, and
-the standby check at typ 11 s. With four cells, characterisation has used 28 of its 36 minutes, so the remaining
-five cells need a cheaper search before they fit.
+state, so a trial costs no ngspice start. On two cores a corner took 82 ngspice processes for about 3400
+analyses and 6.5 to 7 processor-minutes, ixo_ovdffmux2_1 284 s of it at typ, ixo_ovdff_1 76 s, ixo_tspcdff_1
+22 s and ixo_div2_1 10 s. Most of it is the constraint search, in which every trial carries a clock fall and
+integrates by the trapezoidal rule at trtol=1, and every result takes one more trial at 1 fF. The divider's
+minimum period took 24 transients and 36 s over the three corners, and the standby check at typ 5 s. With four
+cells, characterisation is over its line, so the remaining five cells need a cheaper search before they fit.
 
 ## Layout of the repository
 
