@@ -15,7 +15,8 @@ from ..characterize.benches import Drive, ramp
 from ..characterize.liberty import LibertyError
 from ..characterize.ngspice import SimulationError
 from ..characterize.waveform import MeasurementError
-from .toggle import Session, ToggleError, instance, subcircuit_ports
+from .sweep import LEVEL
+from .toggle import Session, ToggleError, closed_after, instance, subcircuit_ports
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBERTY = "lib/ixolap_{corner}.lib"
@@ -23,9 +24,6 @@ LIBERTY = "lib/ixolap_{corner}.lib"
 # Arc tolerance of the Liberty: each trial moves the data, or widens the pulse, by this much to the safe side
 TOLERANCE_SHARE = 0.05
 TOLERANCE = 2e-12
-
-# Q must end within LEVEL of VDD of the rail it is due at
-LEVEL = 0.1
 
 # Clock: a rising edge stores the earlier level, the next one, PERIOD later, is raced, and each high phase lasts
 # HIGH. A data race reads Q READ after the raced edge; a pulse race reads it just before the edge that would
@@ -240,6 +238,7 @@ class Result:
 
     @property
     def passed(self):
+        """Q ends within LEVEL of VDD of the rail it is due at."""
         return self.end >= 1 - LEVEL
 
 
@@ -302,12 +301,7 @@ def simulate(folder, flop, header, netlist, vdd, group):
     stop = max(read_time(case) for case in group) + 50e-12
     probes = [f"v(q{k})" for k in range(len(group))]
     session = Session(folder, deck(flop, header, netlist, vdd, group), "constraints.cir")
-    try:
-        waves = session.transient("constraints", {}, stop, MAXSTEP, probes)
-    except BaseException:
-        session.close(strict=False)
-        raise
-    session.close()
+    waves = closed_after(session, lambda: session.transient("constraints", {}, stop, MAXSTEP, probes))
     return judge(group, waves.time, [waves[probe] for probe in probes], vdd), session.seconds
 
 
