@@ -822,3 +822,7 @@ Faults found in the views
      - constraints searched at max_capacitance with that fall, retried at 1 fF, judged to 10% with trapezoidal
        integration
      - bench constraints_tspcdff1
+   * - README read pass-or-fail limits as pushout figures, setup plus CLK to Q as D to Q, and min_period as
+       holding at ss, 1.08 V, 25 C and -40 C
+     - README says which each is
+     - documents only

@@ -50,6 +50,12 @@ and the areas from `lef/ixolap.lef`. The kit figures are read from `sg13g2_stdce
 the delays interpolated to the same point, and from its LEF. For the kit's setup and hold, the worst entry is
 taken over the same range of slews as the ixolap tables (18.6 to 300 ps on D, 18.6 to 140 ps on CLK).
 
+The ixolap setup, hold and pulse widths are pass-or-fail edges: the latest data move, or the shortest pulse, at
+which Q still ends at the new level. Near them CLK to Q grows well past its table value, so leave margin on paths
+that end at these cells. The kit's figures lie near a 10% growth of CLK to Q (the check in section
+"ixo_ovdffmux2_1 against a kit mux and flip-flop" gives 99 / 94 ps at 10% against its Liberty's 107 / 102 ps),
+so the two are not measured alike.
+
 | figure | ixo_ovdff_1 | ixo_tspcdff_1 | sg13g2_dfrbpq_1 |
 |---|---|---|---|
 | area | 41.73 um2 (23 sites) | 18.14 um2 (10 sites) | 48.99 um2 (27 sites) |
@@ -133,8 +139,9 @@ run as the table above (`build/char/summary.json`); its setup and hold are at th
 (100 ps data slew) with the worst table entry after them. The kit figures are read from the kit's typical
 Liberty and LEF, with the delays and constraints interpolated to the same clock slew. The mux delay is taken
 into the flip-flop's D capacitance (1.42 fF) with a 79.3 ps input slew, and the flip-flop's setup and hold at
-the mux's output slew (about 30 ps). D to Q is setup plus CLK to Q, and for the kit pair also the mux delay,
-for the same edge of D.
+the mux's output slew (about 30 ps). The rows "setup plus CLK to Q" add the two for the same edge of D, and for
+the kit pair also the mux delay. No data arrival reaches that sum, because the cell's setup is a pass-or-fail
+edge (section Cells above).
 
 | figure | ixo_ovdffmux2_1 | sg13g2_mux2_1 into sg13g2_dfrbpq_1 |
 |---|---|---|
@@ -142,15 +149,16 @@ for the same edge of D.
 | devices | 36 | 44 (12 + 32) |
 | CLK to Q, rising / falling | 368 / 365 ps | 227 / 218 ps |
 | setup, data / select | -159 / -108 ps (worst entries -68 / -17 ps) | 107 / 102 ps on D, rising / falling |
-| D to Q through the data inputs, rising / falling | 209 / 206 ps | 476 / 486 ps |
-| D to Q through the select | 260 ps | 166 ps mux delay, about 510 ps in all |
+| setup plus CLK to Q through the data inputs, rising / falling | 209 / 206 ps | 476 / 486 ps |
+| setup plus CLK to Q through the select | 260 ps | 166 ps mux delay, about 510 ps in all |
 | hold, data / select | 223 / 204 ps (worst entries 310 / 291 ps) | -55 / -26 ps on D, rising / falling |
 | CLK capacitance | 2.00 fF | 2.77 fF |
 | D0 / D1 / S capacitance | 1.30 / 1.49 / 3.74 fF | 2.78 / 2.88 / 5.05 fF |
 | leakage, mean over states | 359 pW | 246 + 511 = 757 pW |
 
-The embedded mux pays for itself at typ: the cell is 24% smaller than the kit pair, reaches Q from D about
-270 ps sooner, and has less clock and input capacitance and half the leakage. It pays back in hold time. D0,
+The embedded mux pays for itself at typ: the cell is 24% smaller than the kit pair, and has less clock and
+input capacitance and half the leakage. Its setup plus CLK to Q is about 270 ps less than the kit pair's, but
+the D to Q that a path reaches is longer, because its setup is a pass-or-fail edge. It pays back in hold time. D0,
 D1 and S must hold about 0.2 ns after the clock, against a negative hold for the kit flip-flop, so a block that
 uses the cell repairs hold, as it must for ixo_ovdff_1. Its CLK to Q is 1.6 times the kit flip-flop's, so the
 cell wins only where the mux would sit on the D path. The kit's setup was also simulated as a check (ngspice,
@@ -220,7 +228,10 @@ following copy, and judges Q alone (`--slew` in ps and `--load` in fF on the com
 there, the edge is that limit, the result says that the clock bounds it, and the grid runs below it as usual.
 ixo_div2_1's Q is limited to 15 fF, because it clocks other cells and its slowest edge at slow is 122 ps there
 against 240 ps at 35 fF. At 15 fF it divides up to the clock's limit at every corner, so its min_period is 469 ps
-(2.13 GHz). At the load index's last 75 fF, Q no longer reaches 80% of VDD above 1.54 GHz at slow. The block
+(2.13 GHz). This holds at the three Liberty corners only. At ss, 1.08 V, 25 C and -40 C the divider fails to
+divide at 469 ps with 140 ps edges and 15 fF, because it is slower cold than hot at low supply. The characteriser's
+minimum-period search, run at those two temperatures on f849521's extracted netlist, gives 484 ps (2.06 GHz)
+at 25 C and 499 ps (2.00 GHz) at -40 C, so the slow Liberty (125 C) does not bound the slow side. At the load index's last 75 fF, Q no longer reaches 80% of VDD above 1.54 GHz at slow. The block
 clocks it at 2 GHz.
 
 `make chirp` checks the bisection with a second method: one transient from the bisection's start whose clock
