@@ -9,8 +9,9 @@ import numpy as np
 import pytest
 
 from ixolap.benches import constraints
-from ixolap.benches.constraints import (CELLS, HIGH, LEVEL, PERIOD, START, TOLERANCE, Case, ConstraintError, Result, cases, end_share,
-                                        judge, raced_edge, read_time, report, safe_side, sources, stored_time, tables, worst)
+from ixolap.benches.constraints import (CELLS, HIGH, LEVEL, MUX, PERIOD, SHORT, SHORT_LOAD, START, TOLERANCE, Case, ConstraintError, Flop,
+                                        Input, Result, cases, deck, end_share, judge, phases, raced_edge, read_time, report, safe_side,
+                                        sources, stored_time, tables, worst)
 from ixolap.characterize import corners
 from ixolap.characterize.benches import ramp
 from ixolap.characterize.corners import TYPICAL
@@ -20,12 +21,16 @@ PS, FF = 1e-12, 1e-15
 VDD = 1.2
 CASES = Path(__file__).parent / "cases"
 LIBERTY = CASES / "constraints_tspcdff.lib"
-SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "ixo_tspcdff_1" / "ixo_tspcdff_1.spice"
+CELL_FOLDER = Path(__file__).resolve().parents[1] / "cells"
+SCHEMATIC = CELL_FOLDER / "ixo_tspcdff_1" / "ixo_tspcdff_1.spice"
+MUX_SCHEMATIC = CELL_FOLDER / "ixo_ovdffmux2_1" / "ixo_ovdffmux2_1.spice"
 FLOP = CELLS["tspcdff1"]
+INVERTED = MUX[-1]
 
 
-def case(kind="setup", edge=1, value=-3 * PS, prior=0, load=75 * FF, data_slew=100 * PS, clock_slew=79.3 * PS):
-    return Case(kind, edge, data_slew if kind in ("setup", "hold") else 0.0, clock_slew, value, prior, load)
+def case(kind="setup", edge=1, value=-3 * PS, prior=0, load=75 * FF, data_slew=100 * PS, clock_slew=79.3 * PS, high=HIGH, item=Input("D"),
+         family="loaded"):
+    return Case(kind, edge, data_slew if kind in ("setup", "hold") else 0.0, clock_slew, value, prior, load, high, item, family)
 
 
 # Liberty
@@ -34,13 +39,21 @@ def test_every_entry_is_read_with_both_loads():
     found, loads = tables(LIBERTY, FLOP)
     print({key: [round(value / PS, 1) for _, _, value in rows] for key, rows in found.items()})
     assert loads == pytest.approx((1 * FF, 75 * FF))
-    assert sorted(found) == sorted([("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("high", 1), ("low", 0)])
-    assert found["setup", 1][1] == pytest.approx((18.6 * PS, 140 * PS, -36 * PS))
-    assert found["setup", 1][2] == pytest.approx((300 * PS, 18.6 * PS, 56 * PS))
-    assert [value for _, _, value in found["low", 0]] == pytest.approx([50 * PS, 150 * PS])
-    chosen = cases(found, loads)
-    assert len(chosen) == (4 * 4 + 2 * 2) * 2 * 2
-    assert {(item.prior, item.load) for item in chosen} == {(prior, load) for prior in (0, 1) for load in loads}
+    assert sorted(found) == sorted([("setup", "D", 1), ("setup", "D", 0), ("hold", "D", 1), ("hold", "D", 0), ("high", "CLK", 1), ("low", "CLK", 0)])
+    assert found["setup", "D", 1][1] == pytest.approx((18.6 * PS, 140 * PS, -36 * PS))
+    assert found["setup", "D", 1][2] == pytest.approx((300 * PS, 18.6 * PS, 56 * PS))
+    assert [value for _, _, value in found["low", "CLK", 0]] == pytest.approx([50 * PS, 150 * PS])
+
+    # the loaded family from both levels at both loads; the short family from the changing level, two phases, two loads
+    chosen = cases(found, loads, FLOP)
+    loaded = [item for item in chosen if item.family == "loaded"]
+    short = [item for item in chosen if item.family == "short"]
+    assert len(loaded) == (4 * 4 + 2 * 2) * 2 * 2
+    assert {(item.prior, item.load, item.high) for item in loaded} == {(prior, load, HIGH) for prior in (0, 1) for load in loads}
+    assert len(short) == 4 * 4 * 2 * 2
+    assert {item.load for item in short} == {SHORT_LOAD, loads[1]}
+    assert sorted({round(item.high / PS, 6) for item in short}) == pytest.approx([63, 168, 250])
+    assert all(item.prior != item.target and item.kind in ("setup", "hold") for item in short)
 
 
 @pytest.mark.parametrize("damage, error", [
@@ -62,6 +75,79 @@ def test_a_garbled_liberty_fails(tmp_path, damage, error):
     with pytest.raises(error) as failure:
         tables(path, FLOP)
     print(failure.value)
+
+
+def test_a_flop_whose_liberty_lacks_one_of_its_pins_fails():
+    with pytest.raises(LibertyError):
+        tables(LIBERTY, Flop("ixo_tspcdff_1", (Input("D"), Input("S", (("D", 0),)))))
+
+
+# Short phases
+
+def widths(*values):
+    return {("high", "CLK", 1): [(0.0, 18.6 * PS, values[0]), (0.0, 140 * PS, values[1])]}
+
+
+def test_the_250_ps_phase_runs_only_where_the_liberty_allows_it():
+    # a min_pulse_width of exactly 250 ps allows it, one just past it does not
+    found = widths(250 * PS, 250.001 * PS)
+    assert phases(found, "CLK", 18.6 * PS) == pytest.approx((safe_side(250 * PS), SHORT))
+    assert phases(found, "CLK", 140 * PS) == pytest.approx((safe_side(250.001 * PS),))
+
+
+def test_a_clock_slew_missing_from_the_pulse_table_fails():
+    with pytest.raises(ConstraintError, match="0 entries at 79.3 ps"):
+        phases(widths(100 * PS, 150 * PS), "CLK", 79.3 * PS)
+
+
+def test_only_a_flop_of_one_input_runs_the_loaded_family():
+    found, loads = tables(LIBERTY, FLOP)
+    assert {item.family for item in cases(found, loads, Flop("ixo_tspcdff_1", (Input("D"),)))} == {"short"}
+    with pytest.raises(ConstraintError, match="one data input"):
+        cases(found, loads, Flop("ixo_tspcdff_1", (Input("D"), Input("D", sense=0)), loaded=True))
+
+
+def test_an_inverted_select_stores_and_ends_at_the_inverse():
+    # S falling with D0 = 1 and D1 = 0 selects D0, so Q must end at 1 after a setup and at 0 after a hold
+    assert INVERTED.pin == "S" and INVERTED.sense == 0 and dict(INVERTED.side) == {"D0": 1, "D1": 0}
+    for kind, edge, target in (("setup", 0, 1), ("setup", 1, 0), ("hold", 0, 0), ("hold", 1, 1)):
+        item = case(kind, edge, 40 * PS, 1 - target, item=INVERTED)
+        assert item.target == target
+        clock, data = sources(item)
+        # S stores the prior level at the first edge: S = 1 stores 0
+        assert data.share([START])[0] == INVERTED.storing(item.prior) == target
+        print(f"{item.label}: S starts at {data.start}, Q must end at {item.target}")
+
+
+def test_the_raced_pulse_is_short_and_the_storing_one_long():
+    item = case("hold", 1, 300 * PS, 1, high=200 * PS, family="short")
+    clock, data = sources(item)
+    raced = raced_edge()
+    assert clock.share([START, START + HIGH, raced, raced + 200 * PS]).tolist() == pytest.approx([0.5, 0.5, 0.5, 0.5])
+    assert clock.share([START + HIGH / 2, raced + 100 * PS])[0] == 1 and clock.level == 0
+    # the data moves after the raced pulse has ended
+    assert data.share([raced + item.tried])[0] == pytest.approx(0.5) and raced + item.tried > raced + 200 * PS
+
+
+def test_each_mux_instance_has_its_own_side_nets():
+    chosen = [case("setup", 1, 40 * PS, 0, item=item, family="short") for item in MUX] * 2
+    text = deck(CELLS["ovdffmux2"], MUX_SCHEMATIC, MUX_SCHEMATIC, VDD, chosen)
+    sources_seen = re.findall(r"^(v\S+) (\S+) 0", text, re.M)
+    names, nets = [name for name, _ in sources_seen], [net for _, net in sources_seen]
+    # the supply, and the clock, the raced pin and the two side pins of each instance
+    assert len(set(names)) == len(names) and len(set(nets)) == len(nets) == 1 + len(chosen) * 4
+    for k, item in enumerate(chosen):
+        for pin, level in item.input.side:
+            assert f"vs{k}_{pin.lower()} s{k}_{pin.lower()} 0 {level * VDD:g}" in text
+    assert ".option klu method=trap" in text
+
+
+def test_a_deck_of_mixed_families_or_missing_pins_fails():
+    flop = CELLS["ovdffmux2"]
+    with pytest.raises(ConstraintError, match="one family"):
+        deck(flop, MUX_SCHEMATIC, MUX_SCHEMATIC, VDD, [case(item=MUX[0]), case(item=MUX[0], family="short")])
+    with pytest.raises(ConstraintError, match="data pins"):
+        deck(flop, MUX_SCHEMATIC, MUX_SCHEMATIC, VDD, [case(item=Input("D0", (("S", 0),)), family="short")])
 
 
 def test_a_missing_liberty_fails(tmp_path):
@@ -134,16 +220,33 @@ def test_the_worst_is_the_least_in_either_order():
     first, second = Result(case(), 0.95), Result(case(prior=1), 0.40)
     assert worst([first, second], ("setup",)) is second
     assert worst([second, first], ("setup",)) is second
-    with pytest.raises(ConstraintError, match="no case"):
+    with pytest.raises(ConstraintError, match="no loaded case"):
         worst([first, second], ("hold",))
+
+
+def test_the_worst_keeps_to_its_family():
+    loaded, short = Result(case(), 0.30), Result(case(family="short"), 0.60)
+    for results in ([loaded, short], [short, loaded]):
+        assert worst(results, ("setup",)) is loaded
+        assert worst(results, ("setup",), "short") is short
+    with pytest.raises(ConstraintError, match="no short case"):
+        worst([loaded], ("setup",), "short")
 
 
 def test_report_counts_every_failure():
     results = [Result(case(), 0.95), Result(case(prior=1), 0.40), Result(case("hold"), 0.99), Result(case("high", 1, 150 * PS), 0.91),
-               Result(case("low", 0, 150 * PS), 0.89)]
-    lines = report(results)
+               Result(case("low", 0, 150 * PS), 0.89), Result(case(family="short"), 0.97), Result(case("hold", family="short"), 0.20)]
+    lines = report(results, FLOP)
     print("\n".join(lines))
-    assert lines == ["setup_end_frac = 0.4000", "hold_end_frac = 0.9900", "pulse_end_frac = 0.8900", "failures = 2", "cases = 5"]
+    assert lines == ["setup_end_frac = 0.4000", "hold_end_frac = 0.9900", "pulse_end_frac = 0.8900", "setup_short_end_frac = 0.9700",
+                     "hold_short_end_frac = 0.2000", "failures = 3", "cases = 7"]
+
+
+def test_report_of_a_flop_without_the_loaded_family_gives_only_the_short_figures():
+    results = [Result(case(family="short"), 0.97), Result(case("hold", family="short"), 0.91)]
+    assert report(results, CELLS["ovdff"]) == ["setup_short_end_frac = 0.9700", "hold_short_end_frac = 0.9100", "failures = 0", "cases = 2"]
+    with pytest.raises(ConstraintError, match="no loaded case"):
+        report(results, FLOP)
 
 
 def test_a_bench_that_did_not_store_or_a_garbled_run_fails():
@@ -239,4 +342,57 @@ def test_end_level_agrees_with_a_hand_written_deck(tmp_path):
 
     # the point lies on the steep part of the edge, where a shifted or swapped edge moves Q by far more
     assert 0.2 < by_hand < 0.8
+    assert bench == pytest.approx(by_hand, abs=AGREEMENT)
+
+
+# Second method for the short family: a hand-written deck of ixo_ovdffmux2_1's hold of S in its inverted sense on
+# the schematic at typ, with the raced pulse high for 200 ps
+
+# The first rising clock edge crosses mid-supply at 0.5 ns and falls 1 ns later; the raced one crosses at 2.5 ns
+# and falls 200 ps later, all on 132.2 ps ramps (79.3 ps from 20% to 80%). D0 is high and D1 low, so Q takes the
+# inverse of S. S starts high, which stores 0, falls through mid-supply at 1.8 ns and rises at 2.5 ns plus the
+# tried hold, on 166.7 ps ramps (100 ps from 20% to 80%). Q carries 15 fF and is read 2.4 ns after the raced
+# edge. On the schematic the hold lies between 130 and 135 ps, so Q ends at 1 with S rising 140 ps after the edge
+# and stays at 0 with S rising at 125 ps.
+MUX_HAND_DECK = """* one ixo_ovdffmux2_1 hold trial of S at {tried:.2f} ps
+.lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 25
+.include "{netlist}"
+.option klu method=gear reltol=1e-4
+vdd vdd 0 1.2
+vclk clk 0 pwl(0 0 433.9p 0 566.1p 1.2 1433.9p 1.2 1566.1p 0 2433.9p 0 2566.1p 1.2 2633.9p 1.2 2766.1p 0)
+vs s 0 pwl(0 1.2 1716.67p 1.2 1883.33p 0 {s0:.4f}p 0 {s1:.4f}p 1.2)
+vd0 d0 0 1.2
+vd1 d1 0 0
+x1 clk d0 d1 s q vdd 0 ixo_ovdffmux2_1
+cq q 0 15f
+.control
+tran 0.5p 5n 0 1p
+meas tran qend find v(q) at=4.9n
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("value, passed", [(119 * PS, False), (133.5 * PS, True)])
+def test_short_family_agrees_with_a_hand_written_deck(tmp_path, value, passed):
+    item = case("hold", 1, value, 0, 15 * FF, high=200 * PS, item=INVERTED, family="short")
+    assert item.target == 1
+    moved = (raced_edge() + item.tried) / PS
+    (tmp_path / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
+    (tmp_path / "deck.sp").write_text(MUX_HAND_DECK.format(tried=item.tried / PS, kit=corners.kit_root(), netlist=MUX_SCHEMATIC,
+                                                           s0=moved - 100 / 0.6 / 2, s1=moved + 100 / 0.6 / 2))
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([f"* {TYPICAL.name}", *corners.model_lines(TYPICAL)]) + "\n")
+    print(f"hand deck and bench: {item.label}")
+    hand = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    found = re.search(r"^qend\s*=\s*([-+.\deE]+)", hand.stdout, re.M)
+    assert hand.returncode == 0 and found, hand.stdout[-2000:]
+    results, _ = constraints.simulate(tmp_path / "bench", CELLS["ovdffmux2"], header, MUX_SCHEMATIC, VDD, [item])
+    by_hand, bench = float(found[1]) / VDD, results[0].end
+    print(f"Q ends at {by_hand:.3f} of VDD by hand and {bench:.3f} of the way to 1 in the bench")
+    assert (by_hand > 1 - LEVEL) is passed
+    assert results[0].passed is passed
     assert bench == pytest.approx(by_hand, abs=AGREEMENT)

@@ -1,10 +1,10 @@
-# Constraint retest with Q loaded
+# Constraint retest with Q loaded and with short clock phases
 
 import argparse
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -25,12 +25,17 @@ LIBERTY = "lib/ixolap_{corner}.lib"
 TOLERANCE_SHARE = 0.05
 TOLERANCE = 2e-12
 
-# Clock: a rising edge stores the earlier level, the next one, PERIOD later, is raced, and each high phase lasts
-# HIGH. A data race reads Q READ after the raced edge; a pulse race reads it just before the edge that would
-# follow the raced one.
+# Clock: a rising edge stores the earlier level, the next one, PERIOD later, is raced. The storing pulse is high
+# for HIGH, and so is the raced one in the loaded family; in the short family the raced pulse is high for SHORT or
+# for the Liberty's min_pulse_width (high) moved by the tolerance. From the operating point, a first pulse of
+# ixo_ovdffmux2_1's min_pulse_width did not store at slow, where the same pulse after a real capture does, and
+# after HIGH the clock stays low longer than a nanosecond either way. A data race reads Q READ after the raced
+# edge; a pulse race reads it just before the edge that would follow the raced one.
 START = 0.5e-9
 PERIOD = 2e-9
 HIGH = 1e-9
+SHORT = 250e-12
+SHORT_LOAD = 15e-15
 READ = 2.4e-9
 BEFORE_NEXT = 10e-12
 DATA_AFTER_FALL = 300e-12
@@ -40,6 +45,9 @@ PULSE_DATA_SLEW = 50e-12
 # Near the pass-or-fail edge of ixo_tspcdff_1, trtol=0.1 left Q's end level within 0.01 of VDD of a run with 0.5 ps
 # steps, where ngspice's default trtol=7 left it up to 0.3 of VDD high.
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-13 trtol=0.1"
+# The short family integrates as the characteriser's races do, in less than half the processor time. On 136 cases
+# of ixo_ovdff_1 and ixo_ovdffmux2_1 at slow it gave the same end levels as OPTIONS to 0.001 of VDD.
+SHORT_OPTIONS = ".option klu method=trap trtol=1"
 MAXSTEP = 20e-12
 
 
@@ -48,21 +56,56 @@ class ConstraintError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class Input:
+    """A raced data pin, the levels of the other inputs as (pin, level) pairs, and whether Q follows the pin (1)
+    or its inverse (0) in those levels."""
+
+    pin: str
+    side: tuple = ()
+    sense: int = 1
+
+    def storing(self, level):
+        """The pin's level that stores level."""
+        return level if self.sense else 1 - level
+
+    @property
+    def label(self):
+        return self.pin + "".join(f", {pin}={level}" for pin, level in self.side)
+
+
+@dataclass(frozen=True)
 class Flop:
+    """A flip-flop and the inputs that it races; loaded flops also run the long-phase family with pulses."""
+
     name: str
-    data: str
+    inputs: tuple
+    loaded: bool = False
     clock: str = "CLK"
     output: str = "Q"
 
+    @property
+    def pins(self):
+        return tuple(dict.fromkeys(item.pin for item in self.inputs))
 
-CELLS = {"tspcdff1": Flop("ixo_tspcdff_1", "D")}
+
+# The mux cell's data inputs race in both levels of the other data input, and S in both senses, with the data
+# inputs unequal, as the characteriser races them.
+MUX = (Input("D0", (("S", 0), ("D1", 0))), Input("D0", (("S", 0), ("D1", 1))), Input("D1", (("S", 1), ("D0", 0))),
+       Input("D1", (("S", 1), ("D0", 1))), Input("S", (("D0", 0), ("D1", 1))), Input("S", (("D0", 1), ("D1", 0)), 0))
+CELLS = {
+    "tspcdff1": Flop("ixo_tspcdff_1", (Input("D"),), loaded=True),
+    "ovdff": Flop("ixo_ovdff_1", (Input("D"),)),
+    "ovdffmux2": Flop("ixo_ovdffmux2_1", MUX),
+}
 
 
 @dataclass(frozen=True)
 class Case:
-    """One trial: a setup or hold of the data edge, or a high or low clock pulse, from a stored level at a load.
+    """One trial: a setup or hold of a data edge, or a high or low clock pulse, from a stored level at a load,
+    with each clock pulse high for high.
 
-    value is the Liberty's figure and tried the one simulated, moved by the tolerance to the safe side.
+    value is the Liberty's figure and tried the one simulated, moved by the tolerance to the safe side. family is
+    "loaded" for the long-phase family and "short" for the short-phase one.
     """
 
     kind: str
@@ -72,6 +115,9 @@ class Case:
     value: float
     prior: int
     load: float
+    high: float = HIGH
+    input: Input = Input("D")
+    family: str = "loaded"
 
     @property
     def tried(self):
@@ -81,17 +127,18 @@ class Case:
     def target(self):
         """The level that Q must end at."""
         if self.kind == "setup":
-            return self.edge
+            return self.input.storing(self.edge)
         if self.kind == "hold":
-            return 1 - self.edge
+            return self.input.storing(1 - self.edge)
         return 1 - self.prior
 
     @property
     def label(self):
-        what = f"{self.kind} {'rise' if self.edge else 'fall'}" if self.kind in ("setup", "hold") else f"{self.kind} pulse"
+        what = (f"{self.kind} {self.input.label} {'rise' if self.edge else 'fall'}" if self.kind in ("setup", "hold")
+                else f"{self.kind} pulse")
         slews = (f"data {self.data_slew * 1e12:.4g} ps, " if self.kind in ("setup", "hold") else "") + f"clock {self.clock_slew * 1e12:.4g} ps"
         return (f"{what}, {slews}, Liberty {self.value * 1e12:.2f} ps tried at {self.tried * 1e12:.2f} ps, storing {self.prior}, "
-                f"{self.load * 1e15:g} fF")
+                f"{self.load * 1e15:g} fF, clock high {self.high * 1e12:.1f} ps")
 
 
 def safe_side(value):
@@ -102,10 +149,11 @@ def safe_side(value):
 # Liberty
 
 def tables(path, flop):
-    """{(kind, edge): ([(data slew, clock slew, seconds)])} of the flop's setup, hold and pulse widths, and its Q loads.
+    """{(kind, pin, edge): ([(data slew, clock slew, seconds)])} of the flop's setup, hold and pulse widths, and
+    its Q loads.
 
-    Pulses are keyed ("high", 1) and ("low", 0) with no data slew. The loads are Q's min_capacitance and
-    max_capacitance.
+    Pulses are keyed ("high", clock, 1) and ("low", clock, 0) with no data slew. The loads are Q's
+    min_capacitance and max_capacitance.
     """
     path = Path(path)
     if not path.is_file():
@@ -126,24 +174,25 @@ def tables(path, flop):
     if not 0 < loads[0] < loads[1]:
         raise ConstraintError(f"{path}: {flop.name}/{flop.output} allows {loads[0] * 1e15:g} to {loads[1] * 1e15:g} fF")
 
-    # setup and hold of the data pin, then the clock's pulse widths
+    # setup and hold of each data pin, then the clock's pulse widths
     found = {}
-    for kind in ("setup", "hold"):
-        group = timing(cell.one("pin", flop.data), f"{kind}_rising", f"{flop.name}/{flop.data}", path)
-        for edge, name in ((1, "rise_constraint"), (0, "fall_constraint")):
-            table = one_table(group, name, f"{flop.name}/{flop.data} {kind}", path)
-            values = table.values()
-            if values.ndim != 2:
-                raise ConstraintError(f"{path}: {flop.name}/{flop.data} {kind} {name} is no table of data and clock slews")
-            found[kind, edge] = [(data * 1e-9, clock * 1e-9, values[i, j] * 1e-9)
-                                 for i, data in enumerate(table.index(1)) for j, clock in enumerate(table.index(2))]
+    for pin in flop.pins:
+        for kind in ("setup", "hold"):
+            group = timing(cell.one("pin", pin), f"{kind}_rising", f"{flop.name}/{pin}", path)
+            for edge, name in ((1, "rise_constraint"), (0, "fall_constraint")):
+                table = one_table(group, name, f"{flop.name}/{pin} {kind}", path)
+                values = table.values()
+                if values.ndim != 2:
+                    raise ConstraintError(f"{path}: {flop.name}/{pin} {kind} {name} is no table of data and clock slews")
+                found[kind, pin, edge] = [(data * 1e-9, clock * 1e-9, values[i, j] * 1e-9)
+                                          for i, data in enumerate(table.index(1)) for j, clock in enumerate(table.index(2))]
     group = timing(cell.one("pin", flop.clock), "min_pulse_width", f"{flop.name}/{flop.clock}", path)
     for kind, edge, name in (("high", 1, "rise_constraint"), ("low", 0, "fall_constraint")):
         table = one_table(group, name, f"{flop.name}/{flop.clock} min_pulse_width", path)
         values = table.values()
         if values.ndim != 1:
             raise ConstraintError(f"{path}: {flop.name}/{flop.clock} {name} is no table of clock slews")
-        found[kind, edge] = [(0.0, clock * 1e-9, values[j] * 1e-9) for j, clock in enumerate(table.index(1))]
+        found[kind, flop.clock, edge] = [(0.0, clock * 1e-9, values[j] * 1e-9) for j, clock in enumerate(table.index(1))]
     for key, rows in found.items():
         if not rows or not all(np.isfinite(value) for _, _, value in rows):
             raise ConstraintError(f"{path}: {flop.name} {key[0]} has an empty table or a value that is not finite")
@@ -164,10 +213,41 @@ def one_table(group, name, where, path):
     return found[0]
 
 
-def cases(found, loads):
-    """Every table entry, from both stored levels, at both loads."""
-    return [Case(kind, edge, data_slew, clock_slew, value, prior, load)
-            for (kind, edge), rows in found.items() for data_slew, clock_slew, value in rows for prior in (0, 1) for load in loads]
+def cases(found, loads, flop):
+    """The loaded family of a loaded flop and the short family of every flop, each entry from both stored levels.
+
+    The loaded family takes every table entry of the one data input, from both stored levels, at Q's
+    min_capacitance and max_capacitance, with the clock high for HIGH. The short family takes every setup and
+    hold entry of each input, from the level that the race changes, at SHORT_LOAD and at max_capacitance, with the
+    raced pulse high for the Liberty's min_pulse_width (high) at the entry's clock slew moved by the tolerance,
+    and for SHORT where the Liberty allows that phase.
+    """
+    chosen = []
+    if flop.loaded:
+        if len(flop.inputs) != 1:
+            raise ConstraintError(f"{flop.name}: the loaded family races one data input, and the flop has {len(flop.inputs)}")
+        only = flop.inputs[0]
+        chosen += [Case(kind, edge, data_slew, clock_slew, value, prior, load, HIGH, only)
+                   for (kind, pin, edge), rows in found.items() if pin in (only.pin, flop.clock)
+                   for data_slew, clock_slew, value in rows for prior in (0, 1) for load in loads]
+    for item in flop.inputs:
+        for kind in ("setup", "hold"):
+            for edge in (1, 0):
+                for data_slew, clock_slew, value in found[kind, item.pin, edge]:
+                    for high in phases(found, flop.clock, clock_slew):
+                        case = Case(kind, edge, data_slew, clock_slew, value, 0, SHORT_LOAD, high, item, "short")
+                        chosen += [replace(case, prior=1 - case.target, load=load) for load in (SHORT_LOAD, loads[1])]
+    return chosen
+
+
+def phases(found, clock, clock_slew):
+    """The short family's high phases at a clock slew: the Liberty's min_pulse_width (high) moved by the
+    tolerance, and SHORT where that width allows it."""
+    widths = [value for _, slew, value in found["high", clock, 1] if abs(slew - clock_slew) <= 1e-15]
+    if len(widths) != 1:
+        raise ConstraintError(f"the min_pulse_width (high) table of {clock} has {len(widths)} entries at {clock_slew * 1e12:.4g} ps")
+    least = safe_side(widths[0])
+    return (least, SHORT) if widths[0] <= SHORT else (least,)
 
 
 # Sources
@@ -178,9 +258,9 @@ def raced_edge():
 
 def sources(case):
     """(clock, data) drives of one case: a real edge stores the prior level, the next edge is raced."""
-    first, raced = START, raced_edge()
+    first, raced, high = START, raced_edge(), case.high
     clock = Drive(0).to(1, first, case.clock_slew)
-    data = Drive(case.prior)
+    data = Drive(case.input.storing(case.prior))
     if case.kind in ("setup", "hold"):
         before = 1 - case.edge
         clock.to(0, first + HIGH, case.clock_slew)
@@ -190,14 +270,14 @@ def sources(case):
         if moved - ramp(case.data_slew) / 2 <= earliest:
             raise ConstraintError(f"{case.label}: the raced data edge starts before the clock's first fall or the data edge before it ends")
         data.to(case.edge, moved, case.data_slew)
-        clock.to(1, raced, case.clock_slew).to(0, raced + HIGH, case.clock_slew)
+        clock.to(1, raced, case.clock_slew).to(0, raced + high, case.clock_slew)
     elif case.kind == "high":
         clock.to(0, first + HIGH, case.clock_slew)
-        data.to(case.target, first + HIGH + DATA_AFTER_FALL, PULSE_DATA_SLEW)
+        data.to(case.input.storing(case.target), first + HIGH + DATA_AFTER_FALL, PULSE_DATA_SLEW)
         clock.to(1, raced, case.clock_slew).to(0, raced + case.tried, case.clock_slew)
     else:
-        data.to(case.target, first + DATA_AFTER_RISE, PULSE_DATA_SLEW)
-        clock.to(0, raced - case.tried, case.clock_slew).to(1, raced, case.clock_slew).to(0, raced + HIGH, case.clock_slew)
+        data.to(case.input.storing(case.target), first + DATA_AFTER_RISE, PULSE_DATA_SLEW)
+        clock.to(0, raced - case.tried, case.clock_slew).to(1, raced, case.clock_slew).to(0, raced + high, case.clock_slew)
     if any(middle - ramp(slew) / 2 < 0 for drive in (clock, data) for middle, slew, _ in drive.edges):
         raise ConstraintError(f"{case.label}: an edge starts before time zero")
     return clock, data
@@ -219,13 +299,21 @@ def stored_time(case):
 
 def deck(flop, header, netlist, vdd, chosen):
     ports = subcircuit_ports(netlist, flop.name)
+    families = {case.family for case in chosen}
+    if len(families) != 1:
+        raise ConstraintError(f"one transient runs one family, and these cases hold {', '.join(sorted(families)) or 'none'}")
+    options = SHORT_OPTIONS if families == {"short"} else OPTIONS
     lines = [f"* ixolap constraint retest, {flop.name}", f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"',
-             OPTIONS, f"vdd vdd 0 {vdd:g}"]
+             options, f"vdd vdd 0 {vdd:g}"]
     for k, case in enumerate(chosen):
         clock, data = sources(case)
-        wiring = {flop.clock: f"c{k}", flop.data: f"d{k}", flop.output: f"q{k}", "VDD": "vdd", "VSS": "0"}
+        side = dict(case.input.side)
+        if set(side) | {case.input.pin} != set(flop.pins):
+            raise ConstraintError(f"{case.label}: {flop.name} has data pins {', '.join(flop.pins)}")
+        wiring = {flop.clock: f"c{k}", case.input.pin: f"d{k}", flop.output: f"q{k}", "VDD": "vdd", "VSS": "0"}
+        wiring |= {pin: f"s{k}_{pin.lower()}" for pin in side}
         lines += [instance(f"xdut{k}", flop.name, ports, wiring), clock.source(f"vc{k}", f"c{k}", vdd), data.source(f"vd{k}", f"d{k}", vdd),
-                  f"cq{k} q{k} 0 {case.load:.9g}"]
+                  *(f"vs{k}_{pin.lower()} s{k}_{pin.lower()} 0 {level * vdd:g}" for pin, level in side.items()), f"cq{k} q{k} 0 {case.load:.9g}"]
     return "\n".join([*lines, ".end"]) + "\n"
 
 
@@ -269,30 +357,36 @@ def judge(chosen, time, outputs, vdd):
     return found
 
 
-def worst(results, kinds):
-    """The result of kinds whose Q ends farthest from its rail."""
-    chosen = [result for result in results if result.case.kind in kinds]
+def worst(results, kinds, family="loaded"):
+    """The result of kinds in family whose Q ends farthest from its rail."""
+    chosen = [result for result in results if result.case.kind in kinds and result.case.family == family]
     if not chosen:
-        raise ConstraintError(f"no case of {' or '.join(kinds)} was run")
+        raise ConstraintError(f"no {family} case of {' or '.join(kinds)} was run")
     return min(chosen, key=lambda result: result.end)
 
 
-FIGURES = (("setup", ("setup",)), ("hold", ("hold",)), ("pulse", ("high", "low")))
+# (figure, kinds, family)
+FIGURES = (("setup", ("setup",), "loaded"), ("hold", ("hold",), "loaded"), ("pulse", ("high", "low"), "loaded"),
+           ("setup_short", ("setup",), "short"), ("hold_short", ("hold",), "short"))
 
 
-def report(results):
-    lines = [f"{name}_end_frac = {worst(results, kinds).end:.4f}" for name, kinds in FIGURES]
+def figures(flop):
+    return [figure for figure in FIGURES if flop.loaded or figure[2] != "loaded"]
+
+
+def report(results, flop):
+    lines = [f"{name}_end_frac = {worst(results, kinds, family).end:.4f}" for name, kinds, family in figures(flop)]
     return lines + [f"failures = {sum(not result.passed for result in results)}", f"cases = {len(results)}"]
 
 
 # Bench
 
 def groups(chosen):
-    """Cases that share their kind, edge and slews, run as one transient: a transient of many instances takes the
-    steps of all of them, so one of every case took twice the processor time of these groups."""
+    """Cases that share their family, kind, edge and slews, run as one transient: a transient of many instances
+    takes the steps of all of them, so one of every case took twice the processor time of these groups."""
     found = {}
     for case in chosen:
-        found.setdefault((case.kind, case.edge, case.data_slew, case.clock_slew), []).append(case)
+        found.setdefault((case.family, case.kind, case.edge, case.data_slew, case.clock_slew), []).append(case)
     return list(found.values())
 
 
@@ -308,9 +402,14 @@ def simulate(folder, flop, header, netlist, vdd, group):
 def run(key, folder, header, netlist, vdd, lib, say=print):
     flop = CELLS[key]
     found, loads = tables(lib, flop)
-    chosen = groups(cases(found, loads))
-    say(f"constraints {key}: {flop.name}, {sum(map(len, chosen))} cases from {lib} at {loads[0] * 1e15:g} and {loads[1] * 1e15:g} fF "
-        f"on {flop.output}, each moved by {TOLERANCE_SHARE:.0%} or {TOLERANCE * 1e12:g} ps to the safe side, in {len(chosen)} transients")
+    chosen = groups(cases(found, loads, flop))
+    say(f"constraints {key}: {flop.name}, {sum(map(len, chosen))} cases from {lib}, each moved by {TOLERANCE_SHARE:.0%} or "
+        f"{TOLERANCE * 1e12:g} ps to the safe side, in {len(chosen)} transients")
+    if flop.loaded:
+        say(f"  loaded family: every entry with {loads[0] * 1e15:g} and {loads[1] * 1e15:g} fF on {flop.output}, the clock high "
+            f"for {HIGH * 1e12:g} ps")
+    say(f"  short family: every setup and hold with {SHORT_LOAD * 1e15:g} and {loads[1] * 1e15:g} fF on {flop.output}, the clock high "
+        f"for its min_pulse_width (high) plus the tolerance and for {SHORT * 1e12:g} ps where that width allows it")
     results, seconds = [], 0.0
     for k, group in enumerate(chosen):
         judged, used = simulate(Path(folder) / f"group{k}", flop, header, netlist, vdd, group)
@@ -319,8 +418,8 @@ def run(key, folder, header, netlist, vdd, lib, say=print):
     for result in results:
         if not result.passed:
             say(f"  FAIL {result.case.label}: Q ends at {result.end:.3f} of the way to {result.case.target}")
-    for name, kinds in FIGURES:
-        result = worst(results, kinds)
+    for name, kinds, family in figures(flop):
+        result = worst(results, kinds, family)
         say(f"  worst {name}: {result.case.label}, Q ends at {result.end:.3f} of the way to {result.case.target}")
     say(f"constraints {key}: {len(chosen)} ngspice processes, {seconds:.1f} s of processor time")
     return results
@@ -328,8 +427,8 @@ def run(key, folder, header, netlist, vdd, lib, say=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ixolap.benches.constraints",
-                                     description="retest a flip-flop's Liberty setup, hold and pulse widths with Q at its "
-                                                 "min_capacitance and max_capacitance, run as a signoff command bench")
+                                     description="retest a flip-flop's Liberty setup, hold and pulse widths with Q loaded and "
+                                                 "with short clock phases, run as a signoff command bench")
     parser.add_argument("cell", choices=sorted(CELLS))
     parser.add_argument("--lib", default=LIBERTY, help=f"Liberty path, {{corner}} for SIGNOFF_CORNER (default: {LIBERTY})")
     args = parser.parse_args(argv)
@@ -339,7 +438,7 @@ def main(argv=None):
         if not re.fullmatch(r"\w+", corner):
             raise ConstraintError(f"SIGNOFF_CORNER is {corner!r}, no corner name")
         path = ROOT / args.lib.format(corner=corner)
-        return report(run(args.cell, folder / "constraints", header, netlist, vdd, path))
+        return report(run(args.cell, folder / "constraints", header, netlist, vdd, path), CELLS[args.cell])
 
     return command.run(f"constraints {args.cell}", work, (ConstraintError, LibertyError, ToggleError, MeasurementError, SimulationError))
 

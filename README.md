@@ -341,6 +341,12 @@ to its rail in every case. The figures come from the two-core clean-clone `.ci/r
 | slow (ss, 1.08 V, 125 C) | 0.999 | 1.000 | 0.987 | 0 of 168 |
 | fast (ff, 1.32 V, -40 C) | 1.000 | 1.000 | 0.998 | 0 of 168 |
 
+The same bench's short family (benches constraints_tspcdff1, constraints_ovdff and constraints_ovdffmux2) retries
+every setup and hold entry of the three flip-flops, from the level that the race changes, with 15 fF and with
+max_capacitance on Q, and with the raced clock pulse high for the Liberty's min_pulse_width plus the tolerance
+and for 250 ps where that width allows it. Its rows (setup_short and hold_short of each flip-flop) are stretch
+rows, and the cases that fail are on the pending list.
+
 The closest case at every corner is the high pulse with the 18.6 ps clock, storing 0 with 75 fF on Q. A
 hand-written deck of one setup trial on the schematic at typ (`tests/test_constraints.py`) ends Q within 0.03 of
 VDD of the bench.
