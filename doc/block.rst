@@ -127,11 +127,11 @@ pulse clock with the 140 ps edges of the CLK max_transition (README, section "To
 3.3 and 3.5 fF at slow and 3.7 and 3.9 fF at fast, against a max_capacitance of 15 fF.
 
 The flow added eight sg13g2_dlygate4sd3_1 cells for hold. One sits between ixo_ovdff_1 ``u_in`` and D0 of
-the mux ``u_word0``: at the fast corner alone that path keeps 280 ps of hold slack, 240 ps of it from the
-delay cell, so without it the path would be 40 ps, under the 50 ps margin. This is the long hold of an
+the mux ``u_word0``: at the fast corner alone that path keeps 281 ps of hold slack, 245 ps of it from the
+delay cell, so without it the path would be 36 ps, under the 50 ps margin. This is the long hold of an
 overlap cell that the flow must repair (finding R5). One more sits between the two ixo_tspcdff_1 stages. The
 other six sit on the input ports, and they are more than one-corner timing asks: at the fast corner alone the
-path from ``word[0]`` to ``u_word0`` keeps 460 ps of hold slack, 260 ps of it from its delay cell. The flow
+path from ``word[0]`` to ``u_word0`` keeps 454 ps of hold slack, 257 ps of it from its delay cell. The flow
 loads both corners in one session, where a divided clock's latency mixes the corners, and it repairs hold
 that each corner alone does not miss. The slacks here come from ``report_checks -path_delay min`` at the fast
 corner alone on the same database.

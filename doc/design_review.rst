@@ -826,3 +826,7 @@ Faults found in the views
        holding at ss, 1.08 V, 25 C and -40 C
      - README says which each is
      - documents only
+   * - setup and hold, taken 1 ns high after a stopped clock, failed in the short phases that the Liberty
+       allowed
+     - pulse widths 10% over the shortest; setup and hold searched in them, retried with long phases
+     - constraint benches, short family

@@ -5,6 +5,7 @@ import random
 import re
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +17,10 @@ from ixolap.characterize.benches import Drive, Dut, ramp, records
 from ixolap.characterize.cell import Cell, CellError, evaluate
 from ixolap.characterize.characterise import CALIBRATION_PHASE, LEAKAGE_OHMS, TRANSIENT_OHMS, Grid, grid_for
 from ixolap.characterize.corners import TYPICAL
-from ixolap.characterize.measure import (BAND, CONFIRM, CURRENT_AGREEMENT, GLITCH, MARGIN, NODE_AGREEMENT, RACE_HIGH, WATCH,
-                                         Characteriser, Pace, Pool, Race, States, Trial, agrees, physical, race_target, rail, unsettled, works)
+from ixolap.characterize.characterise import PHASE_MARGIN, races_for
+from ixolap.characterize.measure import (AGAIN, BAND, CONFIRM, CURRENT_AGREEMENT, GLITCH, MARGIN, NODE_AGREEMENT, RACE_HIGH, WATCH,
+                                         Characteriser, Pace, Pool, Race, States, Trial, agrees, physical, race_target, rail, unsettled, variants,
+                                         works)
 from ixolap.characterize.ngspice import FINE, Simulator, solvable
 from ixolap.characterize.waveform import MeasurementError, crossing, crossings, transition
 
@@ -145,6 +148,45 @@ def test_setup_and_hold_trials_that_move_data_together_share_an_instance():
     assert physical(setup, 30 * PS) != physical(hold, 30 * PS)
     assert physical(setup, 30 * PS) != physical(Race("setup", "D", 1, 20 * PS, 100 * PS, 1, load=75 * FF), 30 * PS)
     assert physical(setup, 30 * PS) != physical(Race("hold", "D", 1, 20 * PS, 100 * PS, 0, load=1 * FF), -30 * PS)
+    # another clock phase is another run
+    assert physical(setup, 30 * PS) != physical(Race("hold", "D", 1, 20 * PS, 100 * PS, 0, load=75 * FF, high=200 * PS), -30 * PS)
+    assert physical(setup, 30 * PS) != physical(Race("hold", "D", 1, 20 * PS, 100 * PS, 0, load=75 * FF, low=200 * PS), -30 * PS)
+
+
+def test_each_race_is_retried_in_every_other_load_and_phase():
+    loads = (1 * FF, 75 * FF)
+    data = Race("hold", "D", 1, 20 * PS, 100 * PS, 0, load=75 * FF, high=200 * PS, low=180 * PS)
+    found = variants(data, loads)
+    assert data not in found and len(found) == len(set(found)) == 7
+    assert {(race.load, race.low, race.high) for race in found} | {(75 * FF, 180 * PS, 200 * PS)} == {
+        (load, low, high) for load in loads for low in (180 * PS, None) for high in (200 * PS, RACE_HIGH)}
+    # a low pulse in its load and its following high phase, a high pulse and a race with long phases in load only
+    low = Race("low", "CLK", 0, 20 * PS, 50 * PS, 0, load=75 * FF, high=200 * PS)
+    assert {(race.load, race.high) for race in variants(low, loads)} == {(1 * FF, 200 * PS), (1 * FF, RACE_HIGH), (75 * FF, RACE_HIGH)}
+    for race in (Race("high", "CLK", 1, 20 * PS, 50 * PS, 0, load=75 * FF), Race("setup", "D", 1, 20 * PS, 100 * PS, 0, load=75 * FF)):
+        assert [(other.load, other.low, other.high) for other in variants(race, loads)] == [(1 * FF, None, RACE_HIGH)]
+    # with the widths given, a race in long phases is also retried in the short ones, and a high pulse is not
+    widths = {"low": {20 * PS: 180 * PS}, "high": {20 * PS: 200 * PS}}
+    long = replace(data, low=None, high=RACE_HIGH)
+    assert {(race.load, race.low, race.high) for race in variants(long, loads, widths)} == {
+        (race.load, race.low, race.high) for race in [data, *found]} - {(75 * FF, None, RACE_HIGH)}
+    assert len(variants(Race("high", "CLK", 1, 20 * PS, 50 * PS, 0, load=75 * FF), loads, widths)) == 1
+
+
+def test_races_take_the_liberty_widths_as_their_phases():
+    cell = cells.read(CELLS / "ixo_tspcdff_1" / "cell.toml")
+    grid = grid_for(cell)
+    reach = {slew: 200 * PS for slew in grid.constraint_clock_slews}
+    widths = {"high": {slew: 150 * PS + slew for slew in grid.constraint_clock_slews},
+              "low": {slew: 120 * PS + slew for slew in grid.constraint_clock_slews}}
+    for race in races_for(cell, grid, reach, 75 * FF, kinds=("setup", "hold", "low"), widths=widths):
+        if race.kind == "low":
+            assert race.high == widths["high"][race.clock_slew] and race.low is None
+        else:
+            assert (race.low, race.high) == (widths["low"][race.clock_slew], widths["high"][race.clock_slew])
+    # without widths, a stopped clock and a long high phase
+    assert {(race.low, race.high) for race in races_for(cell, grid, reach, 75 * FF)} == {(None, RACE_HIGH)}
+    assert 0 < PHASE_MARGIN < 0.5
 
 
 def test_the_output_must_end_at_the_captured_level():
@@ -154,6 +196,21 @@ def test_the_output_must_end_at_the_captured_level():
     for kind in ("high", "low"):
         for prior in (0, 1):
             assert race_target(cell, Race(kind, "CLK", 1, 20 * PS, 50 * PS, prior)) == 1 - prior
+
+
+def test_a_raced_edge_after_a_short_low_phase_starts_with_the_clock_high(tspc):
+    work, _, _, _ = tspc
+    start, low, high = 500 * PS, 150 * PS, 180 * PS
+    # a hold whose data moves after the clock has fallen again
+    race = Race("hold", "D", 1, 20 * PS, 100 * PS, 0, load=75 * FF, high=high, low=low)
+    levels, dut, first, last, capture, target = work.race_dut(race, 250 * PS, start)
+    clock = dut.drives["CLK"]
+    print(f"{race.label}: clock edges {[round(time / PS, 2) for time, _, _ in clock.edges]} ps")
+    assert levels["CLK"] == 1 and clock.start == 1 and clock.level == 0
+    assert [time for time, _, _ in clock.edges] == pytest.approx([start - low, start, start + high])
+    assert first == pytest.approx(start - low - ramp(20 * PS) / 2)
+    assert last == pytest.approx(start + 250 * PS + ramp(100 * PS) / 2) and capture == start and target == 0
+    assert work.race_start(race, 250 * PS) == pytest.approx(work.race_start(replace(race, low=None), 250 * PS) + low + ramp(20 * PS) / 2)
 
 
 def test_a_raced_edge_is_followed_by_a_high_phase_and_carries_the_race_load(tspc):
@@ -214,7 +271,40 @@ def test_a_limit_that_fails_at_the_other_load_is_moved_out_by_the_last_step():
 def test_a_limit_searched_again_that_still_fails_raises():
     stub = Stub(40 * PS, 10 * PS)
     with pytest.raises(MeasurementError, match="still fail"):
-        stub.constraints({RACE: BRACKET}, LOADS, None, None, again=False)
+        stub.constraints({RACE: BRACKET}, LOADS, None, None, again=0)
+
+
+class PhaseStub(Stub):
+    """Races that pass from an edge in each (load, low phase, high phase)."""
+
+    def __init__(self, edges):
+        super().__init__(0.0, 0.0)
+        self.edges = edges
+
+    def race_runs(self, trials, pace, pool, step):
+        return [offset >= self.edges.get((race.load, race.low, race.high), 0.0) for race, offset in trials]
+
+
+SHORT = Race("setup", "D", 1, 20 * PS, 100 * PS, 0, load=LOADS[-1], high=200 * PS, low=180 * PS)
+
+
+def test_a_limit_holds_in_the_worst_of_its_phases_in_either_order():
+    # the binding edge with the clock's phases long, or short, at either load
+    for binding in ((1 * FF, None, RACE_HIGH), (1 * FF, 180 * PS, 200 * PS), (75 * FF, None, 200 * PS)):
+        edges = {binding: 30 * PS, (75 * FF, 180 * PS, 200 * PS): 10 * PS}
+        found = PhaseStub(edges).constraints({SHORT: BRACKET}, LOADS, None, None)[SHORT]
+        print(f"binding in {binding}: limit {found / PS:.2f} ps")
+        assert 30 * PS <= found < 30 * PS + RESOLUTION + 1e-15
+
+
+def test_a_limit_searched_again_in_two_variants_needs_two_more_searches():
+    # the first retry fails with the phases short at 1 fF, and the second search's retry with them long
+    edges = {(75 * FF, 180 * PS, 200 * PS): 10 * PS, (1 * FF, 180 * PS, 200 * PS): 30 * PS, (1 * FF, None, RACE_HIGH): 60 * PS}
+    assert AGAIN == 2
+    found = PhaseStub(edges).constraints({SHORT: BRACKET}, LOADS, None, None)[SHORT]
+    assert 60 * PS <= found < 60 * PS + RESOLUTION + 1e-15
+    with pytest.raises(MeasurementError, match="still fail"):
+        PhaseStub(edges).constraints({SHORT: BRACKET}, LOADS, None, None, again=1)
 
 
 # Table assembly

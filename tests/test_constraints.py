@@ -3,13 +3,15 @@
 import os
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ixolap.benches import constraints
-from ixolap.benches.constraints import (CELLS, HIGH, LEVEL, MUX, PERIOD, SHORT, SHORT_LOAD, START, TOLERANCE, Case, ConstraintError, Flop,
+from ixolap.benches.constraints import (CELLS, DATA_AFTER_STORE, HIGH, LEVEL, MUX, PERIOD, SHORT, SHORT_LOAD, START, TOLERANCE, Case,
+                                        ConstraintError, Flop,
                                         Input, Result, cases, deck, end_share, judge, phases, raced_edge, read_time, report, safe_side,
                                         sources, stored_time, tables, worst)
 from ixolap.characterize import corners
@@ -120,13 +122,23 @@ def test_an_inverted_select_stores_and_ends_at_the_inverse():
 
 
 def test_the_raced_pulse_is_short_and_the_storing_one_long():
-    item = case("hold", 1, 300 * PS, 1, high=200 * PS, family="short")
+    item = replace(case("hold", 1, 300 * PS, 1, high=200 * PS, family="short"), low=150 * PS)
     clock, data = sources(item)
     raced = raced_edge()
-    assert clock.share([START, START + HIGH, raced, raced + 200 * PS]).tolist() == pytest.approx([0.5, 0.5, 0.5, 0.5])
-    assert clock.share([START + HIGH / 2, raced + 100 * PS])[0] == 1 and clock.level == 0
-    # the data moves after the raced pulse has ended
-    assert data.share([raced + item.tried])[0] == pytest.approx(0.5) and raced + item.tried > raced + 200 * PS
+    # the storing pulse lasts until the short low phase before the raced edge
+    assert clock.share([START, raced - 150 * PS, raced, raced + 200 * PS]).tolist() == pytest.approx([0.5, 0.5, 0.5, 0.5])
+    assert clock.share([raced - 400 * PS, raced - 75 * PS, raced + 100 * PS]).tolist() == [1, 0, 1] and clock.level == 0
+    # the earlier level moves while the storing pulse is high, and the raced move after the raced pulse has ended
+    assert data.share([START, START + DATA_AFTER_STORE, raced + item.tried]).tolist() == pytest.approx([1, 0.5, 0.5])
+    assert raced + item.tried > raced + 200 * PS
+
+
+def test_a_data_move_that_overlaps_the_low_phase_is_refused():
+    # a setup so long that the data's earlier level is still moving when the storing pulse ends
+    with pytest.raises(ConstraintError, match="starts before"):
+        sources(replace(case("setup", 1, 900 * PS, 0, family="short"), low=150 * PS))
+    with pytest.raises(ConstraintError, match="still moving"):
+        sources(replace(case("setup", 1, 40 * PS, 1, data_slew=300 * PS, family="short"), low=1.05e-9))
 
 
 def test_each_mux_instance_has_its_own_side_nets():
@@ -346,22 +358,23 @@ def test_end_level_agrees_with_a_hand_written_deck(tmp_path):
 
 
 # Second method for the short family: a hand-written deck of ixo_ovdffmux2_1's hold of S in its inverted sense on
-# the schematic at typ, with the raced pulse high for 200 ps
+# the schematic at typ, with the clock low for 200 ps before the raced edge and high for 200 ps after it
 
-# The first rising clock edge crosses mid-supply at 0.5 ns and falls 1 ns later; the raced one crosses at 2.5 ns
+# The first rising clock edge crosses mid-supply at 0.5 ns and falls at 2.3 ns; the raced one crosses at 2.5 ns
 # and falls 200 ps later, all on 132.2 ps ramps (79.3 ps from 20% to 80%). D0 is high and D1 low, so Q takes the
-# inverse of S. S starts high, which stores 0, falls through mid-supply at 1.8 ns and rises at 2.5 ns plus the
+# inverse of S. S starts high, which stores 0, falls through mid-supply at 1.5 ns and rises at 2.5 ns plus the
 # tried hold, on 166.7 ps ramps (100 ps from 20% to 80%). Q carries 15 fF and is read 2.4 ns after the raced
-# edge. On the schematic the hold lies between 130 and 135 ps, so Q ends at 1 with S rising 140 ps after the edge
-# and stays at 0 with S rising at 125 ps.
+# edge. On the schematic the hold lies between 86 and 88 ps with this low phase and between 130 and 135 ps after
+# a long one, so Q ends at 1 with S rising 110 ps after the edge only with the short low phase, and stays at 0 with
+# S rising at 80 ps.
 MUX_HAND_DECK = """* one ixo_ovdffmux2_1 hold trial of S at {tried:.2f} ps
 .lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 25
 .include "{netlist}"
 .option klu method=gear reltol=1e-4
 vdd vdd 0 1.2
-vclk clk 0 pwl(0 0 433.9p 0 566.1p 1.2 1433.9p 1.2 1566.1p 0 2433.9p 0 2566.1p 1.2 2633.9p 1.2 2766.1p 0)
-vs s 0 pwl(0 1.2 1716.67p 1.2 1883.33p 0 {s0:.4f}p 0 {s1:.4f}p 1.2)
+vclk clk 0 pwl(0 0 433.9p 0 566.1p 1.2 2233.9p 1.2 2366.1p 0 2433.9p 0 2566.1p 1.2 2633.9p 1.2 2766.1p 0)
+vs s 0 pwl(0 1.2 1416.67p 1.2 1583.33p 0 {s0:.4f}p 0 {s1:.4f}p 1.2)
 vd0 d0 0 1.2
 vd1 d1 0 0
 x1 clk d0 d1 s q vdd 0 ixo_ovdffmux2_1
@@ -375,9 +388,9 @@ quit
 """
 
 
-@pytest.mark.parametrize("value, passed", [(119 * PS, False), (133.5 * PS, True)])
+@pytest.mark.parametrize("value, passed", [(80 / 1.05 * PS, False), (110 / 1.05 * PS, True)])
 def test_short_family_agrees_with_a_hand_written_deck(tmp_path, value, passed):
-    item = case("hold", 1, value, 0, 15 * FF, high=200 * PS, item=INVERTED, family="short")
+    item = replace(case("hold", 1, value, 0, 15 * FF, high=200 * PS, item=INVERTED, family="short"), low=200 * PS)
     assert item.target == 1
     moved = (raced_edge() + item.tried) / PS
     (tmp_path / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")

@@ -34,8 +34,8 @@ module ixo_ovdff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.317, 0.351);
-    $setup(D, posedge CLK, -0.158);
-    $hold(posedge CLK, D, 0.206);
+    $setup(D, posedge CLK, -0.128);
+    $hold(posedge CLK, D, 0.213);
   endspecify
 endmodule
 
@@ -56,12 +56,12 @@ module ixo_ovdffmux2_1 (CLK, D0, D1, S, Q);
 
   specify
     (posedge CLK => (Q : (S & D1) | (~S & D0))) = (0.368, 0.365);
-    $setup(D0, posedge CLK, -0.159);
-    $hold(posedge CLK, D0, 0.223);
-    $setup(D1, posedge CLK, -0.159);
-    $hold(posedge CLK, D1, 0.216);
-    $setup(S, posedge CLK, -0.108);
-    $hold(posedge CLK, S, 0.204);
+    $setup(D0, posedge CLK, -0.076);
+    $hold(posedge CLK, D0, 0.261);
+    $setup(D1, posedge CLK, -0.070);
+    $hold(posedge CLK, D1, 0.255);
+    $setup(S, posedge CLK, 0.000);
+    $hold(posedge CLK, S, 0.242);
   endspecify
 endmodule
 
@@ -80,7 +80,7 @@ module ixo_tspcdff_1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q : D)) = (0.140, 0.168);
-    $setup(D, posedge CLK, 0.090);
-    $hold(posedge CLK, D, 0.027);
+    $setup(D, posedge CLK, 0.107);
+    $hold(posedge CLK, D, 0.033);
   endspecify
 endmodule

@@ -25,12 +25,14 @@ LIBERTY = "lib/ixolap_{corner}.lib"
 TOLERANCE_SHARE = 0.05
 TOLERANCE = 2e-12
 
-# Clock: a rising edge stores the earlier level, the next one, PERIOD later, is raced. The storing pulse is high
-# for HIGH, and so is the raced one in the loaded family; in the short family the raced pulse is high for SHORT or
-# for the Liberty's min_pulse_width (high) moved by the tolerance. From the operating point, a first pulse of
-# ixo_ovdffmux2_1's min_pulse_width did not store at slow, where the same pulse after a real capture does, and
-# after HIGH the clock stays low longer than a nanosecond either way. A data race reads Q READ after the raced
-# edge; a pulse race reads it just before the edge that would follow the raced one.
+# Clock: a rising edge stores the earlier level, the next one, PERIOD later, is raced. In the loaded family each
+# high phase lasts HIGH, and the data's earlier level follows the storing pulse's fall by DATA_AFTER_FALL. In the
+# short family the storing pulse lasts until the clock falls for the Liberty's min_pulse_width (low) moved by the
+# tolerance before the raced edge, the data's earlier level follows the storing edge by DATA_AFTER_STORE, past
+# every hold, and the raced pulse is high for SHORT or for the Liberty's min_pulse_width (high) moved by the
+# tolerance. A long storing pulse stores from the operating point, where a first pulse of ixo_ovdffmux2_1's
+# min_pulse_width did not at slow, and the same pulse after a real capture does. A data race reads Q READ after
+# the raced edge; a pulse race reads it just before the edge that would follow the raced one.
 START = 0.5e-9
 PERIOD = 2e-9
 HIGH = 1e-9
@@ -38,15 +40,17 @@ SHORT = 250e-12
 SHORT_LOAD = 15e-15
 READ = 2.4e-9
 BEFORE_NEXT = 10e-12
-DATA_AFTER_FALL = 300e-12
+DATA_AFTER_FALL = 200e-12
+DATA_AFTER_STORE = 1e-9
 DATA_AFTER_RISE = 600e-12
 PULSE_DATA_SLEW = 50e-12
 
 # Near the pass-or-fail edge of ixo_tspcdff_1, trtol=0.1 left Q's end level within 0.01 of VDD of a run with 0.5 ps
 # steps, where ngspice's default trtol=7 left it up to 0.3 of VDD high.
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-13 trtol=0.1"
-# The short family integrates as the characteriser's races do, in less than half the processor time. On 136 cases
-# of ixo_ovdff_1 and ixo_ovdffmux2_1 at slow it gave the same end levels as OPTIONS to 0.001 of VDD.
+# The short family integrates as the characteriser's races do. On its 264 cases of ixo_ovdff_1 and ixo_tspcdff_1
+# at slow, against a Liberty searched in the same short phases, it gave the same end levels as OPTIONS to 0.001
+# of VDD (the lowest 0.997), in 50% and 63% of the processor time.
 SHORT_OPTIONS = ".option klu method=trap trtol=1"
 MAXSTEP = 20e-12
 
@@ -102,7 +106,7 @@ CELLS = {
 @dataclass(frozen=True)
 class Case:
     """One trial: a setup or hold of a data edge, or a high or low clock pulse, from a stored level at a load,
-    with each clock pulse high for high.
+    with the raced clock pulse high for high and, in the short family, low for low before it.
 
     value is the Liberty's figure and tried the one simulated, moved by the tolerance to the safe side. family is
     "loaded" for the long-phase family and "short" for the short-phase one.
@@ -118,6 +122,7 @@ class Case:
     high: float = HIGH
     input: Input = Input("D")
     family: str = "loaded"
+    low: float | None = None
 
     @property
     def tried(self):
@@ -137,8 +142,9 @@ class Case:
         what = (f"{self.kind} {self.input.label} {'rise' if self.edge else 'fall'}" if self.kind in ("setup", "hold")
                 else f"{self.kind} pulse")
         slews = (f"data {self.data_slew * 1e12:.4g} ps, " if self.kind in ("setup", "hold") else "") + f"clock {self.clock_slew * 1e12:.4g} ps"
+        low = "" if self.low is None else f", clock low {self.low * 1e12:.1f} ps and"
         return (f"{what}, {slews}, Liberty {self.value * 1e12:.2f} ps tried at {self.tried * 1e12:.2f} ps, storing {self.prior}, "
-                f"{self.load * 1e15:g} fF, clock high {self.high * 1e12:.1f} ps")
+                f"{self.load * 1e15:g} fF{low}, clock high {self.high * 1e12:.1f} ps")
 
 
 def safe_side(value):
@@ -219,8 +225,9 @@ def cases(found, loads, flop):
     The loaded family takes every table entry of the one data input, from both stored levels, at Q's
     min_capacitance and max_capacitance, with the clock high for HIGH. The short family takes every setup and
     hold entry of each input, from the level that the race changes, at SHORT_LOAD and at max_capacitance, with the
-    raced pulse high for the Liberty's min_pulse_width (high) at the entry's clock slew moved by the tolerance,
-    and for SHORT where the Liberty allows that phase.
+    clock low before the raced edge for the Liberty's min_pulse_width (low) at the entry's clock slew moved by the
+    tolerance, and the raced pulse high for its min_pulse_width (high) moved by the tolerance and for SHORT where
+    the Liberty allows that phase.
     """
     chosen = []
     if flop.loaded:
@@ -234,20 +241,26 @@ def cases(found, loads, flop):
         for kind in ("setup", "hold"):
             for edge in (1, 0):
                 for data_slew, clock_slew, value in found[kind, item.pin, edge]:
+                    low = safe_side(width(found, "low", flop.clock, clock_slew))
                     for high in phases(found, flop.clock, clock_slew):
-                        case = Case(kind, edge, data_slew, clock_slew, value, 0, SHORT_LOAD, high, item, "short")
+                        case = Case(kind, edge, data_slew, clock_slew, value, 0, SHORT_LOAD, high, item, "short", low)
                         chosen += [replace(case, prior=1 - case.target, load=load) for load in (SHORT_LOAD, loads[1])]
     return chosen
+
+
+def width(found, kind, clock, clock_slew):
+    """The Liberty's min_pulse_width of kind, high or low, at a clock slew of its index."""
+    widths = [value for _, slew, value in found[kind, clock, 1 if kind == "high" else 0] if abs(slew - clock_slew) <= 1e-15]
+    if len(widths) != 1:
+        raise ConstraintError(f"the min_pulse_width ({kind}) table of {clock} has {len(widths)} entries at {clock_slew * 1e12:.4g} ps")
+    return widths[0]
 
 
 def phases(found, clock, clock_slew):
     """The short family's high phases at a clock slew: the Liberty's min_pulse_width (high) moved by the
     tolerance, and SHORT where that width allows it."""
-    widths = [value for _, slew, value in found["high", clock, 1] if abs(slew - clock_slew) <= 1e-15]
-    if len(widths) != 1:
-        raise ConstraintError(f"the min_pulse_width (high) table of {clock} has {len(widths)} entries at {clock_slew * 1e12:.4g} ps")
-    least = safe_side(widths[0])
-    return (least, SHORT) if widths[0] <= SHORT else (least,)
+    least = width(found, "high", clock, clock_slew)
+    return (safe_side(least), SHORT) if least <= SHORT else (safe_side(least),)
 
 
 # Sources
@@ -263,12 +276,15 @@ def sources(case):
     data = Drive(case.input.storing(case.prior))
     if case.kind in ("setup", "hold"):
         before = 1 - case.edge
-        clock.to(0, first + HIGH, case.clock_slew)
-        data.to(before, first + HIGH + DATA_AFTER_FALL, case.data_slew)
+        fall = first + HIGH if case.low is None else raced - case.low
+        clock.to(0, fall, case.clock_slew)
+        data.to(before, first + HIGH + DATA_AFTER_FALL if case.low is None else first + DATA_AFTER_STORE, case.data_slew)
         moved = raced - case.tried if case.kind == "setup" else raced + case.tried
-        earliest = max([first + HIGH + ramp(case.clock_slew) / 2, *(middle + ramp(slew) / 2 for middle, slew, _ in data.edges)])
-        if moved - ramp(case.data_slew) / 2 <= earliest:
+        settled = data.edges[-1][0] + ramp(case.data_slew) / 2 if data.edges else 0.0
+        if moved - ramp(case.data_slew) / 2 <= max(settled, fall + ramp(case.clock_slew) / 2 if case.low is None else first + DATA_AFTER_STORE):
             raise ConstraintError(f"{case.label}: the raced data edge starts before the clock's first fall or the data edge before it ends")
+        if case.low is not None and fall - ramp(case.clock_slew) / 2 <= settled:
+            raise ConstraintError(f"{case.label}: the data's earlier level is still moving when the storing pulse ends")
         data.to(case.edge, moved, case.data_slew)
         clock.to(1, raced, case.clock_slew).to(0, raced + high, case.clock_slew)
     elif case.kind == "high":

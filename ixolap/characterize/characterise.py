@@ -14,7 +14,7 @@ from . import corners, search, tables
 from .benches import QUICK, ramp
 from .cell import CellError
 from .liberty import GENERATOR
-from .measure import EDGE_NAMES, Characteriser, Pace, Pool, Race
+from .measure import EDGE_NAMES, RACE_HIGH, Characteriser, Pace, Pool, Race
 from .ngspice import Simulator, solvable
 
 FIRST_SLEW = 0.0186e-9
@@ -23,6 +23,15 @@ DATA_SLEWS = (0.0186e-9, 0.1e-9, 0.3e-9)
 CALIBRATION_PHASE = 4e-9
 TRANSIENT_OHMS = 0.05
 LEAKAGE_OHMS = 1.0
+PULSES = ("high", "low")
+DATA = ("setup", "hold")
+# A flip-flop's setup and hold are searched with the clock low and then high, each for this share more than the
+# shortest pulse of that level that captures with the data settled, and its min_pulse_width in the Liberty is
+# that phase. The shortest low pulse is searched with the Liberty's high phase after it. At the shortest pulses
+# themselves the capture has no margin left: ixo_ovdff_1 at slow failed with D moved 738 ps before the edge, and
+# again with the low phase of the shortest low pulse searched before a 1 ns high one. A cell with no data input
+# keeps the shortest pulses, each searched with the other phase long.
+PHASE_MARGIN = 0.1
 
 
 @dataclass
@@ -107,17 +116,32 @@ def measured(cell, corner, netlist, folder, simulator, grid, work, pace, states,
             points = {slew: float(np.mean([internal(sample) for sample in found["clock"][state][edge]])) for slew, found in zip(grid.clock_slews, delays)}
             clock_power.setdefault(state, {})[edge] = tables.assemble(points, grid.clock_slews, name=f"{cell.name} clock {edge} power {state}")
 
-    # search setup, hold and pulse widths at the Liberty's max_capacitance, in brackets set by the delay at the
-    # lightest load, and retry each result at the lightest load
+    # search at the Liberty's max_capacitance, in brackets set by the delay at the lightest load, and retry each
+    # result at the lightest load; race the rest in the side states that were worst at the probe point
     loads = (grid.loads[0], max_capacitance(cell, grid))
     reach = {slew: max(np.interp(slew, grid.clock_slews, figures[kind].values[:, 0]) for kind in ("cell_rise", "cell_fall"))
              for slew in grid.constraint_clock_slews}
-    found = work.constraints(races_for(cell, grid, reach, loads[-1]), loads, pace, pool)
 
-    # race the rest in the side states that were worst at the probe point
-    later = races_for(cell, grid, reach, loads[-1], found)
-    if later:
-        found |= work.constraints(later, loads, pace, pool)
+    def searched(kinds, widths=None):
+        first = work.constraints(races_for(cell, grid, reach, loads[-1], kinds=kinds, widths=widths), loads, pace, pool, widths=widths)
+        later = races_for(cell, grid, reach, loads[-1], first, kinds, widths)
+        return first | (work.constraints(later, loads, pace, pool, widths=widths) if later else {})
+
+    def shortest(kind, share=1.0):
+        return {slew: share * search.worst(value for race, value in found.items() if (race.kind, race.clock_slew) == (kind, slew))
+                for slew in grid.constraint_clock_slews}
+
+    # a flip-flop's high pulse, then its low pulse followed by the Liberty's high phase, then setup and hold with
+    # the clock low and high for the Liberty's min_pulse_width; a divider's two pulses with long phases around them
+    if cell.inputs:
+        found = searched(("high",))
+        widths = {"high": shortest("high", 1 + PHASE_MARGIN)}
+        found |= searched(("low",), widths)
+        widths["low"] = shortest("low", 1 + PHASE_MARGIN)
+        found |= searched(DATA, widths)
+    else:
+        found = searched(PULSES)
+        widths = {kind: shortest(kind) for kind in PULSES}
 
     # keep the worst stored level, sense and side state for each entry
     constraints = {}
@@ -130,11 +154,7 @@ def measured(cell, corner, netlist, folder, simulator, grid, work, pace, states,
                           for clock_slew in grid.constraint_clock_slews for data_slew in grid.data_slews}
                 constraints.setdefault(pin, {}).setdefault(kind, {})[EDGE_NAMES[edge]] = tables.assemble(
                     points, grid.data_slews, grid.constraint_clock_slews, f"{cell.name} {kind} {pin} {EDGE_NAMES[edge]}")
-    pulses = {}
-    for kind in ("high", "low"):
-        points = {slew: search.worst(value for race, value in found.items() if (race.kind, race.clock_slew) == (kind, slew))
-                  for slew in grid.constraint_clock_slews}
-        pulses[kind] = tables.assemble(points, grid.constraint_clock_slews, name=f"{cell.name} {kind} pulse")
+    pulses = {kind: tables.assemble(widths[kind], grid.constraint_clock_slews, name=f"{cell.name} {kind} pulse") for kind in PULSES}
 
     return {
         "grid": grid,
@@ -149,14 +169,17 @@ def measured(cell, corner, netlist, folder, simulator, grid, work, pace, states,
     }
 
 
-def races_for(cell, grid, reach, load, found=None):
-    """{race: bracket} for each race to search at load, from reach, the delay at each constraint clock slew.
+def races_for(cell, grid, reach, load, found=None, kinds=PULSES + DATA, widths=None):
+    """{race: bracket} for each race of kinds to search at load, from reach, the delay at each constraint clock slew.
 
     A data pin races from either stored level; a select pin also in both of its senses, with the data inputs
     swapped, so that its limits serve for storing either level. Where several levels of the other inputs allow a
     race, each joins other inner nodes to the first stage. Each of them then races at a probe point (the middle
     slews, or a pulse's first clock slew), and the worst there races at the other slews. Without found, this gives
-    the first round; with found, that round's results, the second.
+    the first round; with found, that round's results, the second. With widths, {"high": {clock slew: width}}
+    and the same for "low", a data race's clock is low and then high for those widths, and a low pulse is
+    followed by the high width; without, the clock was stopped low before a data race and stays high for
+    RACE_HIGH after a data race or a low pulse.
     """
     clock_slews = grid.constraint_clock_slews
     middle = (clock_slews[len(clock_slews) // 2], grid.data_slews[len(grid.data_slews) // 2])
@@ -175,18 +198,20 @@ def races_for(cell, grid, reach, load, found=None):
         for side, point in chosen:
             races.update(race_at(side, point))
 
-    for pin in cell.inputs:
+    phases = (lambda clock_slew: (widths["low"][clock_slew], widths["high"][clock_slew])) if widths else (lambda clock_slew: (None, RACE_HIGH))
+    for pin in cell.inputs if set(kinds) & set(DATA) else ():
         for edge in (1, 0):
             for prior in (0, 1):
                 for sense in cell.senses(pin, prior):
                     staged(data_sides(cell, pin, prior, sense), every, middle,
-                           lambda side, point: data_races(reach, load, pin, edge, prior, sense, side, point),
-                           lambda side: Race(switching(cell, pin, edge, prior, side), pin, edge, *middle, prior, sense, side, load))
-    for kind in ("high", "low"):
+                           lambda side, point: data_races(reach, load, pin, edge, prior, sense, side, point, *phases(point[0])),
+                           lambda side: Race(switching(cell, pin, edge, prior, side), pin, edge, *middle, prior, sense, side, load,
+                                             *reversed(phases(middle[0]))))
+    for kind in (kind for kind in PULSES if kind in kinds):
         for prior in (0, 1):
             staged(pulse_sides(cell, prior), clock_slews, clock_slews[0],
-                   lambda side, clock_slew: pulse_races(cell, reach, load, kind, clock_slew, prior, side),
-                   lambda side: next(iter(pulse_races(cell, reach, load, kind, clock_slews[0], prior, side))))
+                   lambda side, clock_slew: pulse_races(cell, reach, load, kind, clock_slew, prior, side, widths),
+                   lambda side: next(iter(pulse_races(cell, reach, load, kind, clock_slews[0], prior, side, widths))))
     return races
 
 
@@ -201,9 +226,9 @@ def switching(cell, pin, edge, prior, side):
     return "setup" if cell.state(dict(side) | {pin: edge}, prior) != prior else "hold"
 
 
-def data_races(reach, load, pin, edge, prior, sense, side, point):
+def data_races(reach, load, pin, edge, prior, sense, side, point, low, high):
     clock_slew, data_slew = point
-    races = [Race(kind, pin, edge, clock_slew, data_slew, prior, sense, side, load) for kind in ("setup", "hold")]
+    races = [Race(kind, pin, edge, clock_slew, data_slew, prior, sense, side, load, high, low) for kind in DATA]
     return {race: bracket(race, reach) for race in races}
 
 
@@ -222,8 +247,9 @@ def pulse_sides(cell, prior):
     return [()] if len(found) < 2 else [tuple(vector.items()) for vector in found]
 
 
-def pulse_races(cell, reach, load, kind, clock_slew, prior, side):
-    race = Race(kind, cell.clock, 1 if kind == "high" else 0, clock_slew, QUICK, prior, side=side, load=load)
+def pulse_races(cell, reach, load, kind, clock_slew, prior, side, widths=None):
+    high = widths["high"][clock_slew] if kind == "low" and widths else RACE_HIGH
+    race = Race(kind, cell.clock, 1 if kind == "high" else 0, clock_slew, QUICK, prior, side=side, load=load, high=high)
     return {race: bracket(race, reach)}
 
 

@@ -18,15 +18,21 @@ LANE = 24
 TOGGLES = 3
 WATCH = 2e-9
 WATCH_STEP = 100e-12
-# A raced clock edge is followed by a high phase of RACE_HIGH, as in a 500 MHz clock. A TSPC cell's last dynamic
-# node floats once the clock falls, so a shorter phase can leave it where a marginal capture put it.
+# A pulse race's capture is followed by a high phase of RACE_HIGH, as in a 500 MHz clock. A data race's clock is
+# low and then high for the race's own phases: it is searched with the Liberty's min_pulse_width (low and high)
+# and retried with each phase long, the low one from a stopped clock and the high one RACE_HIGH. A TSPC cell's
+# last dynamic node floats once the clock falls, and an overlap cell's first stage precharges again when the
+# internal clock falls, so a short high phase can lose a marginal capture; a short low phase leaves less time
+# to precharge and to set up the first stage.
 RACE_HIGH = 1e-9
 # Races integrate by the trapezoidal rule at trtol=1. Near a pass-or-fail edge of ixo_tspcdff_1 this left Q's end
 # level within 0.02 of VDD of a run at method=gear trtol=0.1 at typ and slow, where gear at trtol=7 left it up
 # to 0.3 of VDD high, and on ixo_ovdffmux2_1 a trial took less processor time than with gear at trtol=1.
 RACE_OPTIONS = "method=trap trtol=1"
-# A result that fails at another load is moved out by the search's last step up to CONFIRM times
+# A result that fails in another variant is moved out by the search's last step up to CONFIRM times, and then
+# searched again in that variant, up to AGAIN times
 CONFIRM = 4
+AGAIN = 2
 # Share of the supply within which a node counts as at its rail
 BAND = 0.1
 # A stopped clock's free run, and how closely its end and the operating point must agree (share of the supply
@@ -55,7 +61,9 @@ class Race:
 
     sense is 1 where the next state follows the pin and 0 where it follows the pin's inverse, as it does for a
     select pin with the other data inputs swapped. side gives the levels of the other data inputs as (pin, level)
-    pairs, or nothing for the first that the cell's function allows.
+    pairs, or nothing for the first that the cell's function allows. high is how long the clock stays high after
+    a raced data edge, or after a low pulse's capture. low is how long it was low before a raced data edge, or
+    None for a clock that was stopped low.
     """
 
     kind: str
@@ -67,12 +75,19 @@ class Race:
     sense: int = 1
     side: tuple = ()
     load: float = 0.0
+    high: float = RACE_HIGH
+    low: float | None = None
 
     @property
     def label(self):
+        phases = ""
+        if self.kind in ("setup", "hold"):
+            phases = f", low {'stopped' if self.low is None else f'{self.low * 1e12:.4g} ps'}"
+        if self.kind != "high":
+            phases += f", high {self.high * 1e12:.4g} ps"
         return (f"{self.kind} {self.pin}{'' if self.sense else ' inverted'} {EDGE_NAMES[self.edge]}, clock {self.clock_slew * 1e12:.4g} ps, "
                 f"data {self.data_slew * 1e12:.4g} ps, storing {self.prior}" + "".join(f", {pin}={level}" for pin, level in self.side)
-                + f", {self.load * 1e15:g} fF")
+                + f", {self.load * 1e15:g} fF" + phases)
 
 
 def when(cell, levels):
@@ -474,13 +489,16 @@ class Characteriser:
         if race.kind in ("setup", "hold"):
             side = race_side(self.cell, race)
             before = 1 - race.edge
-            levels = {self.cell.clock: 0} | side | {race.pin: before, self.output: race.prior}
             moved = start_race - offset if race.kind == "setup" else start_race + offset
-            fall = max(start_race + RACE_HIGH, moved + (ramp(race.data_slew) + ramp(race.clock_slew)) / 2 + MARGIN)
-            drives = self.drives(side | {race.pin: before}, self.clocked([(start_race, 1), (fall, 0)], race.clock_slew))
+            edges = [(start_race, 1), (start_race + race.high, 0)]
+            if race.low is not None:
+                edges.insert(0, (start_race - race.low, 0))
+            levels = {self.cell.clock: 1 - edges[0][1]} | side | {race.pin: before, self.output: race.prior}
+            drives = self.drives(side | {race.pin: before}, self.clocked(edges, race.clock_slew))
             drives[race.pin].to(race.edge, moved, race.data_slew)
-            first = min(start_race - ramp(race.clock_slew) / 2, moved - ramp(race.data_slew) / 2)
-            capture, last = start_race, fall + ramp(race.clock_slew) / 2
+            fall = edges[-1][0]
+            first = min(edges[0][0] - ramp(race.clock_slew) / 2, moved - ramp(race.data_slew) / 2)
+            capture, last = start_race, max(fall + ramp(race.clock_slew) / 2, moved + ramp(race.data_slew) / 2)
         else:
             vector = dict(race.side) if race.side else self.cell.capture(race.prior, target)
             if self.cell.state(vector, race.prior) != target:
@@ -490,7 +508,7 @@ class Characteriser:
             clock = Drive(level).pulse(start_race, offset, race.clock_slew)
             capture = start_race if race.kind == "high" else start_race + offset
             if race.kind == "low":
-                clock.to(0, capture + RACE_HIGH, race.clock_slew)
+                clock.to(0, capture + race.high, race.clock_slew)
             drives = self.drives(vector, clock)
             first = start_race - ramp(race.clock_slew) / 2
             last = clock.edges[-1][0] + ramp(race.clock_slew) / 2
@@ -498,6 +516,8 @@ class Characteriser:
 
     def race_start(self, race, offset):
         lead = ramp(race.clock_slew) / 2
+        if race.kind in ("setup", "hold") and race.low is not None:
+            lead += race.low + ramp(race.clock_slew) / 2
         if race.kind == "setup":
             lead = max(lead, offset + ramp(race.data_slew) / 2)
         elif race.kind == "hold":
@@ -534,12 +554,12 @@ class Characteriser:
                 flags[k] = works(record.time, record.volts(self.output), first, settled, race.prior, target, self.vdd)
         return [flags[k] for k in range(len(trials))]
 
-    def constraints(self, brackets, loads, pace, pool, again=True):
-        """{race: limit} of each race of brackets, {race: (failing, passing)}, searched at the race's own load and
-        retried at every other load of loads.
+    def constraints(self, brackets, loads, pace, pool, again=AGAIN, widths=None):
+        """{race: limit} of each race of brackets, {race: (failing, passing)}, searched in the race's own load and
+        phases and retried in each of its variants.
 
-        A limit that still fails at another load CONFIRM steps past the search's result is searched again at that
-        load, once, and the new result retried in turn.
+        A limit that still fails in a variant CONFIRM steps past the search's result is searched again in that
+        variant, up to again times, and each new result retried in turn.
         """
         searches = {search.Search(race.label, *bracket): race for race, bracket in brackets.items()}
         step = [0]
@@ -550,47 +570,63 @@ class Characteriser:
 
         values = search.run(list(searches), evaluate)
         values, failed = self.retried({race: (value, owner.passing - owner.failing) for (owner, race), value in zip(searches.items(), values)},
-                                      loads, pace, pool)
+                                      loads, pace, pool, widths)
         if failed and not again:
-            race, load = next(iter(failed.items()))
-            raise MeasurementError(f"{len(failed)} limits searched at a second load still fail at another {CONFIRM} steps past the "
-                                   f"search's result, such as {race.label} at {values[race] * 1e12:.2f} ps with {load * 1e15:g} fF")
+            race, other = next(iter(failed.items()))
+            raise MeasurementError(f"{len(failed)} limits searched {AGAIN} more times still fail at another {CONFIRM} steps past the "
+                                   f"search's result, such as {race.label} at {values[race] * 1e12:.2f} ps in {other.label}")
         if failed:
-            moved = {replace(race, load=load): brackets[race] for race, load in failed.items()}
+            moved = {other: brackets[race] for race, other in failed.items()}
             for race in moved:
                 self.report(f"    {self.corner.name} {self.cell.name}: searched again, {race.label}")
-            found = self.constraints(moved, loads, pace, pool, again=False)
-            values |= {race: found[replace(race, load=load)] for race, load in failed.items()}
+            found = self.constraints(moved, loads, pace, pool, again - 1, widths)
+            values |= {race: found[other] for race, other in failed.items()}
         return values
 
-    def retried(self, found, loads, pace, pool):
-        """Each search result, {race: (limit, last step toward the passing end)}, retried at every other load and
-        moved out by its step until it passes there: {race: limit}, and {race: a load where it still fails}."""
+    def retried(self, found, loads, pace, pool, widths=None):
+        """Each search result, {race: (limit, last step toward the passing end)}, retried in every variant of
+        its race and moved out by its step until it passes in each: {race: limit}, and {race: a variant where it
+        still fails}."""
         values = {race: value for race, (value, _) in found.items()}
-        pending = {race: [load for load in loads if load != race.load] for race in found}
+        pending = {race: variants(race, loads, widths) for race in found}
         for round in range(CONFIRM + 1):
-            trials = [(race, replace(race, load=load)) for race, others in pending.items() for load in others]
+            trials = [(race, trial) for race, others in pending.items() for trial in others]
             flags = self.race_runs([(trial, values[race]) for race, trial in trials], pace, pool, f"retry {round + 1}") if trials else []
             failed = {}
             for (race, trial), flag in zip(trials, flags):
                 if not flag:
-                    failed.setdefault(race, []).append(trial.load)
-            self.report(f"    {self.corner.name} {self.cell.name}: {len(pending) - len(failed)} of {len(pending)} limits hold at every load")
+                    failed.setdefault(race, []).append(trial)
+            self.report(f"    {self.corner.name} {self.cell.name}: {len(pending) - len(failed)} of {len(pending)} limits hold in every variant")
             if not failed or round == CONFIRM:
                 return values, {race: others[0] for race, others in failed.items()}
             for race, others in failed.items():
                 values[race] += found[race][1]
-                self.report(f"    {self.corner.name} {self.cell.name}: moved to {values[race] * 1e12:.2f} ps after failing at "
-                            f"{others[0] * 1e15:g} fF, {race.label}")
+                self.report(f"    {self.corner.name} {self.cell.name}: moved to {values[race] * 1e12:.2f} ps after failing in "
+                            f"{others[0].label}")
             pending = failed
+
+
+def variants(race, loads, widths=None):
+    """The race at each load of loads and, for a data race or a low pulse, with each clock phase around the raced
+    edge its own, long, or the width of widths, {"low": {clock slew: width}} and the same for "high", less the
+    race itself."""
+    width = lambda kind: (widths[kind][race.clock_slew],) if widths and kind in widths else ()
+    lows, highs = (race.low,), (race.high,)
+    if race.kind in ("setup", "hold"):
+        lows, highs = (race.low, None, *width("low")), (race.high, RACE_HIGH, *width("high"))
+    elif race.kind == "low":
+        highs = (race.high, RACE_HIGH, *width("high"))
+    phases = [(low, high) for low in dict.fromkeys(lows) for high in dict.fromkeys(highs)]
+    return [other for load in loads for low, high in phases if (other := replace(race, load=load, low=low, high=high)) != race]
 
 
 def physical(race, offset):
     """What is simulated: a setup trial at x and a hold trial at -x move the data at the same time."""
     if race.kind in ("setup", "hold"):
         moved = -offset if race.kind == "setup" else offset
-        return ("data", race.pin, race.sense, race.side, race.edge, race.clock_slew, race.data_slew, race.prior, race.load, round(moved * 1e15))
-    return (race.kind, race.pin, race.clock_slew, race.prior, race.side, race.load, round(offset * 1e15))
+        return ("data", race.pin, race.sense, race.side, race.edge, race.clock_slew, race.data_slew, race.prior, race.load, race.low,
+                race.high, round(moved * 1e15))
+    return (race.kind, race.pin, race.clock_slew, race.prior, race.side, race.load, race.high, round(offset * 1e15))
 
 
 def race_side(cell, race):

@@ -50,20 +50,23 @@ and the areas from `lef/ixolap.lef`. The kit figures are read from `sg13g2_stdce
 the delays interpolated to the same point, and from its LEF. For the kit's setup and hold, the worst entry is
 taken over the same range of slews as the ixolap tables (18.6 to 300 ps on D, 18.6 to 140 ps on CLK).
 
-The ixolap setup, hold and pulse widths are pass-or-fail edges: the latest data move, or the shortest pulse, at
-which Q still ends at the new level. Near them CLK to Q grows well past its table value, so leave margin on paths
-that end at these cells. The kit's figures lie near a 10% growth of CLK to Q (the check in section
-"ixo_ovdffmux2_1 against a kit mux and flip-flop" gives 99 / 94 ps at 10% against its Liberty's 107 / 102 ps),
-so the two are not measured alike.
+The ixolap setup and hold are pass-or-fail edges: the latest data move at which Q still ends at the new level,
+with the clock low and then high for the Liberty's min_pulse_width around the raced edge, and again with each
+phase long (section "Setup, hold and pulse widths with Q loaded and short clock phases"). A flip-flop's
+min_pulse_width is 10% more than the shortest pulse that captures with the data settled, and the divider's is
+that shortest pulse. Near these edges CLK to Q grows well past its table value, so leave margin on paths that
+end at these cells. The kit's figures lie near a 10% growth of CLK to Q (the check in section "ixo_ovdffmux2_1
+against a kit mux and flip-flop" gives 99 / 94 ps at 10% against its Liberty's 107 / 102 ps), so the two are
+not measured alike.
 
 | figure | ixo_ovdff_1 | ixo_tspcdff_1 | sg13g2_dfrbpq_1 |
 |---|---|---|---|
 | area | 41.73 um2 (23 sites) | 18.14 um2 (10 sites) | 48.99 um2 (27 sites) |
 | devices | 30 | 11 | 32 |
 | CLK to Q, rising / falling | 317 / 351 ps | 140 / 168 ps | 227 / 218 ps |
-| setup of D, worst table entry | -115 ps | 131 ps | 214 ps |
-| hold of D, worst table entry | 264 ps | 61 ps | -9 ps |
-| minimum CLK pulse, high / low | 178 / 182 ps | 174 / 165 ps | |
+| setup of D, worst table entry | -8 ps | 178 ps | 214 ps |
+| hold of D, worst table entry | 291 ps | 78 ps | -9 ps |
+| minimum CLK pulse, high / low | 196 / 201 ps | 191 / 195 ps | |
 | CLK / D capacitance | 2.67 / 1.16 fF | 3.37 / 1.64 fF | 2.77 / 1.42 fF |
 | leakage with the clock stopped, mean over states | 306 pW | 299 nW | 511 pW |
 | longest clock phase | any (pseudostatic) | 93 ns at ff, 1.32 V, 125 C (dynamic) | any |
@@ -148,18 +151,18 @@ edge (section Cells above).
 | area | 50.80 um2 (28 sites) | 67.13 um2 (10 + 27 sites) |
 | devices | 36 | 44 (12 + 32) |
 | CLK to Q, rising / falling | 368 / 365 ps | 227 / 218 ps |
-| setup, data / select | -159 / -108 ps (worst entries -68 / -17 ps) | 107 / 102 ps on D, rising / falling |
-| setup plus CLK to Q through the data inputs, rising / falling | 209 / 206 ps | 476 / 486 ps |
-| setup plus CLK to Q through the select | 260 ps | 166 ps mux delay, about 510 ps in all |
-| hold, data / select | 223 / 204 ps (worst entries 310 / 291 ps) | -55 / -26 ps on D, rising / falling |
+| setup, data / select | -70 / 0 ps (worst entries 34 / 77 ps) | 107 / 102 ps on D, rising / falling |
+| setup plus CLK to Q through the data inputs, rising / falling | 260 / 295 ps | 476 / 486 ps |
+| setup plus CLK to Q through the select | 368 ps | 166 ps mux delay, about 510 ps in all |
+| hold, data / select | 261 / 242 ps (worst entries 359 / 328 ps) | -55 / -26 ps on D, rising / falling |
 | CLK capacitance | 2.00 fF | 2.77 fF |
 | D0 / D1 / S capacitance | 1.30 / 1.49 / 3.74 fF | 2.78 / 2.88 / 5.05 fF |
 | leakage, mean over states | 359 pW | 246 + 511 = 757 pW |
 
 The embedded mux pays for itself at typ: the cell is 24% smaller than the kit pair, and has less clock and
-input capacitance and half the leakage. Its setup plus CLK to Q is about 270 ps less than the kit pair's, but
+input capacitance and half the leakage. Its setup plus CLK to Q is about 200 ps less than the kit pair's, but
 the D to Q that a path reaches is longer, because its setup is a pass-or-fail edge. It pays back in hold time. D0,
-D1 and S must hold about 0.2 ns after the clock, against a negative hold for the kit flip-flop, so a block that
+D1 and S must hold about 0.25 ns after the clock, against a negative hold for the kit flip-flop, so a block that
 uses the cell repairs hold, as it must for ixo_ovdff_1. Its CLK to Q is 1.6 times the kit flip-flop's, so the
 cell wins only where the mux would sit on the D path. The kit's setup was also simulated as a check (ngspice,
 10% CLK-to-Q pushout: 99 / 94 ps against the Liberty's 107 / 102 ps).
@@ -306,50 +309,74 @@ node leaks up and lets the precharged node drain; in ixo_div2_1 a 1 stored with 
 A hand-written deck with the clock stopped for 2 us (`tests/test_hold.py`) loses the same 1 after 70.2 ns on the
 schematic at ff, 1.32 V, 125 C, where the search gives 69.2 ns.
 
-### Setup, hold and pulse widths with Q loaded
+### Setup, hold and pulse widths with Q loaded and short clock phases
 
-A Liberty constraint has no load index, so STA applies it at every load up to the output's max_capacitance.
-The characteriser searches each setup, hold and minimum pulse width with Q at the Liberty's max_capacitance
-(75 fF, and 15 fF on ixo_div2_1) and then retries the result with 1 fF, the lightest load of the tables. Where
-the retry fails, the result moves out by the search's last step, up to four times, and after that the search
-runs again at 1 fF. A trial starts from the node voltages that a capture left, and the raced clock edge is
-followed by a high phase of 1 ns, as in a 500 MHz clock. Q must lie within 10% of VDD of the level it is due
-at from the time a clean capture settles at 75 fF until 2 ns after the clock falls, and a Q that keeps its level
-must not cross mid-supply on the way. The races integrate by the trapezoidal rule at trtol=1. In a probe on the
-extracted ixo_tspcdff_1 at typ near its setup edge, gear integration at trtol=7 left Q up to 0.3 of VDD higher
-than a run at trtol=0.1, and the trapezoidal rule at trtol=1 within 0.01.
+A Liberty constraint has no load index and no index for the clock's phases, so STA applies it at every load up
+to the output's max_capacitance and to every clock whose pulses are no shorter than the min_pulse_width. The
+characteriser therefore takes the pulse widths first and then searches setup and hold in the shortest clock
+that the Liberty allows:
 
-The high phase matters in ixo_tspcdff_1. Once the clock falls, `z` floats wherever a marginal capture left it,
-and a heavily loaded Q that is still moving pulls it back through the output inverter. In a probe on the
-extracted cell at typ (100 ps on D, 79.3 ps on CLK, 75 fF on Q, D moved in 1 ps steps, Q read 2.4 ns after the
-edge), Q ended above 0.9 of VDD once D rose 2 ps before the clock edge when the clock fell 1 ns after it, and
-5 ps before when it fell after 0.3 ns. A block that clocks ixo_tspcdff_1 with high phases under 1 ns and a
-heavy load on Q needs a few picoseconds more setup margin than the Liberty gives.
+1. The shortest high pulse that stores the new level with the data settled, after the clock was stopped low.
+   A flip-flop's min_pulse_width (high) is 10% more than that.
+2. The shortest low pulse, followed by that high phase. A flip-flop's min_pulse_width (low) is 10% more than
+   that. The divider keeps its two shortest pulses, each searched with the other phase long.
+3. Each setup and hold with the clock low for the min_pulse_width (low) before the raced edge and high for the
+   min_pulse_width (high) after it. At the shortest pulses themselves the capture has no margin: ixo_ovdff_1 at
+   slow failed with D moved 738 ps before the edge.
 
-The constraint bench (`ixolap/benches/constraints.py`, bench constraints_tspcdff1 under `signoff run`) retries
-every setup, hold and pulse-width entry of ixo_tspcdff_1's Liberty on the extracted netlist, from both stored
-levels, with 1 fF and with 75 fF on Q, each moved by the arc tolerance (5% or 2 ps, whichever is more) to the
-safe side. A real clock edge stores the earlier level 2 ns before the raced one, every high phase lasts 1 ns, and
-Q is read 2.4 ns after the raced edge, or for a pulse just before the edge that would follow 2 ns later. Its
-rows (tspcdff1_setup_loaded, tspcdff1_hold_loaded, tspcdff1_pulse_loaded) ask Q to end at least 0.9 of the way
-to its rail in every case. The figures come from the two-core clean-clone `.ci/run` named under Run time
-(`build/signoff/ixolap/spec/values.csv`):
+Each search runs with Q at the Liberty's max_capacitance (75 fF, and 15 fF on ixo_div2_1). Its result is then
+retried with 1 fF, the lightest load of the tables, and with each phase around the raced edge also long (the
+clock stopped low before it, or high for 1 ns after it): eight clocks and loads for a setup or hold, four for a
+low pulse and two for a high pulse. Where a retry fails, the result moves out by the search's last step, up to
+four times, and after that the search runs again where it failed, up to twice more. A trial starts from the node
+voltages that a capture left. Q must lie within 10% of VDD of the level it is due at from the time a clean
+capture settles at 75 fF until 2 ns after the last edge, and a Q that keeps its level must not cross mid-supply
+on the way. The races integrate by the trapezoidal rule at trtol=1. In a probe on the extracted ixo_tspcdff_1 at
+typ near its setup edge, gear integration at trtol=7 left Q up to 0.3 of VDD higher than a run at trtol=0.1,
+and the trapezoidal rule at trtol=1 within 0.01.
 
-| corner | setup | hold | pulse width | cases that fail |
-|---|---|---|---|---|
-| typ (tt, 1.20 V, 25 C) | 1.000 | 1.000 | 0.999 | 0 of 168 |
-| slow (ss, 1.08 V, 125 C) | 0.999 | 1.000 | 0.987 | 0 of 168 |
-| fast (ff, 1.32 V, -40 C) | 1.000 | 1.000 | 0.998 | 0 of 168 |
+The short phases cost setup and hold time, most of all at slow. Set beside the Liberty of f849521, whose races
+held the clock high for 1 ns after a stopped low phase, ixo_tspcdff_1's setup of D rising at slow (100 ps on D,
+79.3 ps on CLK) moved from 13 to 139 ps, ixo_ovdff_1's from -295 to -197 ps, and ixo_ovdffmux2_1's hold of D1
+falling from 307 to 382 ps. ixo_ovdffmux2_1 needs the longest low phase: at slow its min_pulse_width (low) is
+501 ps at the 18.6 ps clock, because its shortest low pulse followed by the short high phase is 455 ps, so at
+slow it runs no faster than about 1.3 GHz.
 
-The same bench's short family (benches constraints_tspcdff1, constraints_ovdff and constraints_ovdffmux2) retries
-every setup and hold entry of the three flip-flops, from the level that the race changes, with 15 fF and with
-max_capacitance on Q, and with the raced clock pulse high for the Liberty's min_pulse_width plus the tolerance
-and for 250 ps where that width allows it. Its rows (setup_short and hold_short of each flip-flop) are stretch
-rows, and the cases that fail are on the pending list.
+The constraint benches (`ixolap/benches/constraints.py`, benches constraints_tspcdff1, constraints_ovdff and
+constraints_ovdffmux2 under `signoff run`) retry the Liberty on the extracted netlists, each figure moved by the
+arc tolerance (5% or 2 ps, whichever is more) to the safe side. A real clock edge stores the earlier level 2 ns
+before the raced one, and Q is read 2.4 ns after the raced edge, or for a pulse just before the edge that would
+follow 2 ns later. They run two families of cases:
 
-The closest case at every corner is the high pulse with the 18.6 ps clock, storing 0 with 75 fF on Q. A
-hand-written deck of one setup trial on the schematic at typ (`tests/test_constraints.py`) ends Q within 0.03 of
-VDD of the bench.
+| family | flip-flops | entries | stored levels | loads on Q | clock around the raced edge |
+|---|---|---|---|---|---|
+| loaded | ixo_tspcdff_1 | every setup, hold and pulse width | both | 1 and 75 fF | low for 1 ns, or for the pulse tried, and high for 1 ns |
+| short | all three | every setup and hold of each data input | the one that the race changes | 15 and 75 fF | low for the min_pulse_width (low), high for the min_pulse_width (high) or for 250 ps where the Liberty allows it, each width plus the tolerance |
+
+In the short family the storing pulse lasts until the short low phase, and the data's earlier level moves 1 ns
+after the storing edge, past every hold. ixo_ovdffmux2_1 races D0 and D1 in both levels of the other data input
+and S in both senses, as the characteriser does. The rows (setup_loaded, hold_loaded and pulse_loaded of
+ixo_tspcdff_1, and setup_short and hold_short of each flip-flop) ask Q to end at least 0.9 of the way to its rail
+in every case. The figures come from the three benches run on this change's build at each corner, outside
+`signoff run` with its SIGNOFF_ variables set by hand (the short family of ixo_ovdffmux2_1 and ixo_ovdff_1 at
+slow has fewer cases, because its min_pulse_width (high) at the 140 ps clock is over 250 ps):
+
+| corner | ixo_tspcdff_1 loaded: setup / hold / pulse | short, setup / hold: ixo_tspcdff_1 | ixo_ovdff_1 | ixo_ovdffmux2_1 | cases that fail |
+|---|---|---|---|---|---|
+| typ (tt, 1.20 V, 25 C) | 1.000 / 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0 of 1320 |
+| slow (ss, 1.08 V, 125 C) | 1.000 / 1.000 / 0.994 | 0.998 / 0.998 | 0.000 / 1.000 | 1.000 / 1.000 | 2 of 1152 |
+| fast (ff, 1.32 V, -40 C) | 1.000 / 1.000 / 1.000 | 0.999 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0 of 1320 |
+
+The two cases that fail are ixo_ovdff_1's setup of D falling with 300 ps on D and 140 ps on CLK at slow, whose
+Liberty value is -239.6 ps, at 15 and at 75 fF: Q stays at 1. The characteriser searched it with the clock low
+for 252.9 ps before the edge and the bench tries 265.6 ps. In a scan of that case at its tried value, with
+the clock high for 252.9 ps after the edge, a low phase of 252.9 or 258 ps passed, 265.6 to 310 ps failed and
+350 ps to 1 ns passed. This setup is not monotonic in the low phase, and searching at the two ends of each phase
+does not bound it. The row ovdff_setup_short stays a stretch row, and the case is on the pending list.
+
+A hand-written deck of one setup trial of the loaded family on ixo_tspcdff_1's schematic at typ, and one of
+ixo_ovdffmux2_1's hold of S in the short family with 200 ps phases, on either side of its edge
+(`tests/test_constraints.py`), agree with the bench within 0.03 of VDD.
 
 ## Routed block
 
@@ -366,8 +393,8 @@ with 43% of its core in cells, and at slow / fast (the run named in the page "Ro
 
 | figure | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack | 1038 ps | 1366 ps |
-| worst hold slack | 154 ps | 67 ps |
+| worst setup slack | 980 ps | 1366 ps |
+| worst hold slack | 153 ps | 54 ps |
 | largest CLK slew at an ixolap pin | 61.8 ps | 50.2 ps |
 | clock skew between overlap cells | 14.5 ps | 7.6 ps |
 | the same with common path pessimism removed | 5.3 ps | 2.6 ps |
