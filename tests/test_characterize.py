@@ -189,6 +189,21 @@ def test_races_take_the_liberty_widths_as_their_phases():
     assert 0 < PHASE_MARGIN < 0.5
 
 
+def test_the_second_round_of_the_mux_cell_finds_the_worst_side_in_its_phases():
+    # the probe point's results, with one side state of each race worse, pick that side at the other points
+    cell = cells.read(CELLS / "ixo_ovdffmux2_1" / "cell.toml")
+    grid = grid_for(cell)
+    reach = {slew: 400 * PS for slew in grid.constraint_clock_slews}
+    widths = {"high": {slew: 250 * PS for slew in grid.constraint_clock_slews},
+              "low": {slew: 300 * PS for slew in grid.constraint_clock_slews}}
+    first = races_for(cell, grid, reach, 75 * FF, kinds=("setup", "hold"), widths=widths)
+    found = {race: (10 * PS if race.side and race.side[0][1] else 0.0) for race in first}
+    later = races_for(cell, grid, reach, 75 * FF, found, ("setup", "hold"), widths)
+    print(f"{len(first)} races at the probe point, {len(later)} at the others")
+    assert later and all((race.low, race.high) == (300 * PS, 250 * PS) for race in later)
+    assert all(not race.side or race.side[0][1] == 1 for race in later)
+
+
 def test_the_output_must_end_at_the_captured_level():
     cell = cells.read(CELLS / "ixo_tspcdff_1" / "cell.toml")
     for kind, edge, prior, target in (("setup", 1, 0, 1), ("setup", 0, 0, 0), ("hold", 1, 0, 0), ("hold", 0, 1, 1)):
@@ -279,9 +294,10 @@ class PhaseStub(Stub):
 
     def __init__(self, edges):
         super().__init__(0.0, 0.0)
-        self.edges = edges
+        self.edges, self.tried = edges, []
 
     def race_runs(self, trials, pace, pool, step):
+        self.tried += [(race.load, race.low, race.high) for race, _ in trials]
         return [offset >= self.edges.get((race.load, race.low, race.high), 0.0) for race, offset in trials]
 
 
@@ -295,6 +311,18 @@ def test_a_limit_holds_in_the_worst_of_its_phases_in_either_order():
         found = PhaseStub(edges).constraints({SHORT: BRACKET}, LOADS, None, None)[SHORT]
         print(f"binding in {binding}: limit {found / PS:.2f} ps")
         assert 30 * PS <= found < 30 * PS + RESOLUTION + 1e-15
+
+
+def test_a_search_in_another_variant_does_not_retry_the_variants_that_passed():
+    # only the short phases at 1 fF fail; the six other variants pass at the first result and are tried once
+    own, binding = (75 * FF, 180 * PS, 200 * PS), (1 * FF, 180 * PS, 200 * PS)
+    stub = PhaseStub({own: 10 * PS, binding: 30 * PS})
+    found = stub.constraints({SHORT: BRACKET}, LOADS, None, None)[SHORT]
+    counts = {variant: stub.tried.count(variant) for variant in set(stub.tried)}
+    print(counts)
+    assert 30 * PS <= found < 30 * PS + RESOLUTION + 1e-15
+    assert all(count == 1 for variant, count in counts.items() if variant not in (own, binding)) and len(counts) == 8
+    assert counts[own] == 9 + 0 and counts[binding] == 1 + CONFIRM + 9
 
 
 def test_a_limit_searched_again_in_two_variants_needs_two_more_searches():

@@ -117,7 +117,8 @@ def measured(cell, corner, netlist, folder, simulator, grid, work, pace, states,
             clock_power.setdefault(state, {})[edge] = tables.assemble(points, grid.clock_slews, name=f"{cell.name} clock {edge} power {state}")
 
     # search at the Liberty's max_capacitance, in brackets set by the delay at the lightest load, and retry each
-    # result at the lightest load; race the rest in the side states that were worst at the probe point
+    # result at the lightest load and with long phases; race the rest in the side states that were worst at the
+    # probe point
     loads = (grid.loads[0], max_capacitance(cell, grid))
     reach = {slew: max(np.interp(slew, grid.clock_slews, figures[kind].values[:, 0]) for kind in ("cell_rise", "cell_fall"))
              for slew in grid.constraint_clock_slews}
@@ -198,15 +199,18 @@ def races_for(cell, grid, reach, load, found=None, kinds=PULSES + DATA, widths=N
         for side, point in chosen:
             races.update(race_at(side, point))
 
-    phases = (lambda clock_slew: (widths["low"][clock_slew], widths["high"][clock_slew])) if widths else (lambda clock_slew: (None, RACE_HIGH))
+    def phases(clock_slew):
+        """The clock's low and high phase around a raced data edge."""
+        return {"low": widths["low"][clock_slew], "high": widths["high"][clock_slew]} if widths else {"low": None, "high": RACE_HIGH}
+
     for pin in cell.inputs if set(kinds) & set(DATA) else ():
         for edge in (1, 0):
             for prior in (0, 1):
                 for sense in cell.senses(pin, prior):
                     staged(data_sides(cell, pin, prior, sense), every, middle,
-                           lambda side, point: data_races(reach, load, pin, edge, prior, sense, side, point, *phases(point[0])),
+                           lambda side, point: data_races(reach, load, pin, edge, prior, sense, side, point, phases(point[0])),
                            lambda side: Race(switching(cell, pin, edge, prior, side), pin, edge, *middle, prior, sense, side, load,
-                                             *reversed(phases(middle[0]))))
+                                             **phases(middle[0])))
     for kind in (kind for kind in PULSES if kind in kinds):
         for prior in (0, 1):
             staged(pulse_sides(cell, prior), clock_slews, clock_slews[0],
@@ -226,9 +230,9 @@ def switching(cell, pin, edge, prior, side):
     return "setup" if cell.state(dict(side) | {pin: edge}, prior) != prior else "hold"
 
 
-def data_races(reach, load, pin, edge, prior, sense, side, point, low, high):
+def data_races(reach, load, pin, edge, prior, sense, side, point, phases):
     clock_slew, data_slew = point
-    races = [Race(kind, pin, edge, clock_slew, data_slew, prior, sense, side, load, high, low) for kind in DATA]
+    races = [Race(kind, pin, edge, clock_slew, data_slew, prior, sense, side, load, **phases) for kind in DATA]
     return {race: bracket(race, reach) for race in races}
 
 

@@ -554,12 +554,14 @@ class Characteriser:
                 flags[k] = works(record.time, record.volts(self.output), first, settled, race.prior, target, self.vdd)
         return [flags[k] for k in range(len(trials))]
 
-    def constraints(self, brackets, loads, pace, pool, again=AGAIN, widths=None):
+    def constraints(self, brackets, loads, pace, pool, again=AGAIN, widths=None, known=None):
         """{race: limit} of each race of brackets, {race: (failing, passing)}, searched in the race's own load and
-        phases and retried in each of its variants.
+        phases and retried in each of its variants but those of known, {race: variants that pass}.
 
         A limit that still fails in a variant CONFIRM steps past the search's result is searched again in that
-        variant, up to again times, and each new result retried in turn.
+        variant, up to again times, and each new result retried in turn. The new search's edge lies past every
+        offset at which that variant failed, so the variants that passed at those offsets pass there too, as the
+        bisection takes a race to pass at every offset past its edge, and they are not tried again.
         """
         searches = {search.Search(race.label, *bracket): race for race, bracket in brackets.items()}
         step = [0]
@@ -569,36 +571,40 @@ class Characteriser:
             return self.race_runs([(searches[owner], offset) for owner, offset in asked], pace, pool, f"step {step[0]} of {1 + search.STEPS}")
 
         values = search.run(list(searches), evaluate)
-        values, failed = self.retried({race: (value, owner.passing - owner.failing) for (owner, race), value in zip(searches.items(), values)},
-                                      loads, pace, pool, widths)
+        values, failed, passed = self.retried({race: (value, owner.passing - owner.failing) for (owner, race), value in zip(searches.items(), values)},
+                                              loads, pace, pool, widths, known)
         if failed and not again:
             race, other = next(iter(failed.items()))
-            raise MeasurementError(f"{len(failed)} limits searched {AGAIN} more times still fail at another {CONFIRM} steps past the "
-                                   f"search's result, such as {race.label} at {values[race] * 1e12:.2f} ps in {other.label}")
+            raise MeasurementError(f"{len(failed)} limits still fail after their last search and another {CONFIRM} steps past its "
+                                   f"result, such as {race.label} at {values[race] * 1e12:.2f} ps in {other.label}")
         if failed:
             moved = {other: brackets[race] for race, other in failed.items()}
             for race in moved:
                 self.report(f"    {self.corner.name} {self.cell.name}: searched again, {race.label}")
-            found = self.constraints(moved, loads, pace, pool, again - 1, widths)
+            found = self.constraints(moved, loads, pace, pool, again - 1, widths, {other: passed[race] | {race} for race, other in failed.items()})
             values |= {race: found[other] for race, other in failed.items()}
         return values
 
-    def retried(self, found, loads, pace, pool, widths=None):
+    def retried(self, found, loads, pace, pool, widths=None, known=None):
         """Each search result, {race: (limit, last step toward the passing end)}, retried in every variant of
-        its race and moved out by its step until it passes in each: {race: limit}, and {race: a variant where it
-        still fails}."""
+        its race but those of known and moved out by its step until it passes in each: {race: limit}, {race: a
+        variant where it still fails} and {race: the variants where it passed}."""
         values = {race: value for race, (value, _) in found.items()}
-        pending = {race: variants(race, loads, widths) for race in found}
+        known = known or {}
+        pending = {race: [other for other in variants(race, loads, widths) if other not in known.get(race, ())] for race in found}
+        passed = {race: set(known.get(race, ())) for race in found}
         for round in range(CONFIRM + 1):
             trials = [(race, trial) for race, others in pending.items() for trial in others]
             flags = self.race_runs([(trial, values[race]) for race, trial in trials], pace, pool, f"retry {round + 1}") if trials else []
             failed = {}
             for (race, trial), flag in zip(trials, flags):
-                if not flag:
+                if flag:
+                    passed[race].add(trial)
+                else:
                     failed.setdefault(race, []).append(trial)
             self.report(f"    {self.corner.name} {self.cell.name}: {len(pending) - len(failed)} of {len(pending)} limits hold in every variant")
             if not failed or round == CONFIRM:
-                return values, {race: others[0] for race, others in failed.items()}
+                return values, {race: others[0] for race, others in failed.items()}, passed
             for race, others in failed.items():
                 values[race] += found[race][1]
                 self.report(f"    {self.corner.name} {self.cell.name}: moved to {values[race] * 1e12:.2f} ps after failing in "
