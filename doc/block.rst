@@ -111,9 +111,9 @@ The 16 ps limit stays on the skew without removal.
 Results
 -------
 
-The figures below come from ``make block`` with the kit's own Liberty in the two-core clean-clone ``.ci/run`` of
-commit 9a5f7f6 named in the README, section "Run time" (``build/block/figures.rst``, copied here by ``make
-views``). The flow is deterministic. With the platform's Liberty, before commit 99dcf57, it routed the same
+The figures below come from ``make block`` with the kit's own Liberty in the six-core clean-clone ``.ci/run`` of
+commit ae54809 named in the README, section "Run time" (``build/block/figures.rst``, copied here by ``make
+views``); the two-core run of ffa5b56 gave the same figures. The flow is deterministic. With the platform's Liberty, before commit 99dcf57, it routed the same
 netlist, and the skew read 3.9 ps at slow and 1.9 ps at fast, because that revision gives each pin one
 capacitance.
 

@@ -566,14 +566,13 @@ Findings of the first review
      - 3 by 3 constraint tables, six-step searches, several instances a transient, one thread a run
      - Every CI step prints its simulation count and its processor time. With the four central cells, the
        routed block, the specification benches, the divider's minimum period, the standby check and the
-       constraints searched with Q loaded, ``.ci/run`` on a clean clone of commit 9a5f7f6 took 2261
-       processor-seconds (37.7 minutes) and 1233 s of wall time held to two cores with taskset, on a machine
-       that ran the unchanged proof in 332 processor-seconds, 2.7 times as fast as the slowest one met. The
-       overlap proof costs 5.5 minutes there, characterisation 21.0, the block 1.0, ``signoff run`` 9.4 (6.2 of
-       them the specification benches) and pytest 0.5. Scaled to the slowest machine, characterisation (about
-       56 minutes) and the specification benches (about 17) are over their lines, the proof's direct runs were
-       over their 6-minute line on the slower machine, and the whole run takes about 55 minutes of wall time
-       (row ``review:R9``).
+       constraints searched in the shortest clock that the Liberty allows, ``.ci/run`` on a clean clone of
+       commit ffa5b56 took 7500 processor-seconds (125.0 minutes, without pytest) and 4130 s of wall time held
+       to two cores with taskset, on a machine 2.7 times as fast as the slowest one met. The overlap proof costs
+       6.1 minutes there, characterisation 85.3, the block 0.9 and ``signoff run`` 32.5 (28.6 of them the
+       specification benches). The run is over the 60 minutes of wall time that CI allows on this machine
+       already; scaled to the slowest, characterisation (about 230 minutes) and the specification benches
+       (about 77) are far over their lines, and the whole run takes about three hours (row ``review:R9``).
    * - R10
      - medium
      - an overlap divide-by-2 misses div2_fmax

@@ -335,12 +335,10 @@ HAND_VALUE = -21 * PS
 AGREEMENT = 0.03
 
 
-def test_end_level_agrees_with_a_hand_written_deck(tmp_path):
-    item = case("setup", 1, HAND_VALUE, 0, 75 * FF)
-    moved = (raced_edge() - item.tried) / PS
+def by_hand_and_bench(tmp_path, deck, flop, netlist, item):
+    """Q's end level of a hand-written deck, as a share of VDD, and the bench's Result of the same case, both at typ."""
     (tmp_path / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
-    (tmp_path / "deck.sp").write_text(HAND_DECK.format(tried=item.tried / PS, kit=corners.kit_root(), netlist=SCHEMATIC,
-                                                       d0=moved - 100 / 0.6 / 2, d1=moved + 100 / 0.6 / 2))
+    (tmp_path / "deck.sp").write_text(deck)
     header = tmp_path / "header.spice"
     header.write_text("\n".join([f"* {TYPICAL.name}", *corners.model_lines(TYPICAL)]) + "\n")
     print(f"hand deck and bench: {item.label}")
@@ -348,9 +346,18 @@ def test_end_level_agrees_with_a_hand_written_deck(tmp_path):
                           env=os.environ | {"OMP_NUM_THREADS": "1"})
     found = re.search(r"^qend\s*=\s*([-+.\deE]+)", hand.stdout, re.M)
     assert hand.returncode == 0 and found, hand.stdout[-2000:]
-    results, _ = constraints.simulate(tmp_path / "bench", FLOP, header, SCHEMATIC, VDD, [item])
-    by_hand, bench = float(found[1]) / VDD, results[0].end
-    print(f"Q ends at {by_hand:.3f} of VDD by hand and {bench:.3f} in the bench")
+    results, _ = constraints.simulate(tmp_path / "bench", flop, header, netlist, VDD, [item])
+    print(f"Q ends at {float(found[1]) / VDD:.3f} of VDD by hand and {results[0].end:.3f} of the way to {item.target} in the bench")
+    return float(found[1]) / VDD, results[0]
+
+
+def test_end_level_agrees_with_a_hand_written_deck(tmp_path):
+    item = case("setup", 1, HAND_VALUE, 0, 75 * FF)
+    moved = (raced_edge() - item.tried) / PS
+    deck = HAND_DECK.format(tried=item.tried / PS, kit=corners.kit_root(), netlist=SCHEMATIC, d0=moved - 100 / 0.6 / 2,
+                            d1=moved + 100 / 0.6 / 2)
+    by_hand, result = by_hand_and_bench(tmp_path, deck, FLOP, SCHEMATIC, item)
+    bench = result.end
 
     # the point lies on the steep part of the edge, where a shifted or swapped edge moves Q by far more
     assert 0.2 < by_hand < 0.8
@@ -393,19 +400,10 @@ def test_short_family_agrees_with_a_hand_written_deck(tmp_path, value, passed):
     item = replace(case("hold", 1, value, 0, 15 * FF, high=200 * PS, item=INVERTED, family="short"), low=200 * PS)
     assert item.target == 1
     moved = (raced_edge() + item.tried) / PS
-    (tmp_path / ".spiceinit").write_text("\n".join(corners.spiceinit_lines()) + "\n")
-    (tmp_path / "deck.sp").write_text(MUX_HAND_DECK.format(tried=item.tried / PS, kit=corners.kit_root(), netlist=MUX_SCHEMATIC,
-                                                           s0=moved - 100 / 0.6 / 2, s1=moved + 100 / 0.6 / 2))
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join([f"* {TYPICAL.name}", *corners.model_lines(TYPICAL)]) + "\n")
-    print(f"hand deck and bench: {item.label}")
-    hand = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    found = re.search(r"^qend\s*=\s*([-+.\deE]+)", hand.stdout, re.M)
-    assert hand.returncode == 0 and found, hand.stdout[-2000:]
-    results, _ = constraints.simulate(tmp_path / "bench", CELLS["ovdffmux2"], header, MUX_SCHEMATIC, VDD, [item])
-    by_hand, bench = float(found[1]) / VDD, results[0].end
-    print(f"Q ends at {by_hand:.3f} of VDD by hand and {bench:.3f} of the way to 1 in the bench")
+    deck = MUX_HAND_DECK.format(tried=item.tried / PS, kit=corners.kit_root(), netlist=MUX_SCHEMATIC, s0=moved - 100 / 0.6 / 2,
+                                s1=moved + 100 / 0.6 / 2)
+    by_hand, result = by_hand_and_bench(tmp_path, deck, CELLS["ovdffmux2"], MUX_SCHEMATIC, item)
+    bench = result.end
     assert (by_hand > 1 - LEVEL) is passed
-    assert results[0].passed is passed
+    assert result.passed is passed
     assert bench == pytest.approx(by_hand, abs=AGREEMENT)

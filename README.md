@@ -92,9 +92,10 @@ and the Liberty gives it the power of the state that the cell ends in. The kit f
 The characteriser starts from the node voltages that a capture left, runs a transient of 1 s with the clock and
 inputs held and every node free, and solves the operating point from where the transient ended. The state counts
 as settled only when the two agree (every node within 0.5% of VDD, the supply current within 1%). The figures
-below come from the clean-clone `.ci/run` of commit 9a5f7f6 named under Run time (`build/lib`), and the loss times
-from `python3 -m ixolap.characterize.standby --corner CORNER` on a build of commit 23483f2, which clocks each
-state in with real edges and holds it for 1 s. The run of 9a5f7f6 gave the same loss times at typ.
+below come from the clean-clone `.ci/run` of commit 9a5f7f6 (`build/lib`; the run of ae54809 named under Run
+time gives the same leakage), and the loss times from `python3 -m ixolap.characterize.standby --corner CORNER`
+on a build of commit 23483f2, which clocks each state in with real edges and holds it for 1 s. The run of
+9a5f7f6 gave the same loss times at typ.
 
 | ixo_tspcdff_1 state | typ | slow | fast | lost after, typ / slow / fast |
 |---|---|---|---|---|
@@ -328,8 +329,9 @@ Each search runs with Q at the Liberty's max_capacitance (75 fF, and 15 fF on ix
 retried with 1 fF, the lightest load of the tables, and with each phase around the raced edge also long (the
 clock stopped low before it, or high for 1 ns after it): eight clocks and loads for a setup or hold, four for a
 low pulse and two for a high pulse. Where a retry fails, the result moves out by the search's last step, up to
-four times, and after that the search runs again where it failed, up to twice more. A trial starts from the node
-voltages that a capture left. Q must lie within 10% of VDD of the level it is due at from the time a clean
+four times, and after that the search runs again where it failed, up to twice more; its result is not retried
+where the earlier one already passed, since its edge lies past that one. A trial starts from the node voltages
+that a capture left. Q must lie within 10% of VDD of the level it is due at from the time a clean
 capture settles at 75 fF until 2 ns after the last edge, and a Q that keeps its level must not cross mid-supply
 on the way. The races integrate by the trapezoidal rule at trtol=1. In a probe on the extracted ixo_tspcdff_1 at
 typ near its setup edge, gear integration at trtol=7 left Q up to 0.3 of VDD higher than a run at trtol=0.1,
@@ -357,9 +359,9 @@ In the short family the storing pulse lasts until the short low phase, and the d
 after the storing edge, past every hold. ixo_ovdffmux2_1 races D0 and D1 in both levels of the other data input
 and S in both senses, as the characteriser does. The rows (setup_loaded, hold_loaded and pulse_loaded of
 ixo_tspcdff_1, and setup_short and hold_short of each flip-flop) ask Q to end at least 0.9 of the way to its rail
-in every case. The figures come from the three benches run on this change's build at each corner, outside
-`signoff run` with its SIGNOFF_ variables set by hand (the short family of ixo_ovdffmux2_1 and ixo_ovdff_1 at
-slow has fewer cases, because its min_pulse_width (high) at the 140 ps clock is over 250 ps):
+in every case. The figures come from the six-core clean-clone `.ci/run` named under Run time
+(`build/signoff/ixolap/spec/values.csv`); the short family of ixo_ovdffmux2_1 and ixo_ovdff_1 at slow has fewer
+cases, because its min_pulse_width (high) at the 140 ps clock is over 250 ps:
 
 | corner | ixo_tspcdff_1 loaded: setup / hold / pulse | short, setup / hold: ixo_tspcdff_1 | ixo_ovdff_1 | ixo_ovdffmux2_1 | cases that fail |
 |---|---|---|---|---|---|
@@ -405,39 +407,46 @@ The page "Routed block" in `doc/` gives the flow's settings, the cells by kind a
 ## Run time
 
 Every step of `make test` prints its processor time (user and system time of the step and its children). The
-figures below come from `.ci/run` on two clean clones of commit 9a5f7f6 with an empty HOME, run side by side,
-one held to six cores with `taskset -c 2-7` and one to two cores with `taskset -c 0,1`. The budget is the
-architecture's share of 110 processor-minutes for the finished library of nine cells.
+figures below come from `.ci/run` on clean clones with an empty HOME: commit ae54809 held to six cores with
+`taskset -c 2-7`, and commit ffa5b56 held to two cores with `taskset -c 0,1`, run side by side for the first
+hour. ffa5b56 differs from ae54809 only in the pending list: its `signoff run` ended in SIGNOFF FAIL on the arcs
+item that ae54809 lists as a tool row (section "Setup, hold and pulse widths with Q loaded and short clock
+phases"), so make stopped before pytest there. The budget is the architecture's share of 110 processor-minutes
+for the finished library of nine cells.
 
 | step | processor time, 6 cores | processor time, 2 cores | budget for nine cells |
 |---|---|---|---|
-| set-up, layout, LEF, extraction | 13 s | 12 s | 3 min |
-| overlap proof, two cells with their 14 pairs | 347 s | 332 s | 12 min for the sweep of terms, 6 min for its direct runs |
-| characterisation, four cells at three corners, with the divider's minimum period and the standby check | 1340 s | 1261 s | 36 min |
-| block: flow, one-corner timing and clock-tree simulation | 68 s | 61 s | 8 min |
-| `signoff run` | 565 s | 564 s | 10 min for the specification benches, 15 min for the rest |
-| pytest | 31 s | 31 s | 2 min |
-| whole `make test` | 2363 s (39.4 min), 649 s wall | 2261 s (37.7 min), 1233 s wall | 110 min |
+| set-up, layout, LEF, extraction | 17 s | 12 s | 3 min |
+| overlap proof, two cells with their 14 pairs | 423 s | 365 s | 12 min for the sweep of terms, 6 min for its direct runs |
+| characterisation, four cells at three corners, with the divider's minimum period and the standby check | 5355 s | 5118 s, 2727 s wall | 36 min |
+| block: flow, one-corner timing and clock-tree simulation | 64 s | 54 s | 8 min |
+| `signoff run` | 1925 s | 1951 s, 1158 s wall | 10 min for the specification benches, 15 min for the rest |
+| pytest | 36 s | not run | 2 min |
+| whole `make test` | 7820 s (130.3 min), 2053 s wall | 7500 s (125.0 min) without pytest, 4130 s wall | 110 min |
 
-This machine is faster than the ones met before: the overlap proof took 332 processor-seconds on two cores, where
-the same proof took 888 s on the slowest machine met so far. Each line is judged against the slowest, so the
-figures above count about 2.7 times over. On that machine the characterisation step would take about 56 minutes,
-over its 36-minute line, and `.ci/run` about 55 minutes of wall time on two cores, close to the 60 minutes that
-CI allows.
+CI does not fit its time any more. On two cores of this machine `.ci/run` took 69 minutes of wall time, over the
+60 minutes that CI allows, and this machine is faster than the ones met before: the overlap proof took 332
+processor-seconds on two cores alone, where the same proof took 888 s on the slowest machine met so far. Each
+line is judged against the slowest, so the figures above count about 2.7 times over: characterisation about 230
+processor-minutes against its 36-minute line, the specification benches about 77 against 10, and `.ci/run`
+about three hours of wall time on two cores. The cause is the constraint search in the shortest clock that the
+Liberty allows, with every result retried in eight clocks and loads, and the constraint benches' short family;
+the work that brings it back within its lines is not done (row `review:R9`).
 
-On two cores the specification benches under `signoff run` took 375 processor-seconds of ngspice and Python, as
-their logs give them: the toggle benches 187 s (ixo_div2_1 76 s and the kit divider 111 s), the constraint bench
-104 s in 126 ngspice processes, the hold benches 56 s and the coupling benches 29 s. Scaled to the slowest
-machine that is about 17 minutes, over their 10-minute line before the clock-input buffer bench and the benches
-of five more cells are in.
+On two cores the specification benches under `signoff run` took 1714 processor-seconds of ngspice and Python, as
+their logs give them: the constraint benches 1420 s (ixo_ovdffmux2_1 1115 s for its 2448 cases at three
+corners, ixo_tspcdff_1 178 s and ixo_ovdff_1 128 s), the toggle benches 198 s (ixo_div2_1 81 s and the kit
+divider 118 s), the hold benches 63 s and the coupling benches 33 s.
 
 Characterisation runs one ngspice process for each start state of a cell and feeds it every transient of that
-state, so a trial costs no ngspice start. On two cores a corner took 82 ngspice processes for about 3400
-analyses and 6.5 to 7 processor-minutes, ixo_ovdffmux2_1 284 s of it at typ, ixo_ovdff_1 76 s, ixo_tspcdff_1
-22 s and ixo_div2_1 10 s. Most of it is the constraint search, in which every trial carries a clock fall and
-integrates by the trapezoidal rule at trtol=1, and every result takes one more trial at 1 fF. The divider's
-minimum period took 24 transients and 36 s over the three corners, and the standby check at typ 5 s. With four
-cells, characterisation is over its line, so the remaining five cells need a cheaper search before they fit.
+state, so a trial costs no ngspice start. On two cores a corner took 85 to 87 ngspice processes for 11848 to
+13279 analyses and 25.0 to 30.1 processor-minutes, ixo_ovdffmux2_1 1434 s of it at typ, ixo_ovdff_1 295 s,
+ixo_tspcdff_1 63 s and ixo_div2_1 13 s. Most of it is the constraint search: each trial carries both clock
+phases around the raced edge and integrates by the trapezoidal rule at trtol=1, each result takes seven more
+trials in the other clocks and loads, and a result that fails in one of them takes up to four more trials and
+then a search in that clock and load. The divider's minimum period took 24 transients and 0.8 processor-minutes
+over the three corners, and the standby check at typ 4 s. With four cells, characterisation is far over its
+line, so the remaining five cells need a cheaper search before they fit.
 
 ## Layout of the repository
 
