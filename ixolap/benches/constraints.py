@@ -142,9 +142,9 @@ class Case:
         what = (f"{self.kind} {self.input.label} {'rise' if self.edge else 'fall'}" if self.kind in ("setup", "hold")
                 else f"{self.kind} pulse")
         slews = (f"data {self.data_slew * 1e12:.4g} ps, " if self.kind in ("setup", "hold") else "") + f"clock {self.clock_slew * 1e12:.4g} ps"
-        low = "" if self.low is None else f", clock low {self.low * 1e12:.1f} ps and"
+        low = "" if self.low is None else f"low {self.low * 1e12:.1f} ps and "
         return (f"{what}, {slews}, Liberty {self.value * 1e12:.2f} ps tried at {self.tried * 1e12:.2f} ps, storing {self.prior}, "
-                f"{self.load * 1e15:g} fF{low}, clock high {self.high * 1e12:.1f} ps")
+                f"{self.load * 1e15:g} fF, clock {low}high {self.high * 1e12:.1f} ps")
 
 
 def safe_side(value):
@@ -220,7 +220,7 @@ def one_table(group, name, where, path):
 
 
 def cases(found, loads, flop):
-    """The loaded family of a loaded flop and the short family of every flop, each entry from both stored levels.
+    """The loaded family of a loaded flop and the short family of every flop.
 
     The loaded family takes every table entry of the one data input, from both stored levels, at Q's
     min_capacitance and max_capacitance, with the clock high for HIGH. The short family takes every setup and
