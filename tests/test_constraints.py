@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from ixolap.benches import constraints
-from ixolap.benches.constraints import (CELLS, DATA_AFTER_STORE, HIGH, LEVEL, MUX, PERIOD, SHORT, SHORT_LOAD, START, TOLERANCE, Case,
+from ixolap.benches.constraints import (CELLS, DATA_AFTER_STORE, HIGH, LEVEL, MUX, PERIOD, SHORT, SHORT_LOAD, START, Case,
                                         ConstraintError, Flop,
                                         Input, Result, cases, deck, end_share, judge, phases, raced_edge, read_time, report, safe_side,
                                         sources, stored_time, tables, worst)
