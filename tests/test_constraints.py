@@ -10,10 +10,9 @@ import numpy as np
 import pytest
 
 from ixolap.benches import constraints
-from ixolap.benches.constraints import (CELLS, DATA_AFTER_STORE, HIGH, LEVEL, MUX, PERIOD, SHORT, SHORT_LOAD, START, Case,
-                                        ConstraintError, Flop,
-                                        Input, Result, cases, deck, end_share, judge, phases, raced_edge, read_time, report, safe_side,
-                                        sources, stored_time, tables, worst)
+from ixolap.benches.constraints import (CELLS, DATA_AFTER_STORE, HIGH, LEVEL, MUX, PERIOD, PERIODIC, SHORT, SHORT_LOAD, START, STORING,
+                                        WINDOW, Case, ConstraintError, Flop, Input, Result, cases, deck, end_share, entry, judge, phases,
+                                        raced_edge, read_time, report, room, safe_side, sources, stored_time, stretched, tables, worst)
 from ixolap.characterize import corners
 from ixolap.characterize.benches import ramp
 from ixolap.characterize.corners import TYPICAL
@@ -46,16 +45,24 @@ def test_every_entry_is_read_with_both_loads():
     assert found["setup", "D", 1][2] == pytest.approx((300 * PS, 18.6 * PS, 56 * PS))
     assert [value for _, _, value in found["low", "CLK", 0]] == pytest.approx([50 * PS, 150 * PS])
 
-    # the loaded family from both levels at both loads; the short family from the changing level, two phases, two loads
-    chosen = cases(found, loads, FLOP)
-    loaded = [item for item in chosen if item.family == "loaded"]
-    short = [item for item in chosen if item.family == "short"]
+    # the loaded family from both levels at both loads; the others from the changing level at two loads, the short
+    # family with two high phases, the window family with its low phases and the periodic one in each clock
+    chosen, barred = cases(found, loads, FLOP)
+    family = lambda name: [item for item in chosen if item.family == name]
+    loaded, short, window, periodic = (family(name) for name in ("loaded", "short", "window", "periodic"))
     assert len(loaded) == (4 * 4 + 2 * 2) * 2 * 2
     assert {(item.prior, item.load, item.high) for item in loaded} == {(prior, load, HIGH) for prior in (0, 1) for load in loads}
     assert len(short) == 4 * 4 * 2 * 2
     assert {item.load for item in short} == {SHORT_LOAD, loads[1]}
     assert sorted({round(item.high / PS, 6) for item in short}) == pytest.approx([63, 168, 250])
-    assert all(item.prior != item.target and item.kind in ("setup", "hold") for item in short)
+    assert len(window) == 4 * 4 * len(WINDOW) * 2
+    assert sorted({round(item.low / PS, 6) for item in window}) == pytest.approx(sorted(share * least for share in WINDOW for least in (50, 150)))
+    assert len(periodic) + 2 * len(barred) == 4 * 4 * len(PERIODIC) * 2
+    assert {(round(item.low / PS, 3), round(item.high / PS, 3)) for item in periodic if abs(item.clock_slew - 18.6 * PS) < 1e-15} == {
+        (round(max(low * 50, 52.5), 3), round(max(high * 60, 63), 3)) for low, high in PERIODIC}
+    assert all(item.prior != item.target and item.kind in ("setup", "hold") for item in short + window + periodic)
+    assert all(item.earlier is not None for item in periodic if item.kind == "hold")
+    print(f"{len(periodic)} periodic cases, {len(barred)} races left out")
 
 
 @pytest.mark.parametrize("damage, error", [
@@ -104,7 +111,7 @@ def test_a_clock_slew_missing_from_the_pulse_table_fails():
 
 def test_only_a_flop_of_one_input_runs_the_loaded_family():
     found, loads = tables(LIBERTY, FLOP)
-    assert {item.family for item in cases(found, loads, Flop("ixo_tspcdff_1", (Input("D"),)))} == {"short"}
+    assert {item.family for item in cases(found, loads, Flop("ixo_tspcdff_1", (Input("D"),)))[0]} == {"short", "window", "periodic"}
     with pytest.raises(ConstraintError, match="one data input"):
         cases(found, loads, Flop("ixo_tspcdff_1", (Input("D"), Input("D", sense=0)), loaded=True))
 
@@ -152,6 +159,86 @@ def test_each_mux_instance_has_its_own_side_nets():
         for pin, level in item.input.side:
             assert f"vs{k}_{pin.lower()} s{k}_{pin.lower()} 0 {level * VDD:g}" in text
     assert ".option klu method=trap" in text
+
+
+# Periodic and window clocks
+
+def liberty(setup=(100 * PS, 100 * PS), hold=(90 * PS, 90 * PS), data_slew=100 * PS, clock_slew=79.3 * PS):
+    """Tables of one entry each: setup and hold of D falling and rising."""
+    return {(kind, "D", edge): [(data_slew, clock_slew, values[edge])] for kind, values in (("setup", setup), ("hold", hold)) for edge in (0, 1)}
+
+
+def test_a_phase_is_its_share_of_the_width_and_never_less_than_the_tolerance_allows():
+    assert stretched(200 * PS, 1.3) == pytest.approx(260 * PS)
+    assert stretched(200 * PS, 1.02) == pytest.approx(safe_side(200 * PS))
+    assert stretched(30 * PS, 1.05) == pytest.approx(32 * PS)
+
+
+def test_a_periodic_setup_needs_room_after_the_last_storing_edge():
+    # 200 ps period, setup tried at 105 ps: the move 95 ps after the last storing edge must keep that edge's hold
+    item = replace(case("setup", 1, 100 * PS, 0, family="periodic"), low=100 * PS, high=100 * PS)
+    for hold, kept in ((90.47 * PS, True), (90.48 * PS, False)):
+        found = liberty(hold=(0.0, hold))
+        print(f"hold {hold / PS:.2f} ps, tried at {safe_side(hold) / PS:.3f} ps: {'run' if kept else 'left out'}")
+        assert (room(found, item) is item) is kept
+
+
+def test_a_periodic_hold_takes_its_earlier_level_between_the_two_edges():
+    # D rising is raced, so D falls after the last storing edge: after that edge's hold of D falling, before the
+    # raced edge's setup of D falling, and halfway between
+    quick = replace(case("hold", 1, 20 * PS, 1, data_slew=18.6 * PS, family="periodic"), low=100 * PS, high=100 * PS)
+    placed = room(liberty(setup=(60 * PS, 0.0), hold=(-30 * PS, 0.0), data_slew=18.6 * PS), quick)
+    assert placed.earlier == pytest.approx((-28 + 200 - 63) / 2 * PS)
+    clock, data = sources(placed)
+    raced = raced_edge(placed)
+    assert raced == pytest.approx(START + HIGH + 100 * PS + STORING * 200 * PS)
+    assert data.share([raced - 200 * PS + placed.earlier, raced + placed.tried]).tolist() == pytest.approx([0.5, 0.5])
+    assert data.start == 1 and data.level == 1 and quick.target == 0
+    # setup and hold that leave no time between the edges, in either order of the two limits
+    item = replace(quick, data_slew=100 * PS)
+    for setup, hold in ((150 * PS, 60 * PS), (60 * PS, 150 * PS)):
+        assert room(liberty(setup=(setup, 0.0), hold=(hold, 0.0)), item) is None
+    # the earlier level must settle before the raced move back starts: just inside and just past
+    found = liberty(setup=(-100 * PS, 0.0), hold=(-100 * PS, 0.0))
+    # (the data falls from 95 ps before the last storing edge, so the raced move, tried at 0.95 of the Liberty
+    # value, must start 166.7 ps later, which a hold of -135.09 ps just allows)
+    early = replace(item, value=-100 * PS)
+    assert room(found, early).earlier + ramp(early.data_slew) <= 200 * PS + early.tried
+    assert room(found, replace(item, value=-135.08 * PS)) is not None
+    assert room(found, replace(item, value=-135.10 * PS)) is None
+    with pytest.raises(ConstraintError, match="not placed before"):
+        sources(replace(placed, earlier=None))
+
+
+def test_a_periodic_clock_stores_with_its_own_phases_and_then_stops_low():
+    item = replace(case("setup", 0, -40 * PS, 1, clock_slew=18.6 * PS, family="periodic"), low=150 * PS, high=120 * PS)
+    clock, data = sources(item)
+    raced = raced_edge(item)
+    # a long pulse from the operating point, then the periodic pulses
+    assert clock.share([START, START + HIGH / 2, START + HIGH]).tolist() == pytest.approx([0.5, 1, 0.5])
+    rises = [START + HIGH + 150 * PS + k * 270 * PS for k in range(STORING + 1)]
+    assert rises[-1] == pytest.approx(raced)
+    assert clock.share(rises).tolist() == pytest.approx([0.5] * len(rises))
+    assert clock.share([rise + 120 * PS for rise in rises]).tolist() == pytest.approx([0.5] * len(rises))
+    assert clock.share([rise + 60 * PS for rise in rises] + [rise + 195 * PS for rise in rises]).tolist() == [1] * 4 + [0] * 4
+    assert clock.level == 0 and len(clock.edges) == 2 * (STORING + 2)
+    # D falls once, after the raced edge, and Q is judged stored just before the raced pulse
+    assert len(data.edges) == 1 and data.share([raced - item.tried])[0] == pytest.approx(0.5) and raced - item.tried > raced
+    assert stored_time(item) == pytest.approx(raced - item.tried - ramp(item.data_slew) / 2 - 10 * PS)
+    assert stored_time(replace(item, value=-200 * PS)) == pytest.approx(raced - ramp(item.clock_slew) / 2 - 10 * PS)
+    assert read_time(item) == pytest.approx(raced + 2.4e-9)
+
+
+def test_the_window_family_races_after_a_storing_pulse_of_the_whole_period():
+    item = replace(case("setup", 1, 40 * PS, 0, family="window"), low=400 * PS, high=100 * PS)
+    clock, data = sources(item)
+    assert raced_edge(item) == pytest.approx(START + PERIOD + 400 * PS)
+    assert clock.share([START, START + PERIOD, raced_edge(item)]).tolist() == pytest.approx([0.5, 0.5, 0.5])
+
+
+def test_an_entry_missing_from_a_table_fails():
+    with pytest.raises(ConstraintError, match="0 entries"):
+        entry(liberty(), "setup", "D", 1, 300 * PS, 79.3 * PS)
 
 
 def test_a_deck_of_mixed_families_or_missing_pins_fails():
@@ -244,19 +331,30 @@ def test_the_worst_keeps_to_its_family():
     with pytest.raises(ConstraintError, match="no short case"):
         worst([loaded], ("setup",), "short")
 
+    # the clock families count together, in either order
+    periodic, window = Result(case(family="periodic"), 0.85), Result(case(family="window"), 0.70)
+    for results in ([loaded, periodic, window], [window, periodic, loaded]):
+        assert worst(results, ("setup",), ("periodic", "window")) is window
+    with pytest.raises(ConstraintError, match="no periodic or window case"):
+        worst([loaded, short], ("setup",), ("periodic", "window"))
+
 
 def test_report_counts_every_failure():
     results = [Result(case(), 0.95), Result(case(prior=1), 0.40), Result(case("hold"), 0.99), Result(case("high", 1, 150 * PS), 0.91),
-               Result(case("low", 0, 150 * PS), 0.89), Result(case(family="short"), 0.97), Result(case("hold", family="short"), 0.20)]
+               Result(case("low", 0, 150 * PS), 0.89), Result(case(family="short"), 0.97), Result(case("hold", family="short"), 0.20),
+               Result(case(family="periodic"), 0.93), Result(case("hold", family="window"), 0.5)]
     lines = report(results, FLOP)
     print("\n".join(lines))
     assert lines == ["setup_end_frac = 0.4000", "hold_end_frac = 0.9900", "pulse_end_frac = 0.8900", "setup_short_end_frac = 0.9700",
-                     "hold_short_end_frac = 0.2000", "failures = 3", "cases = 7"]
+                     "hold_short_end_frac = 0.2000", "setup_clocks_end_frac = 0.9300", "hold_clocks_end_frac = 0.5000", "failures = 4",
+                     "cases = 9"]
 
 
 def test_report_of_a_flop_without_the_loaded_family_gives_only_the_short_figures():
-    results = [Result(case(family="short"), 0.97), Result(case("hold", family="short"), 0.91)]
-    assert report(results, CELLS["ovdff"]) == ["setup_short_end_frac = 0.9700", "hold_short_end_frac = 0.9100", "failures = 0", "cases = 2"]
+    results = [Result(case(family="short"), 0.97), Result(case("hold", family="short"), 0.91), Result(case(family="periodic"), 0.95),
+               Result(case("hold", family="periodic"), 0.96)]
+    assert report(results, CELLS["ovdff"]) == ["setup_short_end_frac = 0.9700", "hold_short_end_frac = 0.9100", "setup_clocks_end_frac = 0.9500",
+                                               "hold_clocks_end_frac = 0.9600", "failures = 0", "cases = 4"]
     with pytest.raises(ConstraintError, match="no loaded case"):
         report(results, FLOP)
 
@@ -407,3 +505,46 @@ def test_short_family_agrees_with_a_hand_written_deck(tmp_path, value, passed):
     assert (by_hand > 1 - LEVEL) is passed
     assert result.passed is passed
     assert bench == pytest.approx(by_hand, abs=AGREEMENT)
+
+
+# Second method for the periodic family: a hand-written deck of ixo_tspcdff_1's setup of D rising on the schematic
+# at typ, in a clock low and high for 150 ps
+
+# A pulse from 0.5 to 1.5 ns and three short ones store 0 and the fifth is raced: after the long pulse the rising
+# edges cross mid-supply at 1.65, 1.95, 2.25 and 2.55 ns and each falls 150 ps later, on 132.2 ps ramps (79.3 ps
+# from 20% to 80%). D rises through mid-supply at 2.55 ns
+# less the tried setup, on a 166.7 ps ramp (100 ps from 20% to 80%). Q carries 15 fF and is read 2.4 ns after the
+# raced edge. On the schematic the setup lies near -8 ps in this clock, so Q ends at 1 with D tried at 2 ps and
+# stays at 0 with D tried at -18 ps.
+PERIODIC_HAND_DECK = """* one ixo_tspcdff_1 setup trial at {tried:.2f} ps in a periodic clock
+.lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 25
+.include "{netlist}"
+.option klu method=gear reltol=1e-4
+vdd vdd 0 1.2
+vclk clk 0 pwl(0 0 433.92p 0 566.08p 1.2 1433.92p 1.2 1566.08p 0 1583.92p 0 1716.08p 1.2 1733.92p 1.2 1866.08p 0
++ 1883.92p 0 2016.08p 1.2 2033.92p 1.2 2166.08p 0 2183.92p 0 2316.08p 1.2 2333.92p 1.2 2466.08p 0
++ 2483.92p 0 2616.08p 1.2 2633.92p 1.2 2766.08p 0)
+vd d 0 pwl(0 0 {d0:.4f}p 0 {d1:.4f}p 1.2)
+x1 clk d q vdd 0 ixo_tspcdff_1
+cq q 0 15f
+.control
+tran 0.5p 5n 0 1p
+meas tran qend find v(q) at=4.95n
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("value, passed", [(-20 * PS, False), (0.0, True)])
+def test_periodic_family_agrees_with_a_hand_written_deck(tmp_path, value, passed):
+    item = replace(case("setup", 1, value, 0, 15 * FF, family="periodic"), low=150 * PS, high=150 * PS)
+    assert STORING == 3 and raced_edge(item) == pytest.approx(2.55e-9)
+    moved = (raced_edge(item) - item.tried) / PS
+    deck = PERIODIC_HAND_DECK.format(tried=item.tried / PS, kit=corners.kit_root(), netlist=SCHEMATIC, d0=moved - 100 / 0.6 / 2,
+                                     d1=moved + 100 / 0.6 / 2)
+    by_hand, result = by_hand_and_bench(tmp_path, deck, FLOP, SCHEMATIC, item)
+    assert (by_hand > 1 - LEVEL) is passed
+    assert result.passed is passed
+    assert result.end == pytest.approx(by_hand, abs=AGREEMENT)

@@ -1,9 +1,10 @@
-# Constraint retest with Q loaded and with short clock phases
+# Constraint retest with Q loaded and in short and periodic clocks
 
 import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -25,7 +26,8 @@ LIBERTY = "lib/ixolap_{corner}.lib"
 TOLERANCE_SHARE = 0.05
 TOLERANCE = 2e-12
 
-# Clock: a rising edge stores the earlier level, the next one, PERIOD later, is raced. In the loaded family each
+# Clock: a rising edge stores the earlier level, the next one, PERIOD later, is raced (the window and periodic
+# families below place it after their own phases). In the loaded family each
 # high phase lasts HIGH, and the data's earlier level follows the storing pulse's fall by DATA_AFTER_FALL. In the
 # short family the storing pulse lasts until the clock falls for the Liberty's min_pulse_width (low) moved by the
 # tolerance before the raced edge, the data's earlier level follows the storing edge by DATA_AFTER_STORE, past
@@ -53,6 +55,18 @@ OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-13 trtol=0
 # of VDD (the lowest 0.997), in 50% and 63% of the processor time.
 SHORT_OPTIONS = ".option klu method=trap trtol=1"
 MAXSTEP = 20e-12
+
+# The periodic family's clocks, as (low, high) multiples of the Liberty's min_pulse_width at the entry's clock
+# slew, and the window family's low phases after a storing pulse over 1 ns long, with the raced pulse high for its
+# min_pulse_width moved by the tolerance. No phase is shorter than its width moved by the tolerance. A periodic
+# clock starts with a pulse HIGH long, which stores from the operating point where a short first pulse does not,
+# then STORING pulses of its phases store the prior level again and the next one is raced. With six pulses from
+# the operating point the setup of D falling in ixo_ovdff_1 at slow (100 ps on D, 79.3 ps on CLK, low 1.05 and
+# 1.15 times its width) lay within 1.2 ps of its edge with three.
+PERIODIC = ((1.05, 1.05), (1.15, 1.05), (1.3, 1.05), (1.5, 1.05), (1.3, 1.3), (1.5, 1.5))
+WINDOW = (1.15, 1.3, 1.6)
+STORING = 3
+CLOCKED = ("short", "periodic", "window")
 
 
 class ConstraintError(RuntimeError):
@@ -109,7 +123,9 @@ class Case:
     with the raced clock pulse high for high and, in the short family, low for low before it.
 
     value is the Liberty's figure and tried the one simulated, moved by the tolerance to the safe side. family is
-    "loaded" for the long-phase family and "short" for the short-phase one.
+    "loaded" for the long-phase family, "short" and "window" for a short low phase after a long storing pulse, and
+    "periodic" for a clock of STORING pulses with the raced phases. In a periodic hold race the data takes the
+    level that it races from earlier after the last storing edge.
     """
 
     kind: str
@@ -123,6 +139,7 @@ class Case:
     input: Input = Input("D")
     family: str = "loaded"
     low: float | None = None
+    earlier: float | None = None
 
     @property
     def tried(self):
@@ -143,8 +160,9 @@ class Case:
                 else f"{self.kind} pulse")
         slews = (f"data {self.data_slew * 1e12:.4g} ps, " if self.kind in ("setup", "hold") else "") + f"clock {self.clock_slew * 1e12:.4g} ps"
         low = "" if self.low is None else f"low {self.low * 1e12:.1f} ps and "
+        clock = "periodic clock" if self.family == "periodic" else "clock"
         return (f"{what}, {slews}, Liberty {self.value * 1e12:.2f} ps tried at {self.tried * 1e12:.2f} ps, storing {self.prior}, "
-                f"{self.load * 1e15:g} fF, clock {low}high {self.high * 1e12:.1f} ps")
+                f"{self.load * 1e15:g} fF, {clock} {low}high {self.high * 1e12:.1f} ps")
 
 
 def safe_side(value):
@@ -220,16 +238,19 @@ def one_table(group, name, where, path):
 
 
 def cases(found, loads, flop):
-    """The loaded family of a loaded flop and the short family of every flop.
+    """The loaded family of a loaded flop and the short, window and periodic families of every flop, and the
+    periodic cases that the Liberty leaves no room for.
 
     The loaded family takes every table entry of the one data input, from both stored levels, at Q's
-    min_capacitance and max_capacitance, with the clock high for HIGH. The short family takes every setup and
-    hold entry of each input, from the level that the race changes, at SHORT_LOAD and at max_capacitance, with the
-    clock low before the raced edge for the Liberty's min_pulse_width (low) at the entry's clock slew moved by the
-    tolerance, and the raced pulse high for its min_pulse_width (high) moved by the tolerance and for SHORT where
-    the Liberty allows that phase.
+    min_capacitance and max_capacitance, with the clock high for HIGH. The other families take every setup and
+    hold entry of each input, from the level that the race changes, at SHORT_LOAD and at max_capacitance. The
+    short family's clock is low before the raced edge for the Liberty's min_pulse_width (low) at the entry's
+    clock slew moved by the tolerance, and the raced pulse high for its min_pulse_width (high) moved by the
+    tolerance and for SHORT where the Liberty allows that phase. The window family's low phases are WINDOW and
+    the periodic family's clocks PERIODIC. A periodic race whose data edges cannot keep the Liberty's setup and
+    hold at every edge of its clock is left out, as STA would flag such a path.
     """
-    chosen = []
+    chosen, barred = [], []
     if flop.loaded:
         if len(flop.inputs) != 1:
             raise ConstraintError(f"{flop.name}: the loaded family races one data input, and the flop has {len(flop.inputs)}")
@@ -241,11 +262,49 @@ def cases(found, loads, flop):
         for kind in ("setup", "hold"):
             for edge in (1, 0):
                 for data_slew, clock_slew, value in found[kind, item.pin, edge]:
-                    low = safe_side(width(found, "low", flop.clock, clock_slew))
-                    for high in phases(found, flop.clock, clock_slew):
-                        case = Case(kind, edge, data_slew, clock_slew, value, 0, SHORT_LOAD, high, item, "short", low)
-                        chosen += [replace(case, prior=1 - case.target, load=load) for load in (SHORT_LOAD, loads[1])]
-    return chosen
+                    low, high = (width(found, phase, flop.clock, clock_slew) for phase in ("low", "high"))
+                    case = Case(kind, edge, data_slew, clock_slew, value, 0, SHORT_LOAD, safe_side(high), item, "short", safe_side(low))
+                    case = replace(case, prior=1 - case.target)
+                    trials = [replace(case, high=phase) for phase in phases(found, flop.clock, clock_slew)]
+                    trials += [replace(case, family="window", low=stretched(low, share)) for share in WINDOW]
+                    for low_share, high_share in PERIODIC:
+                        trial = room(found, replace(case, family="periodic", low=stretched(low, low_share), high=stretched(high, high_share)))
+                        if trial is None:
+                            barred.append(replace(case, family="periodic", low=stretched(low, low_share), high=stretched(high, high_share)))
+                        else:
+                            trials.append(trial)
+                    chosen += [replace(trial, load=load) for trial in trials for load in (SHORT_LOAD, loads[1])]
+    return chosen, barred
+
+
+def stretched(least, share):
+    """A phase of share times a min_pulse_width, and no shorter than that width moved by the tolerance."""
+    return max(share * least, safe_side(least))
+
+
+def entry(found, kind, pin, edge, data_slew, clock_slew):
+    """The Liberty's setup or hold of a pin's edge at one pair of slews."""
+    values = [value for data, clock, value in found[kind, pin, edge] if abs(data - data_slew) <= 1e-15 and abs(clock - clock_slew) <= 1e-15]
+    if len(values) != 1:
+        raise ConstraintError(f"the {kind} table of {pin} has {len(values)} entries at {data_slew * 1e12:.4g} and {clock_slew * 1e12:.4g} ps")
+    return values[0]
+
+
+def room(found, case):
+    """A periodic race with its data edges placed within the Liberty's setup and hold at every clock edge, or None.
+
+    A setup race moves the data once, and that move must follow the last storing edge by its hold. A hold race
+    takes the level that it races from after the last storing edge, in the middle of the time that this move's
+    hold after that edge and its setup before the raced edge leave, and its ramp must end before the raced move
+    starts, so that the data reaches that level.
+    """
+    period = case.low + case.high
+    limit = lambda kind, edge: safe_side(entry(found, kind, case.input.pin, edge, case.data_slew, case.clock_slew))
+    if case.kind == "setup":
+        return case if period - case.tried >= limit("hold", case.edge) else None
+    first = limit("hold", 1 - case.edge)
+    last = min(period - limit("setup", 1 - case.edge), period + case.tried - ramp(case.data_slew))
+    return replace(case, earlier=(first + last) / 2) if first < last else None
 
 
 def width(found, kind, clock, clock_slew):
@@ -265,13 +324,21 @@ def phases(found, clock, clock_slew):
 
 # Sources
 
-def raced_edge():
+def raced_edge(case=None):
+    """The raced clock edge: PERIOD after the storing one, or after a low phase that follows a storing pulse PERIOD
+    long in the window family."""
+    if case is not None and case.family == "periodic":
+        return START + HIGH + case.low + STORING * (case.low + case.high)
+    if case is not None and case.family == "window":
+        return START + PERIOD + case.low
     return START + PERIOD
 
 
 def sources(case):
     """(clock, data) drives of one case: a real edge stores the prior level, the next edge is raced."""
-    first, raced, high = START, raced_edge(), case.high
+    if case.family == "periodic":
+        return periodic_sources(case)
+    first, raced, high = START, raced_edge(case), case.high
     clock = Drive(0).to(1, first, case.clock_slew)
     data = Drive(case.input.storing(case.prior))
     if case.kind in ("setup", "hold"):
@@ -294,6 +361,29 @@ def sources(case):
     else:
         data.to(case.input.storing(case.target), first + DATA_AFTER_RISE, PULSE_DATA_SLEW)
         clock.to(0, raced - case.tried, case.clock_slew).to(1, raced, case.clock_slew).to(0, raced + high, case.clock_slew)
+    return started(case, clock, data)
+
+
+def periodic_sources(case):
+    """A pulse HIGH long and then STORING pulses of the case's phases store the prior level, and the next one is
+    raced; the clock then stays low."""
+    if case.kind not in ("setup", "hold") or case.low is None:
+        raise ConstraintError(f"{case.label}: a periodic clock races a data edge with both phases given")
+    period, raced = case.low + case.high, raced_edge(case)
+    clock = Drive(0).to(1, START, case.clock_slew).to(0, START + HIGH, case.clock_slew)
+    for k in range(-STORING, 1):
+        clock.to(1, raced + k * period, case.clock_slew).to(0, raced + k * period + case.high, case.clock_slew)
+    data = Drive(case.input.storing(case.prior))
+    moved = raced - case.tried if case.kind == "setup" else raced + case.tried
+    if case.kind == "hold":
+        if case.earlier is None or not raced - period + case.earlier + ramp(case.data_slew) <= moved:
+            raise ConstraintError(f"{case.label}: the data's earlier level is not placed before its raced move")
+        data.to(1 - case.edge, raced - period + case.earlier, case.data_slew)
+    data.to(case.edge, moved, case.data_slew)
+    return started(case, clock, data)
+
+
+def started(case, clock, data):
     if any(middle - ramp(slew) / 2 < 0 for drive in (clock, data) for middle, slew, _ in drive.edges):
         raise ConstraintError(f"{case.label}: an edge starts before time zero")
     return clock, data
@@ -301,14 +391,16 @@ def sources(case):
 
 def read_time(case):
     if case.kind in ("setup", "hold"):
-        return raced_edge() + READ
+        return raced_edge(case) + READ
     return raced_edge() + PERIOD - ramp(case.clock_slew) / 2 - BEFORE_NEXT
 
 
 def stored_time(case):
-    """Just before the first raced edge, the last clock period's edges and a data race's own edge: Q must hold the prior level here."""
+    """Just before the first raced edge, the last clock period's edges and a data race's own edge: Q must hold the
+    prior level here. In a periodic clock only the raced pulse counts."""
     clock, data = sources(case)
-    raced = [edge for edge in clock.edges if edge[0] > raced_edge() - PERIOD / 4]
+    since = raced_edge(case) - (case.low / 2 if case.family == "periodic" else PERIOD / 4)
+    raced = [edge for edge in clock.edges if edge[0] > since]
     raced += data.edges[-1:] if case.kind in ("setup", "hold") else []
     return min(middle - ramp(slew) / 2 for middle, slew, _ in raced) - BEFORE_NEXT
 
@@ -318,7 +410,7 @@ def deck(flop, header, netlist, vdd, chosen):
     families = {case.family for case in chosen}
     if len(families) != 1:
         raise ConstraintError(f"one transient runs one family, and these cases hold {', '.join(sorted(families)) or 'none'}")
-    options = SHORT_OPTIONS if families == {"short"} else OPTIONS
+    options = OPTIONS if families == {"loaded"} else SHORT_OPTIONS
     lines = [f"* ixolap constraint retest, {flop.name}", f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"',
              options, f"vdd vdd 0 {vdd:g}"]
     for k, case in enumerate(chosen):
@@ -373,25 +465,27 @@ def judge(chosen, time, outputs, vdd):
     return found
 
 
-def worst(results, kinds, family="loaded"):
-    """The result of kinds in family whose Q ends farthest from its rail."""
-    chosen = [result for result in results if result.case.kind in kinds and result.case.family == family]
+def worst(results, kinds, families=("loaded",)):
+    """The result of kinds in families, a name or a tuple of names, whose Q ends farthest from its rail."""
+    families = (families,) if isinstance(families, str) else families
+    chosen = [result for result in results if result.case.kind in kinds and result.case.family in families]
     if not chosen:
-        raise ConstraintError(f"no {family} case of {' or '.join(kinds)} was run")
+        raise ConstraintError(f"no {' or '.join(families)} case of {' or '.join(kinds)} was run")
     return min(chosen, key=lambda result: result.end)
 
 
-# (figure, kinds, family)
-FIGURES = (("setup", ("setup",), "loaded"), ("hold", ("hold",), "loaded"), ("pulse", ("high", "low"), "loaded"),
-           ("setup_short", ("setup",), "short"), ("hold_short", ("hold",), "short"))
+# (figure, kinds, families)
+FIGURES = (("setup", ("setup",), ("loaded",)), ("hold", ("hold",), ("loaded",)), ("pulse", ("high", "low"), ("loaded",)),
+           ("setup_short", ("setup",), ("short",)), ("hold_short", ("hold",), ("short",)),
+           ("setup_clocks", ("setup",), ("periodic", "window")), ("hold_clocks", ("hold",), ("periodic", "window")))
 
 
 def figures(flop):
-    return [figure for figure in FIGURES if flop.loaded or figure[2] != "loaded"]
+    return [figure for figure in FIGURES if flop.loaded or "loaded" not in figure[2]]
 
 
 def report(results, flop):
-    lines = [f"{name}_end_frac = {worst(results, kinds, family).end:.4f}" for name, kinds, family in figures(flop)]
+    lines = [f"{name}_end_frac = {worst(results, kinds, families).end:.4f}" for name, kinds, families in figures(flop)]
     return lines + [f"failures = {sum(not result.passed for result in results)}", f"cases = {len(results)}"]
 
 
@@ -415,10 +509,11 @@ def simulate(folder, flop, header, netlist, vdd, group):
     return judge(group, waves.time, [waves[probe] for probe in probes], vdd), session.seconds
 
 
-def run(key, folder, header, netlist, vdd, lib, say=print):
+def run(key, folder, header, netlist, vdd, lib, say=print, jobs=None):
     flop = CELLS[key]
     found, loads = tables(lib, flop)
-    chosen = groups(cases(found, loads, flop))
+    chosen, barred = cases(found, loads, flop)
+    chosen = groups(chosen)
     say(f"constraints {key}: {flop.name}, {sum(map(len, chosen))} cases from {lib}, each moved by {TOLERANCE_SHARE:.0%} or "
         f"{TOLERANCE * 1e12:g} ps to the safe side, in {len(chosen)} transients")
     if flop.loaded:
@@ -426,16 +521,29 @@ def run(key, folder, header, netlist, vdd, lib, say=print):
             f"for {HIGH * 1e12:g} ps")
     say(f"  short family: every setup and hold with {SHORT_LOAD * 1e15:g} and {loads[1] * 1e15:g} fF on {flop.output}, the clock high "
         f"for its min_pulse_width (high) plus the tolerance and for {SHORT * 1e12:g} ps where that width allows it")
+    say(f"  window family: the same after a low phase of {', '.join(f'{share:g}' for share in WINDOW)} times its min_pulse_width (low)")
+    say(f"  periodic family: {STORING} storing pulses, then the raced one, low and high for "
+        f"{', '.join(f'{low:g} and {high:g}' for low, high in PERIODIC)} times their min_pulse_width; {len(barred)} races left out "
+        f"where the Liberty's setup and hold leave the data no room")
+    for case in barred:
+        say(f"    left out: {case.label}")
+    # one ngspice process per core at a time, each in its own folder
     results, seconds = [], 0.0
-    for k, group in enumerate(chosen):
-        judged, used = simulate(Path(folder) / f"group{k}", flop, header, netlist, vdd, group)
-        results += judged
-        seconds += used
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        runs = [pool.submit(simulate, Path(folder) / f"group{k}", flop, header, netlist, vdd, group) for k, group in enumerate(chosen)]
+        try:
+            for done in runs:
+                judged, used = done.result()
+                results += judged
+                seconds += used
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
     for result in results:
         if not result.passed:
             say(f"  FAIL {result.case.label}: Q ends at {result.end:.3f} of the way to {result.case.target}")
-    for name, kinds, family in figures(flop):
-        result = worst(results, kinds, family)
+    for name, kinds, families in figures(flop):
+        result = worst(results, kinds, families)
         say(f"  worst {name}: {result.case.label}, Q ends at {result.end:.3f} of the way to {result.case.target}")
     say(f"constraints {key}: {len(chosen)} ngspice processes, {seconds:.1f} s of processor time")
     return results

@@ -348,18 +348,24 @@ The constraint benches (`ixolap/benches/constraints.py`, benches constraints_tsp
 constraints_ovdffmux2 under `signoff run`) retry the Liberty on the extracted netlists, each figure moved by the
 arc tolerance (5% or 2 ps, whichever is more) to the safe side. A real clock edge stores the earlier level 2 ns
 before the raced one, and Q is read 2.4 ns after the raced edge, or for a pulse just before the edge that would
-follow 2 ns later. They run two families of cases:
+follow 2 ns later. They run four families of cases:
 
 | family | flip-flops | entries | stored levels | loads on Q | clock around the raced edge |
 |---|---|---|---|---|---|
 | loaded | ixo_tspcdff_1 | every setup, hold and pulse width | both | 1 and 75 fF | low for 1 ns, or for the pulse tried, and high for 1 ns |
 | short | all three | every setup and hold of each data input | the one that the race changes | 15 and 75 fF | low for the min_pulse_width (low), high for the min_pulse_width (high) or for 250 ps where the Liberty allows it, each width plus the tolerance |
+| window | all three | the same | the same | the same | low for 1.15, 1.3 and 1.6 times the min_pulse_width (low), high for the min_pulse_width (high) plus the tolerance |
+| periodic | all three | the same | the same | the same | a periodic clock, low and high for 1.05 and 1.05, 1.15 and 1.05, 1.3 and 1.05, 1.5 and 1.05, 1.3 and 1.3, and 1.5 and 1.5 times the min_pulse_width |
 
-In the short family the storing pulse lasts until the short low phase, and the data's earlier level moves 1 ns
-after the storing edge, past every hold. ixo_ovdffmux2_1 races D0 and D1 in both levels of the other data input
+In the short and window families the storing pulse lasts until the short low phase, and the data's earlier level
+moves 1 ns after the storing edge, past every hold. In the periodic family a 1 ns pulse stores from the operating
+point, three pulses of the clock tried store again, and the next one is raced. A hold race there takes its
+earlier level halfway between the Liberty's hold after the last storing edge and its setup before the raced
+one, and a race for which the Liberty leaves no such time is left out and printed, as STA would flag it. No
+phase is shorter than its min_pulse_width plus the tolerance. ixo_ovdffmux2_1 races D0 and D1 in both levels of the other data input
 and S in both senses, as the characteriser does. The rows (setup_loaded, hold_loaded and pulse_loaded of
-ixo_tspcdff_1, and setup_short and hold_short of each flip-flop) ask Q to end at least 0.9 of the way to its rail
-in every case. The figures come from the six-core clean-clone `.ci/run` named under Run time
+ixo_tspcdff_1, and setup_short, hold_short, setup_clocks and hold_clocks of each flip-flop, the last two over
+the window and periodic families) ask Q to end at least 0.9 of the way to its rail in every case. The figures come from the six-core clean-clone `.ci/run` named under Run time
 (`build/signoff/ixolap/spec/values.csv`); the short family of ixo_ovdffmux2_1 and ixo_ovdff_1 at slow has fewer
 cases, because its min_pulse_width (high) at the 140 ps clock is over 250 ps:
 
@@ -369,12 +375,30 @@ cases, because its min_pulse_width (high) at the 140 ps clock is over 250 ps:
 | slow (ss, 1.08 V, 125 C) | 1.000 / 1.000 / 0.994 | 0.998 / 0.998 | 0.000 / 1.000 | 1.000 / 1.000 | 2 of 1152 |
 | fast (ff, 1.32 V, -40 C) | 1.000 / 1.000 / 1.000 | 0.999 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0 of 1320 |
 
-The two cases that fail are ixo_ovdff_1's setup of D falling with 300 ps on D and 140 ps on CLK at slow, whose
-Liberty value is -239.6 ps, at 15 and at 75 fF: Q stays at 1. The characteriser searched it with the clock low
-for 252.9 ps before the edge and the bench tries 265.6 ps. In a scan of that case at its tried value, with
-the clock high for 252.9 ps after the edge, a low phase of 252.9 or 258 ps passed, 265.6 to 310 ps failed and
-350 ps to 1 ns passed. This setup is not monotonic in the low phase, and searching at the two ends of each phase
-does not bound it. The row ovdff_setup_short stays a stretch row, and the case is on the pending list.
+ixo_ovdff_1's setup of D falling does not hold in every clock that its Liberty allows. In the short family two
+cases fail at slow (300 ps on D and 140 ps on CLK, Liberty -239.6 ps, at 15 and 75 fF). In a run of the bench on
+the extracted netlists of this release, with the window and periodic families, it fails in 75 of 744 cases at
+slow (46 periodic, 27 window, the 2 short ones), 42 of 736 at typ and 36 of 718 at fast, at both loads. Q stays
+at 1. The worst is at slow with 100 ps on D and 79.3 ps on CLK (Liberty -187.6 ps), with the clock low for 286 ps
+after a long pulse. Every hold of ixo_ovdff_1, and every setup and hold of ixo_tspcdff_1 and ixo_ovdffmux2_1,
+held in all three families. This bench does not reproduce a setup of S falling in ixo_ovdffmux2_1 at fast (D0 = 1,
+D1 = 0, 300 ps on S, 140 ps on CLK) that needs -50.2 to -50.8 ps in clocks of six short pulses from the
+operating point, against -51.2 ps tried. The rows ovdff_setup_short and ovdff_setup_clocks are stretch rows until the cell is mended, and the
+cases are on the pending list.
+
+The cause is the node n1 between the clk' switch and the D device. An evaluation that discharges v1 leaves n1
+near 0, and n1 is precharged again through v1 only while ckb is high and ck is low. ckb returns high about
+400 ps after CLK falls at slow. After a long low phase n1 has charged, and after the characteriser's short one
+ckb is still low when ck rises, so the overlap opens late. A low phase between the two, or a periodic clock
+near the min_pulse_width, opens the overlap with n1 still near 0, and v1 then shares its charge with n1 while D
+is still high. For this reason the setup is not monotonic in the low phase, and the two ends of each phase that
+the characteriser tries do not bound it.
+
+The periodic family leaves out the races that the Liberty gives no room. Of the 216 periodic races of ixo_ovdff_1
+and of ixo_tspcdff_1 and the 1296 of ixo_ovdffmux2_1 at each corner, each at two loads, it leaves out 12, 24
+and 0 at slow, 28, 39 and 94 at typ and 37, 47 and 146 at fast. All but 26 of them are holds with 300 ps on D,
+the others holds with 100 ps on D and setups of ixo_tspcdff_1 with 300 ps on D. In each, the period is shorter
+than the Liberty's hold and setup of the data's earlier edge together with its ramp.
 
 A hand-written deck of one setup trial of the loaded family on ixo_tspcdff_1's schematic at typ, and one of
 ixo_ovdffmux2_1's hold of S in the short family with 200 ps phases, on either side of its edge
