@@ -10,9 +10,10 @@ ixo_ovdff_1 as built
 --------------------
 
 The cell follows the plan's overlap flip-flop. CLK drives a two-inverter buffer whose output ``ck`` is the
-internal clock. ``ck`` gates the precharge PMOS of ``v1``, the footer, the clocked NMOS of the second stage and
-the clk' generator. The pull-down network between the clk' switch and the footer is a single NMOS on D. The
-schematic is ``cells/ixo_ovdff_1/ixo_ovdff_1.spice``, with 30 devices.
+internal clock. ``ck`` gates the precharge PMOS of ``v1``, a 0.15 um precharge PMOS of the stack node ``n1``
+between the clk' switch and D, the footer, the clocked NMOS of the second stage and the clk' generator. The
+pull-down network between the clk' switch and the footer is a single NMOS on D. The schematic is
+``cells/ixo_ovdff_1/ixo_ovdff_1.spice``, with 31 devices.
 
 Sizing the cell in the 45-point sweep moved it from the plan in four places. Each change came from a failing
 run, and each is in the proof below.
@@ -829,3 +830,7 @@ Faults found in the views
        allowed
      - pulse widths 10% over the shortest; setup and hold searched in them, retried with long phases
      - constraint benches, short family
+   * - ixo_ovdff_1's setup of D falling failed in periodic clocks and in low phases just over the
+       min_pulse_width, as ``n1`` stayed near 0 until ``ckb`` rose
+     - a 0.15 um PMOS on ``ck`` precharges ``n1``
+     - bench constraints_ovdff, window and periodic families

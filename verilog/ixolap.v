@@ -33,9 +33,9 @@ module ixo_ovdff_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q : D)) = (0.317, 0.351);
-    $setup(D, posedge CLK, -0.128);
-    $hold(posedge CLK, D, 0.213);
+    (posedge CLK => (Q : D)) = (0.336, 0.356);
+    $setup(D, posedge CLK, -0.117);
+    $hold(posedge CLK, D, 0.240);
   endspecify
 endmodule
 

@@ -17,8 +17,9 @@ XMN4 ckd ckx VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XMP4 ckb ckd VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMN5 ckb ckd VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 
-* first stage: precharge, clk' switch, D, footer
+* first stage: precharge of v1 and n1, clk' switch, D, footer
 XMP5 v1 ck VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMP13 n1 ck VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMN6 v1 ckb n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMN7 n1 D n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMN8 n2 ck VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

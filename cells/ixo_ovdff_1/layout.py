@@ -24,6 +24,7 @@ cell.add(
     pmos("MP4", "ckb", "ckd", "VDD", w=0.6, contact="none"),
     nmos("MN5", "ckb", "ckd", "VSS", w=0.4, contact="none"),
     pmos("MP5", "v1", "ck", "VDD", w=0.5, contact="none"),
+    pmos("MP13", "n1", "ck", "VDD", w=0.15, contact="none"),
     nmos("MN6", "v1", "ckb", "n1", w=0.74, contact="none"),
     nmos("MN7", "n1", "D", "n2", w=0.74, contact="none"),
     nmos("MN8", "n2", "ck", "VSS", w=0.74, contact="none"),
@@ -49,9 +50,9 @@ cell.add(
 # links, and the gap before MN15 lets the MN14 and MP11 contacts step clear of
 # the x column.
 cell.place(
-    nmos="+0.07 ~MN0 | +0.02 MN1 MN3 MN2 | ~MN4 | MN5 MN8 +0.09 MN7 +0.09 MN6 MN9 MN10 MN12 MN11 MN14 +0.26 MN15 "
+    nmos="+0.07 ~MN0 | +0.02 MN1 MN3 MN2 | MN4 +0.05 ~MN5 | MN8 +0.09 MN7 MN6 +0.28 MN9 MN10 MN12 MN11 MN14 +0.26 MN15 "
          "MN13 | ~MN16",
-    pmos="+0.07 ~MP0 | MP1 MP2 | ~MP3 | MP4 MP5 MP7 MP6 MP8 MP11 MP10 MP9 | ~MP12",
+    pmos="+0.07 ~MP0 | MP1 MP2 | MP3 +0.05 ~MP4 | MP13 ~MP5 MP7 MP6 MP8 MP11 MP10 MP9 | ~MP12",
     align=[("MN0", "MP0"), ("MN1", "MP1"), ("MN2", "MP2"), ("MN4", "MP3"), ("MN5", "MP4"), ("MN8", "MP5"),
            ("MN6", "MP7"), ("MN10", "MP6"), ("MN11", "MP8"), ("MN14", "MP11"), ("MN15", "MP10"),
            ("MN13", "MP9"), ("MN16", "MP12")],
@@ -93,26 +94,31 @@ cell.wire("ck", "M1", "MN1.d", "MP1.d")
 cell.gate_contact("MN3", 1.45, x=gate_x("MN3") - 0.085)
 cell.wire("ck", "M1", ("MN1.d", 1.45), ("MN3.g", 1.45))
 cell.wire("ckx", "M1", "MN2.d", "MP2.d")
-cell.gate_contact("MN4", 1.5, x=gate_x("MN4") - 0.105)
-cell.wire("ckx", "M1", ("MN2.d", 1.5), ("MN4.g", 1.5))
+cell.gate_contact("MN4", 1.45, x=gate_x("MN4") + 0.135)
+land("ckx", gate_x("MN4") + 0.135, 1.45, reach=(0.0, 0.22))
+cell.wire("ckx", "M2", ("MN2.d", 1.45), ("MN4.g", 1.45), vias=(True, False))
 cell.wire("ckd", "M1", "MN4.d", ("MN4.d", "MP3.d"))
-cell.gate_contact("MN5", 1.5, x=gate_x("MN4") + 0.4)
-cell.wire("ckd", "M1", ("MN4.d", 1.5), ("MN5.g", 1.5))
+cell.gate_contact("MN5", 1.95, x=gate_x("MN5") - 0.19)
+cell.wire("ckd", "M1", ("MN4.d", 1.95), ("MN5.g", 1.95))
 cell.wire("ckb", "M1", "MN5.d", "MP4.d")
 
 # First stage
-cell.gate_contact("MN7", 1.44)
-cell.pin("D", round(gate_x("MN7") / 0.48), 1.0, 1.66)
-cell.wire("D", "M1", ("pin:D", 1.44), ("MN7.g", 1.44))
-cell.gate_contact("MN6", 1.92, x=gate_x("MN6") - 0.135)
-cell.wire("ckb", "M1", ("MN5.d", 1.92), ("MN6.g", 1.92))
+cell.gate_contact("MN7", 1.56)
+cell.pin("D", 12, 1.33, 2.19)
+cell.wire("D", "M1", ("pin:D", 1.56), ("MN7.g", 1.56))
+cell.gate_contact("MN6", 2.05, x=gate_x("MN6") - 0.135)
+land("ckb", gate_x("MN6") - 0.135, 2.05, pad="vertical")
+cell.wire("ckb", "M2", ("MN5.d", 2.05), ("MN6.g", 2.05), vias=(True, False))
 cell.gate_contact("MN8", 2.48)
 land("ck", gate_x("MN8"), 2.48)
+cell.wire("ck", "poly", (gate_x("MP13"), 2.95), (gate_x("MP13"), 2.62))
+cell.poly_join("MP13", "MP5")
+cell.wire("n1", "M2", ("MP13.d", 1.12), ("MN6.s", 1.12))
 
 # V1 keeper
 # v1 climbs to the PMOS row left of the ckb gate link, above the ckb contact.
-cell.wire("v1", "M1", "MN6.d", ("MN6.d", 2.26), ("MP7.d", 2.26), "MP7.d")
-cell.wire("v1", "M1", ("MP5.d", 2.97), ("MP7.d", 2.97), width=0.2)
+cell.wire("v1", "M1", "MN6.d", ("MN6.d", 2.97))
+cell.wire("v1", "M1", ("MP5.d", 2.97), ("MN6.d", 2.97), width=0.2)
 cell.gate_contact("MN9", 2.65, x=gate_x("MN9") - 0.085)
 land("ckd", gate_x("MN9") - 0.085, 2.65)
 cell.gate_contact("MN10", 1.85, x=gate_x("MN10") + 0.085)
@@ -134,7 +140,7 @@ cell.gate_contact("MN13", 1.45, x=gate_x("MN13") - 0.135)
 cell.wire("x", "M1", ("MN11.d", 1.45), ("MN13.g", 1.45))
 cell.wire("xb", "M1", "MN13.d", "MP9.d")
 cell.gate_contact("MN15", 1.93)
-cell.gate_contact("MN16", 1.93, x=gate_x("MN16") - 0.145)
+cell.gate_contact("MN16", 1.93, x=gate_x("MN16") - 0.16)
 cell.wire("xb", "M1", ("MN15.g", 1.93), ("MN16.g", 1.93))
 
 # Output

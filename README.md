@@ -38,7 +38,7 @@ commit the result; signoff's rebuilt check compares the committed views with the
 
 | cell | function | sites | area (um2) | devices | CLK max transition |
 |---|---|---|---|---|---|
-| ixo_ovdff_1 | D flip-flop, rising CLK, overlap-clocked with its own clk' | 23 | 41.73 | 30 | 140 ps |
+| ixo_ovdff_1 | D flip-flop, rising CLK, overlap-clocked with its own clk' | 25 | 45.36 | 31 | 140 ps |
 | ixo_ovdffmux2_1 | the same with an embedded 2:1 mux, Q takes D1 when S is 1 | 28 | 50.80 | 36 | 140 ps |
 | ixo_tspcdff_1 | D flip-flop, rising CLK, TSPC with a static output inverter | 10 | 18.14 | 11 | 140 ps |
 | ixo_div2_1 | divide-by-2, TSPC toggle cell with a static output inverter, no reset | 10 | 18.14 | 11 | 140 ps |
@@ -61,8 +61,8 @@ not measured alike.
 
 | figure | ixo_ovdff_1 | ixo_tspcdff_1 | sg13g2_dfrbpq_1 |
 |---|---|---|---|
-| area | 41.73 um2 (23 sites) | 18.14 um2 (10 sites) | 48.99 um2 (27 sites) |
-| devices | 30 | 11 | 32 |
+| area | 45.36 um2 (25 sites) | 18.14 um2 (10 sites) | 48.99 um2 (27 sites) |
+| devices | 31 | 11 | 32 |
 | CLK to Q, rising / falling | 317 / 351 ps | 140 / 168 ps | 227 / 218 ps |
 | setup of D, worst table entry | -8 ps | 178 ps | 214 ps |
 | hold of D, worst table entry | 291 ps | 78 ps | -9 ps |
@@ -375,24 +375,13 @@ cases, because its min_pulse_width (high) at the 140 ps clock is over 250 ps:
 | slow (ss, 1.08 V, 125 C) | 1.000 / 1.000 / 0.994 | 0.998 / 0.998 | 0.000 / 1.000 | 1.000 / 1.000 | 2 of 1152 |
 | fast (ff, 1.32 V, -40 C) | 1.000 / 1.000 / 1.000 | 0.999 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0 of 1320 |
 
-ixo_ovdff_1's setup of D falling does not hold in every clock that its Liberty allows. In the short family two
-cases fail at slow (300 ps on D and 140 ps on CLK, Liberty -239.6 ps, at 15 and 75 fF). In a run of the bench on
-the extracted netlists of this release, with the window and periodic families, it fails in 75 of 744 cases at
-slow (46 periodic, 27 window, the 2 short ones), 42 of 736 at typ and 36 of 718 at fast, at both loads. Q stays
-at 1. The worst is at slow with 100 ps on D and 79.3 ps on CLK (Liberty -187.6 ps), with the clock low for 286 ps
-after a long pulse. Every hold of ixo_ovdff_1, and every setup and hold of ixo_tspcdff_1 and ixo_ovdffmux2_1,
-held in all three families. This bench does not reproduce a setup of S falling in ixo_ovdffmux2_1 at fast (D0 = 1,
-D1 = 0, 300 ps on S, 140 ps on CLK) that needs -50.2 to -50.8 ps in clocks of six short pulses from the
-operating point, against -51.2 ps tried. The rows ovdff_setup_short and ovdff_setup_clocks are stretch rows until the cell is mended, and the
-cases are on the pending list.
-
-The cause is the node n1 between the clk' switch and the D device. An evaluation that discharges v1 leaves n1
-near 0, and n1 is precharged again through v1 only while ckb is high and ck is low. ckb returns high about
-400 ps after CLK falls at slow. After a long low phase n1 has charged, and after the characteriser's short one
-ckb is still low when ck rises, so the overlap opens late. A low phase between the two, or a periodic clock
-near the min_pulse_width, opens the overlap with n1 still near 0, and v1 then shares its charge with n1 while D
-is still high. For this reason the setup is not monotonic in the low phase, and the two ends of each phase that
-the characteriser tries do not bound it.
+Every setup and hold of the three flip-flops held in all four families at every corner. ixo_ovdff_1 precharges
+the node n1, between its clk' switch and its D device, through a 0.15 um PMOS on ck, so that n1 is high when the
+overlap opens whatever the length of the low phase before it, and v1 shares no charge with it while D is still
+high (design review, section "Faults found in the views"). This bench does not reproduce a setup of S falling in
+ixo_ovdffmux2_1 at fast (D0 = 1, D1 = 0, 300 ps on S, 140 ps on CLK) that needs -50.2 to -50.8 ps in clocks of
+six short pulses from the operating point, against -51.2 ps tried; that cell has the same first stage without
+the precharge of n1.
 
 The periodic family leaves out the races that the Liberty gives no room. Of the 216 periodic races of ixo_ovdff_1
 and of ixo_tspcdff_1 and the 1296 of ixo_ovdffmux2_1 at each corner, each at two loads, it leaves out 12, 24
