@@ -112,38 +112,39 @@ Results
 -------
 
 The figures below come from ``make block`` with the kit's own Liberty in the six-core clean-clone ``.ci/run`` of
-commit ae54809 named in the README, section "Run time" (``build/block/figures.rst``, copied here by ``make
-views``); the two-core run of ffa5b56 gave the same figures. The flow is deterministic. With the platform's Liberty, before commit 99dcf57, it routed the same
+commit 85805a4 named in the README, section "Run time" (``build/block/figures.rst``, copied here by ``make
+views``); the two-core run of the same commit gave the same figures. The flow is deterministic. With the platform's Liberty, before commit 99dcf57, it routed the same
 netlist, and the skew read 3.9 ps at slow and 1.9 ps at fast, because that revision gives each pin one
 capacitance.
 
 .. include:: block_figures.rst
 
-The divider figures and the skew with pessimism removed come from the same run. With common path pessimism removed, the overlap skew is 5.3 ps at slow and 2.6 ps
-at fast, against 14.5 and 7.6 ps without, and ``report_clock_skew`` gives the same 5.3 and 2.6 ps for
-``u_word1`` into ``u_word2``, with 9.2 and 5.0 ps of CRPR. ``u_div0`` runs on ``clk`` (500 ps) and ``u_div1``
-on ``clk2`` (1000 ps), against a ``min_period`` of 469 ps at both corners, which is the shortest period of a
-pulse clock with the 140 ps edges of the CLK max_transition (README, section "Toggle rate"). Their Q pins carry
-3.3 and 3.5 fF at slow and 3.7 and 3.9 fF at fast, against a max_capacitance of 15 fF.
+The divider figures and the skew with pessimism removed come from the same run. With common path pessimism
+removed, the overlap skew is 3.8 ps at slow and 2.1 ps at fast, against 13.1 and 7.2 ps without, and
+``report_clock_skew`` gives the same 3.8 and 2.1 ps for ``u_word1`` into ``u_word2``, with 9.3 and 5.1 ps of
+CRPR. ``u_div0`` runs on ``clk`` (500 ps) and ``u_div1`` on ``clk2`` (1000 ps), against a ``min_period`` of
+469 ps at both corners, which is the shortest period of a pulse clock with the 140 ps edges of the CLK
+max_transition (README, section "Toggle rate"). Their Q pins carry 3.1 and 4.2 fF at slow and 3.5 and 4.7 fF
+at fast, against a max_capacitance of 15 fF.
 
-The flow added eight sg13g2_dlygate4sd3_1 cells for hold. One sits between ixo_ovdff_1 ``u_in`` and D0 of
-the mux ``u_word0``: at the fast corner alone that path keeps 281 ps of hold slack, 245 ps of it from the
-delay cell, so without it the path would be 36 ps, under the 50 ps margin. This is the long hold of an
-overlap cell that the flow must repair (finding R5). One more sits between the two ixo_tspcdff_1 stages. The
-other six sit on the input ports, and they are more than one-corner timing asks: at the fast corner alone the
-path from ``word[0]`` to ``u_word0`` keeps 454 ps of hold slack, 257 ps of it from its delay cell. The flow
-loads both corners in one session, where a divided clock's latency mixes the corners, and it repairs hold
-that each corner alone does not miss. The slacks here come from ``report_checks -path_delay min`` at the fast
-corner alone on the same database.
+The flow added seven sg13g2_dlygate4sd3_1 cells for hold. One sits between the two ixo_tspcdff_1 stages: at
+the fast corner alone that path keeps 270 ps of hold slack, 240 ps of it from the delay cell. The other six sit
+on the input ports, and they are more than one-corner timing asks: at the fast corner alone the path from
+``word[0]`` to ``u_word0`` keeps 460 ps of hold slack, 260 ps of it from its delay cell. The flow loads both
+corners in one session, where a divided clock's latency mixes the corners, and it repairs hold that each
+corner alone does not miss. The path from ixo_ovdff_1 ``u_in`` to D0 of the mux ``u_word0`` has no delay cell
+and keeps 49 ps at the fast corner alone, the block's worst hold slack; the long hold of an overlap cell is
+met there by its own CLK to Q (finding R5). The slacks here come from ``report_checks -path_delay min`` at the
+fast corner alone on the same database.
 
 ``python3 -m ixolap.block.clocktree`` simulates the ``clk4`` tree in ngspice at the slow corner. The root buffer is
 driven with the slew that STA gives at its output, and the deck holds the kit buffers, the full RC of the
 clock nets from the SPEF and every ixolap sink from its extracted netlist. It fails when an insertion delay or
 a slew at a CLK pin differs from STA's by more than 25% (at least 10 ps for the delay and 5 ps for the slew),
-when the slower of the two edges differs, or when the skew differs by more than 10 ps. In the runs named in
-the same run as the figures above, ngspice gave rising insertion delays of 227 ps against STA's 240 to 244
-ps, slews of 53 to 55 ps against 57 to 62 ps, and a skew of 0.7 ps against 7.4 ps between the late and early
-insertion delays. The report of ``block/report.tcl`` holds rising clock arrivals
+when the slower of the two edges differs, or when the skew differs by more than 10 ps. In the same run as
+the figures above, ngspice gave rising insertion delays of 226 to 228 ps against STA's 241 to 244 ps, slews of
+52 to 56 ps against 58 to 61 ps, and a skew of 1.6 ps against 5.8 ps between the late and early insertion
+delays. The report of ``block/report.tcl`` holds rising clock arrivals
 only, so the falling insertion delays are printed but not compared.
 
 Not checked here

@@ -350,7 +350,9 @@ of Table IV are read 25 ps before each clock ramp starts and are printed beside 
 because a static output stage sets them (finding P4). The kit's sg13g2_dfrbpq_1, with RESET_B high, runs in the
 same bench as ``coupling_kit`` and is printed by stretch rows.
 
-Figures on the extracted netlists, as shares of VDD, from ``signoff run`` on commit 2d5ab82:
+Figures on the extracted netlists, as shares of VDD, from ``signoff run`` on commit 2d5ab82, and for ixo_ovdff_1
+with its precharge of ``n1`` from the six-core clean-clone ``.ci/run`` of commit 85805a4 named in the README,
+section "Run time":
 
 .. list-table::
    :header-rows: 1
@@ -361,8 +363,8 @@ Figures on the extracted netlists, as shares of VDD, from ``signoff run`` on com
      - Q holding 0, 18.6 ps / 140 ps clock
    * - ixo_ovdff_1
      - typ / slow / fast
-     - 0.635 / 0.937, 0.569 / 0.906, 0.712 / 0.948
-     - 0.295 / 0.037, 0.394 / 0.056, 0.229 / 0.039
+     - 0.636 / 0.937, 0.570 / 0.906, 0.712 / 0.952
+     - 0.293 / 0.037, 0.391 / 0.056, 0.228 / 0.034
    * - ixo_ovdffmux2_1
      - typ / slow / fast
      - 0.647 / 0.937, 0.586 / 0.906, 0.719 / 0.951
@@ -567,13 +569,14 @@ Findings of the first review
      - 3 by 3 constraint tables, six-step searches, several instances a transient, one thread a run
      - Every CI step prints its simulation count and its processor time. With the four central cells, the
        routed block, the specification benches, the divider's minimum period, the standby check and the
-       constraints searched in the shortest clock that the Liberty allows, ``.ci/run`` on a clean clone of
-       commit ffa5b56 took 7500 processor-seconds (125.0 minutes, without pytest) and 4130 s of wall time held
-       to two cores with taskset, on a machine 2.7 times as fast as the slowest one met. The overlap proof costs
-       6.1 minutes there, characterisation 85.3, the block 0.9 and ``signoff run`` 32.5 (28.6 of them the
-       specification benches). The run is over the 60 minutes of wall time that CI allows on this machine
-       already; scaled to the slowest, characterisation (about 230 minutes) and the specification benches
-       (about 77) are far over their lines, and the whole run takes about three hours (row ``review:R9``).
+       constraints searched in the shortest clock that the Liberty allows and retried by the benches in
+       short, window and periodic clocks, ``.ci/run`` on a clean clone of commit 85805a4 held to six cores
+       took 30200 processor-seconds (503 minutes) and 6416 s of wall time, with a second run held to the
+       other two cores beside it, on a machine 2.7 times as fast as the slowest one met: the overlap proof 11.3
+       minutes, characterisation 160.2, the block 2.2 and ``signoff run`` 328.2, 311.7 of them the constraint
+       benches (267.5 for ixo_ovdffmux2_1). The two-core run took 5129 s of wall time for characterisation
+       alone. Both are far over the 60 minutes of wall time that CI allows and over the lines of the budget
+       (row ``review:R9``).
    * - R10
      - medium
      - an overlap divide-by-2 misses div2_fmax
@@ -834,3 +837,51 @@ Faults found in the views
        min_pulse_width, as ``n1`` stayed near 0 until ``ckb`` rose
      - a 0.15 um PMOS on ``ck`` precharges ``n1``
      - bench constraints_ovdff, window and periodic families
+
+Review of the precharge of n1
+-----------------------------
+
+The precharge PMOS of ``n1`` in ixo_ovdff_1 (section "ixo_ovdff_1 as built") went to one reviewer who saw only
+the customer's issue, the part of the architecture that gives the overlap structure, and the change. The
+reviewer ran ngspice on the extracted netlists before and after the change, and on the earlier extracted
+netlist with the new device added by hand, against the earlier Liberty; the kit's DRC, LVS and abutment, the
+proof and the block were not rerun. The findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+
+   * - severity
+     - finding
+     - disposition
+   * - high
+     - The drawn layout loads the clock nets of the first stage. Extracted wiring capacitance goes from 2.59
+       to 3.48 fF on ``ckd``, 0.88 to 1.26 fF on ``ckx`` and 0.02 to 1.27 fF on ``n1`` (0.43 fF of it to
+       ``ckd``, where the ``n1`` Metal2 line at y 1.12 um runs beside ``ckd`` at 0.71 um). At slow with a
+       79.3 ps clock the overlap grows from 290 to 347 ps, ``ckb`` returns 467 ps after CLK falls against
+       407 ps, T_C1 goes from 91 to 116 ps and CLK to Q from 495 to 530 ps.
+     - Open. The rebuilt Liberty takes the slower cell in, and every row that held before holds; the cost is
+       in the README's tables. A floorplan that puts the drain of the new device over the ``n1`` contact
+       of the NMOS row, and leaves the clk' generator's wiring as it was, is not drawn.
+   * - high
+     - Against the earlier Liberty, the new netlist fails the setup of D rising and the hold of D falling in
+       211 of 744 cases at slow, 148 of 736 at typ and 119 of 718 at fast.
+     - The Liberty is rebuilt from the new netlist, as the characteriser does for every change. On it, bench
+       constraints_ovdff fails none of 740, 748 and 720 cases at slow, typ and fast (six-core run of
+       85805a4).
+   * - medium
+     - The device alone, added to the earlier extracted netlist, costs 18 to 24 ps of setup and about 32 ps of
+       hold at 300 ps on D and 18.6 ps on CLK, where the drawn cell costs 68 to 72 ps and at least 78 ps. The
+       device alone fails 0 of 744 cases at slow, 4 of 736 at typ and 4 of 718 at fast against the earlier
+       Liberty. 0.15 um is the kit's least width.
+     - Open, with the first finding.
+   * - low
+     - ``MP13`` is a PMOS from VDD gated only by ``ck``, off while ``ck`` is high and no keeper of ``v1``, so
+       the overlap structure and the planned rules of decks 1 and 2 hold as the reviewer reads them.
+     - No deck checks it yet (rows ``deck:dynamic_nodes`` and ``deck:local_clock``).
+   * - low
+     - ``MP13`` conducts while ``ck`` rises with D high, at most 1.5, 3.1 and 5.3 uA at slow, typ and fast,
+       about 2% of the charge that the evaluation removes.
+     - The proof and the constraint benches run with it.
+   * - low
+     - Pin D has one Via1 spot, y 1.43 to 1.74 um, between the ``ckb`` and ``n1`` Metal2 lines.
+     - The block's router reaches it in both instances; no other design is routed.

@@ -46,9 +46,12 @@ cell.add(
 )
 
 # Rows
-# The gaps beside MN7 make room for the D contact between the ck and ckb gate
-# links, and the gap before MN15 lets the MN14 and MP11 contacts step clear of
-# the x column.
+# The ckd and ckb inverters share their supply diffusions; the gap between them
+# lets the ckd contact of MN5 clear both the ckx link and the ckb column. MP13,
+# the precharge of n1, shares VDD with MP5. The gap before MN7 makes room for
+# the D contact beside the ck link, the gap before MN9 keeps the ckd contact of
+# MN9 clear of the v1 column, and the gap before MN15 lets the MN14 and MP11
+# contacts step clear of the x column.
 cell.place(
     nmos="+0.07 ~MN0 | +0.02 MN1 MN3 MN2 | MN4 +0.05 ~MN5 | MN8 +0.09 MN7 MN6 +0.28 MN9 MN10 MN12 MN11 MN14 +0.26 MN15 "
          "MN13 | ~MN16",
@@ -94,6 +97,7 @@ cell.wire("ck", "M1", "MN1.d", "MP1.d")
 cell.gate_contact("MN3", 1.45, x=gate_x("MN3") - 0.085)
 cell.wire("ck", "M1", ("MN1.d", 1.45), ("MN3.g", 1.45))
 cell.wire("ckx", "M1", "MN2.d", "MP2.d")
+# ckx steps over the ckd column on Metal2 to a contact right of the MN4 gate.
 cell.gate_contact("MN4", 1.45, x=gate_x("MN4") + 0.135)
 land("ckx", gate_x("MN4") + 0.135, 1.45, reach=(0.0, 0.22))
 cell.wire("ckx", "M2", ("MN2.d", 1.45), ("MN4.g", 1.45), vias=(True, False))
@@ -103,6 +107,8 @@ cell.wire("ckd", "M1", ("MN4.d", 1.95), ("MN5.g", 1.95))
 cell.wire("ckb", "M1", "MN5.d", "MP4.d")
 
 # First stage
+# n1 runs from its NMOS contact to MP13 on Metal2 below the D contact, and ckb
+# crosses the n1 column on Metal2 to the MN6 gate.
 cell.gate_contact("MN7", 1.56)
 cell.pin("D", 12, 1.33, 2.19)
 cell.wire("D", "M1", ("pin:D", 1.56), ("MN7.g", 1.56))
@@ -116,7 +122,8 @@ cell.poly_join("MP13", "MP5")
 cell.wire("n1", "M2", ("MP13.d", 1.12), ("MN6.s", 1.12))
 
 # V1 keeper
-# v1 climbs to the PMOS row left of the ckb gate link, above the ckb contact.
+# v1 climbs to the PMOS row on the MN6 drain column and joins MP5 and MP7 along
+# the strap.
 cell.wire("v1", "M1", "MN6.d", ("MN6.d", 2.97))
 cell.wire("v1", "M1", ("MP5.d", 2.97), ("MN6.d", 2.97), width=0.2)
 cell.gate_contact("MN9", 2.65, x=gate_x("MN9") - 0.085)

@@ -63,12 +63,12 @@ not measured alike.
 |---|---|---|---|
 | area | 45.36 um2 (25 sites) | 18.14 um2 (10 sites) | 48.99 um2 (27 sites) |
 | devices | 31 | 11 | 32 |
-| CLK to Q, rising / falling | 317 / 351 ps | 140 / 168 ps | 227 / 218 ps |
-| setup of D, worst table entry | -8 ps | 178 ps | 214 ps |
-| hold of D, worst table entry | 291 ps | 78 ps | -9 ps |
-| minimum CLK pulse, high / low | 196 / 201 ps | 191 / 195 ps | |
+| CLK to Q, rising / falling | 336 / 356 ps | 140 / 168 ps | 227 / 218 ps |
+| setup of D, worst table entry | 50 ps | 178 ps | 214 ps |
+| hold of D, worst table entry | 334 ps | 78 ps | -9 ps |
+| minimum CLK pulse, high / low | 203 / 207 ps | 191 / 195 ps | |
 | CLK / D capacitance | 2.67 / 1.16 fF | 3.37 / 1.64 fF | 2.77 / 1.42 fF |
-| leakage with the clock stopped, mean over states | 306 pW | 299 nW | 511 pW |
+| leakage with the clock stopped, mean over states | 307 pW | 299 nW | 511 pW |
 | longest clock phase | any (pseudostatic) | 93 ns at ff, 1.32 V, 125 C (dynamic) | any |
 | Q holding 1 / 0 under the coupling stress, slow, 18.6 ps clock | 0.57 / 0.39 of VDD | 0.51 / 0.37 of VDD | 0.49 / 0.45 of VDD |
 | reset | none | none | RESET_B |
@@ -272,7 +272,7 @@ At the slow corner, where every cell dips deepest:
 
 | cell | Q holding 1, 18.6 / 140 ps clock | Q holding 0, 18.6 / 140 ps clock |
 |---|---|---|
-| ixo_ovdff_1 | 0.569 / 0.906 | 0.394 / 0.056 |
+| ixo_ovdff_1 | 0.570 / 0.906 | 0.391 / 0.056 |
 | ixo_ovdffmux2_1 | 0.586 / 0.906 | 0.370 / 0.056 |
 | ixo_tspcdff_1 | 0.508 / 0.905 | 0.368 / 0.087 |
 | ixo_div2_1 | 0.563 / 0.910 | 0.011 / 0.003 |
@@ -365,15 +365,16 @@ one, and a race for which the Liberty leaves no such time is left out and printe
 phase is shorter than its min_pulse_width plus the tolerance. ixo_ovdffmux2_1 races D0 and D1 in both levels of the other data input
 and S in both senses, as the characteriser does. The rows (setup_loaded, hold_loaded and pulse_loaded of
 ixo_tspcdff_1, and setup_short, hold_short, setup_clocks and hold_clocks of each flip-flop, the last two over
-the window and periodic families) ask Q to end at least 0.9 of the way to its rail in every case. The figures come from the six-core clean-clone `.ci/run` named under Run time
-(`build/signoff/ixolap/spec/values.csv`); the short family of ixo_ovdffmux2_1 and ixo_ovdff_1 at slow has fewer
-cases, because its min_pulse_width (high) at the 140 ps clock is over 250 ps:
+the window and periodic families) ask Q to end at least 0.9 of the way to its rail in every case. The figures
+come from the six-core clean-clone `.ci/run` of 85805a4 named under Run time
+(`build/signoff/ixolap/spec/values.csv` and each bench's log); the short family of ixo_ovdffmux2_1 and
+ixo_ovdff_1 at slow has fewer cases, because its min_pulse_width (high) at the 140 ps clock is over 250 ps:
 
-| corner | ixo_tspcdff_1 loaded: setup / hold / pulse | short, setup / hold: ixo_tspcdff_1 | ixo_ovdff_1 | ixo_ovdffmux2_1 | cases that fail |
-|---|---|---|---|---|---|
-| typ (tt, 1.20 V, 25 C) | 1.000 / 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0 of 1320 |
-| slow (ss, 1.08 V, 125 C) | 1.000 / 1.000 / 0.994 | 0.998 / 0.998 | 0.000 / 1.000 | 1.000 / 1.000 | 2 of 1152 |
-| fast (ff, 1.32 V, -40 C) | 1.000 / 1.000 / 1.000 | 0.999 / 1.000 | 1.000 / 1.000 | 1.000 / 1.000 | 0 of 1320 |
+| corner | ixo_tspcdff_1 loaded: setup / hold / pulse | setup / hold, short family: ixo_tspcdff_1, ixo_ovdff_1, ixo_ovdffmux2_1 | the same, window and periodic families | cases that fail |
+|---|---|---|---|---|
+| typ (tt, 1.20 V, 25 C) | 1.000 / 1.000 / 1.000 | 1.000 / 1.000, 1.000 / 1.000, 1.000 / 1.000 | 1.000 / 1.000, 1.000 / 1.000, 1.000 / 1.000 | 0 of 6194 |
+| slow (ss, 1.08 V, 125 C) | 1.000 / 1.000 / 0.994 | 0.998 / 0.998, 1.000 / 1.000, 1.000 / 1.000 | 0.997 / 0.998, 1.000 / 1.000, 1.000 / 1.000 | 0 of 6260 |
+| fast (ff, 1.32 V, -40 C) | 1.000 / 1.000 / 1.000 | 0.999 / 1.000, 1.000 / 1.000, 1.000 / 1.000 | 0.997 / 0.999, 1.000 / 1.000, 1.000 / 1.000 | 0 of 6046 |
 
 Every setup and hold of the three flip-flops held in all four families at every corner. ixo_ovdff_1 precharges
 the node n1, between its clk' switch and its D device, through a 0.15 um PMOS on ck, so that n1 is high when the
@@ -384,9 +385,9 @@ six short pulses from the operating point, against -51.2 ps tried; that cell has
 the precharge of n1.
 
 The periodic family leaves out the races that the Liberty gives no room. Of the 216 periodic races of ixo_ovdff_1
-and of ixo_tspcdff_1 and the 1296 of ixo_ovdffmux2_1 at each corner, each at two loads, it leaves out 12, 24
-and 0 at slow, 28, 39 and 94 at typ and 37, 47 and 146 at fast. All but 26 of them are holds with 300 ps on D,
-the others holds with 100 ps on D and setups of ixo_tspcdff_1 with 300 ps on D. In each, the period is shorter
+and of ixo_tspcdff_1 and the 1296 of ixo_ovdffmux2_1 at each corner, each at two loads, it leaves out 14, 24
+and 0 at slow, 22, 39 and 94 at typ and 36, 47 and 146 at fast. All but 28 of them are holds with 300 ps on the
+data input, the others 17 holds with 100 ps on D and 11 setups of ixo_tspcdff_1 with 300 ps on D. In each, the period is shorter
 than the Liberty's hold and setup of the data's earlier edge together with its ramp.
 
 A hand-written deck of one setup trial of the loaded family on ixo_tspcdff_1's schematic at typ, and one of
@@ -408,11 +409,11 @@ with 43% of its core in cells, and at slow / fast (the run named in the page "Ro
 
 | figure | slow (ss, 1.08 V, 125 C) | fast (ff, 1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack | 980 ps | 1366 ps |
-| worst hold slack | 153 ps | 54 ps |
-| largest CLK slew at an ixolap pin | 61.8 ps | 50.2 ps |
-| clock skew between overlap cells | 14.5 ps | 7.6 ps |
-| the same with common path pessimism removed | 5.3 ps | 2.6 ps |
+| worst setup slack | 1037 ps | 1365 ps |
+| worst hold slack | 115 ps | 49 ps |
+| largest CLK slew at an ixolap pin | 60.9 ps | 50.2 ps |
+| clock skew between overlap cells | 13.1 ps | 7.2 ps |
+| the same with common path pessimism removed | 3.8 ps | 2.1 ps |
 | clock period at u_div0 / u_div1, against min_period | 500 / 1000 ps, 469 ps | 500 / 1000 ps, 469 ps |
 
 The page "Routed block" in `doc/` gives the flow's settings, the cells by kind and the hold repair.
@@ -420,46 +421,45 @@ The page "Routed block" in `doc/` gives the flow's settings, the cells by kind a
 ## Run time
 
 Every step of `make test` prints its processor time (user and system time of the step and its children). The
-figures below come from `.ci/run` on clean clones with an empty HOME: commit ae54809 held to six cores with
-`taskset -c 2-7`, and commit ffa5b56 held to two cores with `taskset -c 0,1`, run side by side for the first
-hour. ffa5b56 differs from ae54809 only in the pending list: its `signoff run` ended in SIGNOFF FAIL on the arcs
-item that ae54809 lists as a tool row (section "Setup, hold and pulse widths with Q loaded and short clock
-phases"), so make stopped before pytest there. The budget is the architecture's share of 110 processor-minutes
-for the finished library of nine cells.
+figures below come from `.ci/run` on two clean clones of commit 85805a4 with an empty HOME, run side by side on
+this eight-core machine: one held to six cores with `taskset -c 2-7`, the other to two with `taskset -c 0,1`.
+The six-core run ended with exit 0, SIGNOFF OPEN and 630 tests passed. The two-core run was stopped after 6642 s
+of wall time, in the constraint benches of `signoff run`, so its lines stop at the block. The budget is the
+architecture's share of 110 processor-minutes for the finished library of nine cells.
 
 | step | processor time, 6 cores | processor time, 2 cores | budget for nine cells |
 |---|---|---|---|
-| set-up, layout, LEF, extraction | 17 s | 12 s | 3 min |
-| overlap proof, two cells with their 14 pairs | 423 s | 365 s | 12 min for the sweep of terms, 6 min for its direct runs |
-| characterisation, four cells at three corners, with the divider's minimum period and the standby check | 5355 s | 5118 s, 2727 s wall | 36 min |
-| block: flow, one-corner timing and clock-tree simulation | 64 s | 54 s | 8 min |
-| `signoff run` | 1925 s | 1951 s, 1158 s wall | 10 min for the specification benches, 15 min for the rest |
-| pytest | 36 s | not run | 2 min |
-| whole `make test` | 7820 s (130.3 min), 2053 s wall | 7500 s (125.0 min) without pytest, 4130 s wall | 110 min |
+| set-up, layout, LEF, extraction | 24 s | 23 s | 3 min |
+| overlap proof, two cells with their 14 pairs | 675 s | 611 s, 331 s wall | 12 min for the sweep of terms, 6 min for its direct runs |
+| characterisation, four cells at three corners, with the divider's minimum period and the standby check | 9610 s | 9437 s, 5129 s wall | 36 min |
+| block: flow, one-corner timing and clock-tree simulation | 131 s | 121 s | 8 min |
+| `signoff run` | 19691 s, 3346 s wall | stopped | 10 min for the specification benches, 15 min for the rest |
+| pytest | 69 s | not run | 2 min |
+| whole `make test` | 30200 s (503 min), 6416 s wall | | 110 min |
 
-CI does not fit its time any more. On two cores of this machine `.ci/run` took 69 minutes of wall time, over the
-60 minutes that CI allows, and this machine is faster than the ones met before: the overlap proof took 332
-processor-seconds on two cores alone, where the same proof took 888 s on the slowest machine met so far. Each
-line is judged against the slowest, so the figures above count about 2.7 times over: characterisation about 230
-processor-minutes against its 36-minute line, the specification benches about 77 against 10, and `.ci/run`
-about three hours of wall time on two cores. The cause is the constraint search in the shortest clock that the
-Liberty allows, with every result retried in eight clocks and loads, and the constraint benches' short family;
-the work that brings it back within its lines is not done (row `review:R9`).
+With both runs going, all eight cores were busy, and the same ngspice work cost about twice the processor time
+that it costs on an idle machine: ixo_ovdffmux2_1, whose circuit did not change, took 2400 processor-seconds
+at typ in the two-core run here, against 1434 s in the two-core run of ae54809 that had the machine to itself.
+Either way CI is far outside its time. The six-core run took 107 minutes of wall time, against the 60 that CI
+allows, and this machine is about 2.7 times as fast as the slowest met so far. The cause is the constraint
+search in the shortest clock that the Liberty allows, with every result retried in eight clocks and loads, and
+the constraint benches' short, window and periodic families, above all the 4460 to 4608 cases a corner of
+ixo_ovdffmux2_1; the work that brings it back within its lines is not done (row `review:R9`).
 
-On two cores the specification benches under `signoff run` took 1714 processor-seconds of ngspice and Python, as
-their logs give them: the constraint benches 1420 s (ixo_ovdffmux2_1 1115 s for its 2448 cases at three
-corners, ixo_tspcdff_1 178 s and ixo_ovdff_1 128 s), the toggle benches 198 s (ixo_div2_1 81 s and the kit
-divider 118 s), the hold benches 63 s and the coupling benches 33 s.
+In the six-core run the specification benches under `signoff run` took 19241 processor-seconds of ngspice and
+Python, as their logs give them: the constraint benches 18701 s (ixo_ovdffmux2_1 16052 s, ixo_ovdff_1 1833 s
+and ixo_tspcdff_1 817 s), the toggle benches 379 s (ixo_div2_1 147 s and the kit divider 233 s), the hold
+benches 108 s and the coupling benches 53 s.
 
 Characterisation runs one ngspice process for each start state of a cell and feeds it every transient of that
-state, so a trial costs no ngspice start. On two cores a corner took 85 to 87 ngspice processes for 11848 to
-13279 analyses and 25.0 to 30.1 processor-minutes, ixo_ovdffmux2_1 1434 s of it at typ, ixo_ovdff_1 295 s,
-ixo_tspcdff_1 63 s and ixo_div2_1 13 s. Most of it is the constraint search: each trial carries both clock
-phases around the raced edge and integrates by the trapezoidal rule at trtol=1, each result takes seven more
-trials in the other clocks and loads, and a result that fails in one of them takes up to four more trials and
-then a search in that clock and load. The divider's minimum period took 24 transients and 0.8 processor-minutes
-over the three corners, and the standby check at typ 4 s. With four cells, characterisation is far over its
-line, so the remaining five cells need a cheaper search before they fit.
+state, so a trial costs no ngspice start. In the two-core run a corner took 85 to 88 ngspice processes for
+11958 to 13451 analyses and 48.4 to 55.0 processor-minutes, ixo_ovdffmux2_1 2400 s of it at typ, ixo_ovdff_1
+444 s, ixo_tspcdff_1 147 s and ixo_div2_1 15 s. Most of it is the constraint search: each trial carries both
+clock phases around the raced edge and integrates by the trapezoidal rule at trtol=1, each result takes seven
+more trials in the other clocks and loads, and a result that fails in one of them takes up to four more trials
+and then a search in that clock and load. The divider's minimum period took 24 transients and 1.0
+processor-minutes over the three corners, and the standby check at typ 7 s. With four cells, characterisation
+is far over its line, so the remaining five cells need a cheaper search before they fit.
 
 ## Layout of the repository
 
