@@ -437,10 +437,11 @@ architecture's share of 110 processor-minutes for the finished library of nine c
 | pytest | 69 s | not run | 2 min |
 | whole `make test` | 30200 s (503 min), 6416 s wall | | 110 min |
 
-With both runs going, all eight cores were busy, and the same ngspice work cost about twice the processor time
-that it costs on an idle machine: ixo_ovdffmux2_1, whose circuit did not change, took 2400 processor-seconds
-at typ in the two-core run here, against 1434 s in the two-core run of ae54809 that had the machine to itself.
-Either way CI is far outside its time. The six-core run took 107 minutes of wall time, against the 60 that CI
+The same work costs more processor time on this machine than in earlier runs, for a reason not found: the
+characterisation of ixo_ovdffmux2_1, whose circuit and characteriser did not change, took 2400
+processor-seconds at typ in the two-core run here, against 1434 s in the two-core run of ae54809, and a run of
+eb66eac alone on all eight cores took 52.6 processor-minutes for its typ corner, against 50.1 in the two-core
+run here. CI is far outside its time: the six-core run took 107 minutes of wall time, against the 60 that CI
 allows, and this machine is about 2.7 times as fast as the slowest met so far. The cause is the constraint
 search in the shortest clock that the Liberty allows, with every result retried in eight clocks and loads, and
 the constraint benches' short, window and periodic families, above all the 4460 to 4608 cases a corner of
